@@ -6,9 +6,9 @@ export PDK := ihp-sg13g2
 CELLS := mixer cm_ref bias bb_amp detector det_pair det_ref divider comparator pwr_ref
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/fumix.toml
-BENCHES := mixer amp detector reading comparator coupler chip noise powercheck
+BENCHES := mixer amp detector reading comparator coupler chip receive noise powercheck
 
-.PHONY: all netlist rtl check demo $(BENCHES)
+.PHONY: all netlist rtl check demo crossings selftest-ff-hot $(BENCHES)
 
 all: netlist rtl
 
@@ -33,9 +33,16 @@ build/rtl/sequencer.so: rtl/sequencer_cosim.sv rtl/sequencer.sv
 $(BENCHES): netlist rtl
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
-# the whole front end at tt: self-test verdicts, conversion gain and power
+# the whole front end at tt: self-test verdicts, then the receive gain and power
 demo: netlist rtl
-	signoff sim $(CONFIG) chip --corner tt --samples 0
+	signoff sim $(CONFIG) chip receive --corner tt --samples 0
+
+# long runs outside CI, each into its own folder; the README records their results
+crossings: netlist rtl
+	signoff run tests/cases/crossings.toml
+
+selftest-ff-hot: netlist rtl
+	signoff sim $(CONFIG) chip --corner ff_hot --samples 10 --out build/selftest-ff-hot
 
 # every configuration in signoff/, then what is still open
 check: netlist rtl

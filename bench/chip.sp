@@ -1,17 +1,14 @@
-Whole front end: self-test verdicts, conversion gain and power
+Whole front end with its sequencer: self-test verdicts for a 20 dB and a 5 dB load
 .include ../spice/fumix.spice
 .include models/lo.spice
 .include models/antenna.spice
 .include models/coupler.spice
 .include models/board.spice
 
-* Each antenna load is its own transient: the 20 dB load with the echo first, then the
-* 5 dB load. Both start in the LO-on state through the Cext fixture. The LO sets the
-* time step, so it runs only while something reads it: with the 20 dB load from 2 ns,
-* so that BB has settled for 16 ns when Cext is switched in, to the end of the
-* conversion-gain window; with the 5 dB load from 12 ns before each comparator fires
-* until the sequencer has latched its decision.
-.param gamma=0.1 lo_on=2n lo_off=1 lo_on2=1 lo_off2=1 echo_dbm=-40
+* Each load runs its own sequence from reset. The LO follows LO_EN, so it runs only
+* for the final decision (97 to 112 ns), and the transient takes no maximum step: the
+* LO's own edges and its 61 GHz error bound set the step while it runs.
+.param gamma=0.1
 
 * tester: supply, reference, BIAS = 3, clock, reset and start
 Vdd vdd 0 {vdd}
@@ -27,90 +24,91 @@ Rrst rst_src rst_n 50
 Vstart start_src 0 pwl(0 0 1.5n 0 1.6n {vdd} 21.5n {vdd} 21.6n 0)
 Rstart start_src start 50
 
-Xlo lo 0 lo_source pdbm=3 ton={lo_on} toff={lo_off} ton2={lo_on2} toff2={lo_off2}
+Xlo lo lo_en 0 lo_keyed pdbm=3
 Xchip lo ant fwd_rf rev_rf fwd_out fwd_ref rev_out rev_ref bb_out bb_ac iref
-+ bias0 bias1 bias2 clk rst_n start done pass vdd 0 fumix
++ bias0 bias1 bias2 clk rst_n start done pass lo_en vdd 0 fumix
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
-Xant load 0 antenna gamma={gamma} echo_dbm={echo_dbm} echo_on={lo_on} echo_off={lo_off}
-Xcext bb_ac 0 cext_lo_on ton=18n
+Xant load 0 antenna gamma={gamma} echo_dbm=-200 echo_off=0
+Xcext bb_ac 0 cext
 Xload bb_out 0 bbout_load
 Rdone done 0 1meg
 Rpass pass 0 1meg
+Rlo_en lo_en 0 1meg
 
 .options method=gear chgtol=1e-11 klu
 
 .control
-save v(vdd) i(Vdd) v(bb_out) v(done) v(pass) v(fwd_ref) v(fwd_out) v(rev_ref) v(rev_out)
-+ v(xchip.tap) v(xchip.vth_p) v(xchip.vth_n)
+set num_threads=1
+save v(vdd) v(done) v(pass) v(lo_en) v(fwd_ref) v(fwd_out) v(rev_ref) v(rev_out)
++ v(xchip.tap) v(xchip.vth_p) v(xchip.vth_n) v(xchip.xcmp_rl.x) v(xchip.xcmp_rl.y)
++ v(xchip.xcmp_pwr.x) v(xchip.xcmp_pwr.y)
++ v(xchip.trim4) v(xchip.trim3) v(xchip.trim2) v(xchip.trim1) v(xchip.trim0)
 
-* 20 dB load. FIRE_PWR is high from 22 to 32 ns and FIRE_RL from 62 to 72 ns.
-tran 1p 75n 0 1p
+* the comparators fire at 107 ns; DONE rises at 112 ns, 11 cycles after START
+set fire = 106.9n
+set settled = 113.5n
+
+* 20 dB load
+tran 10p 114n
 rusage trantime traniter tranpoints
-
-* supply power, the LO's own power excluded
-let pdd = -v(vdd)*i(Vdd)
-meas tran pdd_avg avg pdd from=2n to=75n
-let power_mw = 1e3*pdd_avg
-
-* readings and decision margins just before each comparator fires
+let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
 let thr = v(xchip.vth_p) - v(xchip.vth_n)
 let rev = v(rev_ref) - v(rev_out)
 let tap = v(fwd_ref) - v(xchip.tap)
-meas tran fwd_read find fwd at=21.9n
-meas tran vth find thr at=21.9n
-meas tran rev_read find rev at=61.9n
-meas tran tap_read find tap at=61.9n
-let pwr_margin_20db_mv = 1e3*(fwd_read - vth)
-let rl_margin_20db_mv = 1e3*(tap_read - rev_read)
-
-* verdict: DONE low at START and high at the end, 73 ns after START, with PASS
-meas tran done_start find v(done) at=1.5n
-meas tran done_end find v(done) at=74.5n
-meas tran pass_end find v(pass) at=74.5n
-let half = v(vdd)[0]/2
-let pass_20db = (done_start lt half) and (done_end gt half) and (pass_end gt half)
-print power_mw pwr_margin_20db_mv rl_margin_20db_mv pass_20db
-
-* conversion gain: 20 MHz at BB_OUT over one IF period, 3050 LO periods
-linearize v(bb_out)
-let wif = 2*pi*20e6
-let outc = v(bb_out)*cos(wif*time)
-let outs = v(bb_out)*sin(wif*time)
-meas tran outc_int integ outc from=24n to=74n
-meas tran outs_int integ outs from=24n to=74n
-meas tran bb_out_dc avg v(bb_out) from=24n to=74n
-let vout = 2*sqrt(outc_int^2 + outs_int^2)/50n
-let cg_db = 20*log10(vout/sqrt(2*50*1e-7))
-print cg_db bb_out_dc
+let pre_rl = v(xchip.xcmp_rl.x) - v(xchip.xcmp_rl.y)
+let pre_pwr = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
+let code = 16*v(xchip.trim4) + 8*v(xchip.trim3) + 4*v(xchip.trim2) + 2*v(xchip.trim1) + v(xchip.trim0)
+meas tran fwd_a find fwd at=$fire
+meas tran thr_a find thr at=$fire
+meas tran rev_a find rev at=$fire
+meas tran tap_a find tap at=$fire
+meas tran pre_rl_a find pre_rl at=$fire
+meas tran pre_pwr_a find pre_pwr at=$fire
+meas tran code_a find code at=$fire
+meas tran done_cleared_a find v(done) at=30n
+meas tran done_a find v(done) at=$settled
+meas tran pass_a find v(pass) at=$settled
+let pwr_margin_20db_mv = 1e3*(fwd_a - thr_a)
+let rl_margin_20db_mv = 1e3*(tap_a - rev_a)
+let preamp_rl_20db_mv = 1e3*pre_rl_a
+let preamp_pwr_20db_mv = 1e3*pre_pwr_a
+let trim_code_20db = floor(code_a/v(vdd)[0] + 0.5)
+let pass_20db = (done_cleared_a lt half) and (done_a gt half) and (pass_a gt half)
+print pass_20db rl_margin_20db_mv pwr_margin_20db_mv trim_code_20db preamp_rl_20db_mv preamp_pwr_20db_mv
 
 * 5 dB load
 alterparam gamma=0.562
-alterparam lo_on=10n
-alterparam lo_off=33n
-alterparam lo_on2=50n
-alterparam lo_off2=73n
-alterparam echo_dbm=-200
 reset
-tran 1p 74n 0 1p
+tran 10p 114n
+rusage trantime traniter tranpoints
+let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
 let thr = v(xchip.vth_p) - v(xchip.vth_n)
 let rev = v(rev_ref) - v(rev_out)
 let tap = v(fwd_ref) - v(xchip.tap)
-meas tran fwd_read_5 find fwd at=21.9n
-meas tran vth_5 find thr at=21.9n
-meas tran rev_read_5 find rev at=61.9n
-meas tran tap_read_5 find tap at=61.9n
-let pwr_margin_5db_mv = 1e3*(fwd_read_5 - vth_5)
-let rl_margin_5db_mv = 1e3*(rev_read_5 - tap_read_5)
-meas tran done_start_5 find v(done) at=1.5n
-meas tran done_end_5 find v(done) at=73.5n
-meas tran pass_end_5 find v(pass) at=73.5n
-let half = v(vdd)[0]/2
-let flag_5db = (done_start_5 lt half) and (done_end_5 gt half) and (pass_end_5 lt half)
-print pwr_margin_5db_mv rl_margin_5db_mv flag_5db
+let pre_rl = v(xchip.xcmp_rl.x) - v(xchip.xcmp_rl.y)
+let pre_pwr = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
+let code = 16*v(xchip.trim4) + 8*v(xchip.trim3) + 4*v(xchip.trim2) + 2*v(xchip.trim1) + v(xchip.trim0)
+meas tran fwd_b find fwd at=$fire
+meas tran thr_b find thr at=$fire
+meas tran rev_b find rev at=$fire
+meas tran tap_b find tap at=$fire
+meas tran pre_rl_b find pre_rl at=$fire
+meas tran pre_pwr_b find pre_pwr at=$fire
+meas tran code_b find code at=$fire
+meas tran done_cleared_b find v(done) at=30n
+meas tran done_b find v(done) at=$settled
+meas tran pass_b find v(pass) at=$settled
+let pwr_margin_5db_mv = 1e3*(fwd_b - thr_b)
+let rl_margin_5db_mv = 1e3*(rev_b - tap_b)
+let preamp_rl_5db_mv = 1e3*pre_rl_b
+let preamp_pwr_5db_mv = 1e3*pre_pwr_b
+let trim_code_5db = floor(code_b/v(vdd)[0] + 0.5)
+let flag_5db = (done_cleared_b lt half) and (done_b gt half) and (pass_b lt half)
+print flag_5db rl_margin_5db_mv pwr_margin_5db_mv trim_code_5db preamp_rl_5db_mv preamp_pwr_5db_mv
 
-* time of the last analysis, toward the bench's CPU budget
+* time of the whole run, toward the bench's CPU budget
 rusage time
 .endc
 .end

@@ -24,7 +24,7 @@ Xbias iref en_n0 en_n1 en_n2 bb vcm iamp ipair_f ipair_r idref_f idref_r icmp_rl
 Xmix lo ant bb 0 mixer
 Xcm bb vcm 0 cm_ref
 Xamp bb bb_ac bb_out iamp vdd 0 bb_amp
-Xcext bb_ac 0 cext_lo_on ton=10n
+Xcext bb_ac 0 cext
 Xload bb_out 0 bbout_load
 Xlo lo 0 lo_source pdbm=3
 Xant ant 0 antenna gamma={gamma} phase={phase} echo_dbm=-40

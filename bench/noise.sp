@@ -21,7 +21,7 @@ Xmix lo ant bb 0 mixer
 Xcm bb vcm 0 cm_ref
 Xamp bb bb_ac bb_out iamp vdd 0 bb_amp
 Xant ant 0 antenna gamma=0 echo_dbm=-40
-Xcext bb_ac 0 cext_lo_on ton=10n
+Xcext bb_ac 0 cext
 Xload bb_out 0 bbout_load
 Iextra vdd bb dc {iextra} ac 0
 Iprobe 0 bb dc 0 ac 0

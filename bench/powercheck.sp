@@ -1,15 +1,15 @@
-Power check: the self-test with the LO absent and 10 dB low
+Power check: the self-test with the LO absent, 10 dB low, and left on through the trim
 .include ../spice/fumix.spice
 .include models/lo.spice
 .include models/antenna.spice
 .include models/coupler.spice
 .include models/board.spice
 
-* With no LO, or 10 dB less, the power comparator must fail and the sequence must end
-* at cycle 2 with PASS low. The first transient has no LO at all. In the second the LO
-* runs at -7 dBm from 12 ns before the power comparator fires until PWR_OK is latched.
-* A matched antenna keeps the return-loss comparator's own answer out of it.
-.param lo_on=1 lo_off=33n
+* The LO chain runs while LO_EN or the radar controller asks for it. Each case runs its
+* own sequence from reset into a matched antenna and must end with PASS low: with no LO
+* and with a weak one through the final decision at 107 ns, and with the controller's
+* LO left on through the power check at 37 ns, which ends the sequence at 42 ns.
+.param lo_dbm=-200 ctrl_on=1 ctrl_off=1
 
 Vdd vdd 0 {vdd}
 Iref 0 iref 10u
@@ -24,55 +24,90 @@ Rrst rst_src rst_n 50
 Vstart start_src 0 pwl(0 0 1.5n 0 1.6n {vdd} 21.5n {vdd} 21.6n 0)
 Rstart start_src start 50
 
-Xlo lo 0 lo_source pdbm=-7 ton={lo_on} toff={lo_off}
+* LO request: the chip's LO_EN or the controller's
+Vctrl ctrl 0 pwl(0 0 {ctrl_on} 0 {ctrl_on + 100p} {vdd} {ctrl_off} {vdd} {ctrl_off + 100p} 0)
+Brequest request 0 v = max(v(lo_en), v(ctrl))
+Xlo lo request 0 lo_keyed pdbm={lo_dbm}
+
 Xchip lo ant fwd_rf rev_rf fwd_out fwd_ref rev_out rev_ref bb_out bb_ac iref
-+ bias0 bias1 bias2 clk rst_n start done pass vdd 0 fumix
++ bias0 bias1 bias2 clk rst_n start done pass lo_en vdd 0 fumix
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
 Xant load 0 antenna gamma=0 echo_dbm=-200 echo_off=0
 Xcext bb_ac 0 cext
 Xload bb_out 0 bbout_load
 Rdone done 0 1meg
 Rpass pass 0 1meg
+Rlo_en lo_en 0 1meg
 
 .options method=gear chgtol=1e-11 klu
 
 .control
+set num_threads=1
 save v(vdd) v(done) v(pass) v(fwd_ref) v(fwd_out) v(xchip.vth_p) v(xchip.vth_n) v(xchip.pwr_ok)
++ v(xchip.xcmp_pwr.x) v(xchip.xcmp_pwr.y)
+set fire = 106.9n
+set settled = 113.5n
 
-* no LO; FIRE_PWR is high from 22 to 32 ns, and DONE should follow at 32 ns
-tran 1p 36n 0 1p
+* no LO
+tran 10p 114n
 rusage trantime traniter tranpoints
+let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
 let thr = v(xchip.vth_p) - v(xchip.vth_n)
-meas tran fwd_read find fwd at=21.9n
-meas tran vth find thr at=21.9n
-meas tran pwr_ok_v find v(xchip.pwr_ok) at=31.5n
-meas tran done_end find v(done) at=35.5n
-meas tran pass_end find v(pass) at=35.5n
-let half = v(vdd)[0]/2
-let no_lo_margin_mv = 1e3*(vth - fwd_read)
-let rejects_no_lo = (pwr_ok_v lt half) and (done_end gt half) and (pass_end lt half)
-print no_lo_margin_mv rejects_no_lo
+let pre = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
+meas tran fwd_none find fwd at=$fire
+meas tran thr_none find thr at=$fire
+meas tran pre_none find pre at=$fire
+meas tran done_none find v(done) at=$settled
+meas tran pass_none find v(pass) at=$settled
+let no_lo_margin_mv = 1e3*(thr_none - fwd_none)
+let preamp_no_lo_mv = 1e3*pre_none
+let rejects_no_lo = (done_none gt half) and (pass_none lt half)
+print rejects_no_lo no_lo_margin_mv preamp_no_lo_mv
 
 * LO 10 dB low
-alterparam lo_on=10n
+alterparam lo_dbm=-7
 reset
-tran 1p 36n 0 1p
+tran 10p 114n
 rusage trantime traniter tranpoints
+let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
 let thr = v(xchip.vth_p) - v(xchip.vth_n)
-meas tran fwd_read_low find fwd at=21.9n
-meas tran vth_low find thr at=21.9n
-meas tran pwr_ok_low find v(xchip.pwr_ok) at=31.5n
-meas tran done_end_low find v(done) at=35.5n
-meas tran pass_end_low find v(pass) at=35.5n
-let half = v(vdd)[0]/2
-let low_lo_margin_mv = 1e3*(vth_low - fwd_read_low)
-let rejects_low_lo = (pwr_ok_low lt half) and (done_end_low gt half) and (pass_end_low lt half)
-let low_lo_read_mv = 1e3*fwd_read_low
-print low_lo_read_mv low_lo_margin_mv rejects_low_lo
+let pre = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
+meas tran fwd_low find fwd at=$fire
+meas tran thr_low find thr at=$fire
+meas tran pre_low find pre at=$fire
+meas tran done_low find v(done) at=$settled
+meas tran pass_low find v(pass) at=$settled
+let low_lo_read_mv = 1e3*fwd_low
+let low_lo_threshold_mv = 1e3*thr_low
+let low_lo_margin_mv = 1e3*(thr_low - fwd_low)
+let preamp_low_lo_mv = 1e3*pre_low
+let rejects_low_lo = (done_low gt half) and (pass_low lt half)
+print rejects_low_lo low_lo_read_mv low_lo_threshold_mv low_lo_margin_mv preamp_low_lo_mv
 
-* time of the last analysis, toward the bench's CPU budget
+* LO left on by the controller through the power check
+alterparam lo_dbm=3
+alterparam ctrl_on=27n
+alterparam ctrl_off=43n
+reset
+tran 10p 45n
+rusage trantime traniter tranpoints
+let half = v(vdd)[0]/2
+let fwd = v(fwd_ref) - v(fwd_out)
+let thr = v(xchip.vth_p) - v(xchip.vth_n)
+let pre = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
+meas tran fwd_on find fwd at=36.9n
+meas tran thr_on find thr at=36.9n
+meas tran pre_on find pre at=36.9n
+meas tran done_on find v(done) at=44.5n
+meas tran pass_on find v(pass) at=44.5n
+let lo_on_margin_mv = 1e3*(fwd_on - thr_on)
+let preamp_lo_on_mv = 1e3*pre_on
+let rejects_lo_in_trim = (done_on gt half) and (pass_on lt half)
+print rejects_lo_in_trim lo_on_margin_mv preamp_lo_on_mv
+
+* time of the whole run, toward the bench's CPU budget
 rusage time
 .endc
 .end

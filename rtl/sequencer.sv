@@ -1,35 +1,44 @@
-// The self-test sequencer starts on a rising START. It fires the power comparator in cycle 1
-// and ends the sequence in cycle 2 with PASS low if PWR_OK is low. Otherwise it fires the
-// return-loss comparator in cycle 5 and copies RL_OK to PASS in cycle 6. DONE and PASS hold
-// until the next sequence starts or RST_N is asserted.
+// Self-test sequencer. A rising START, sampled by CLK, clears DONE and PASS and runs ten cycles:
+// a power check with the LO off, a five-bit offset-trim search of the return-loss comparator with the
+// LO still off, and a final decision of both comparators with the LO on. The comparators fire in the
+// low half of a cycle through clock gates, so each FIRE output is an enable for the cycle that follows
+// the rising edge. DONE and PASS hold until the next START or reset, and the trim code holds with them.
 
 `timescale 1ns / 1ps
 
 module sequencer (
-    input  logic CLK,
-    input  logic RST_N,
-    input  logic START,
-    input  logic PWR_OK,
-    input  logic RL_OK,
-    output logic FIRE_PWR,
-    output logic FIRE_RL,
-    output logic DONE,
-    output logic PASS
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       START,
+    input  logic       PWR_OK,
+    input  logic       RL_OK,
+    output logic       FIRE_PWR,
+    output logic       FIRE_RL,
+    output logic       CLEAR,
+    output logic       LO_EN,
+    output logic [4:0] TRIM,
+    output logic       DONE,
+    output logic       PASS
 );
 
-  localparam logic [2:0] IDLE = 3'd0;
-  localparam logic [2:0] POWER_FIRING = 3'd1;
-  localparam logic [2:0] POWER_PASSED = 3'd2;
-  localparam logic [2:0] SETTLING = 3'd3;
-  localparam logic [2:0] RETURN_ARMED = 3'd4;
-  localparam logic [2:0] RETURN_FIRING = 3'd5;
+  localparam logic [4:0] TRIM_MID = 5'b10000;
+
+  localparam logic [3:0] POWER_CHECK = 4'd1;
+  localparam logic [3:0] SEARCH_FIRST = 4'd2;
+  localparam logic [3:0] SEARCH_LAST = 4'd6;
+  localparam logic [3:0] RECLEAR = 4'd7;
+  localparam logic [3:0] DECIDE = 4'd8;
 
   logic [1:0] reset_sync;
   logic       reset_n;
   logic [1:0] start_sync;
   logic       start_last;
   logic       start_edge;
-  logic [2:0] step;
+  logic       busy;
+  logic [3:0] cycle;
+  logic [2:0] trial_bit;
+  logic       lo_window;
+  logic       lo_window_late;
 
   // reset release
   always_ff @(posedge CLK or negedge RST_N)
@@ -50,44 +59,84 @@ module sequencer (
 
   assign start_edge = start_sync[1] & ~start_last;
 
+  // trial bit of the search, most significant first
+  assign trial_bit = 3'(SEARCH_LAST - cycle);
+
   // sequence
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
-      step     <= IDLE;
-      FIRE_PWR <= 1'b0;
-      FIRE_RL  <= 1'b0;
-      DONE     <= 1'b0;
-      PASS     <= 1'b0;
+      busy      <= 1'b0;
+      cycle     <= '0;
+      FIRE_PWR  <= 1'b0;
+      FIRE_RL   <= 1'b0;
+      CLEAR     <= 1'b1;
+      lo_window <= 1'b0;
+      TRIM      <= TRIM_MID;
+      DONE      <= 1'b0;
+      PASS      <= 1'b0;
     end else begin
       FIRE_PWR <= 1'b0;
       FIRE_RL  <= 1'b0;
-      case (step)
-        IDLE:
+      CLEAR    <= 1'b0;
+
+      if (!busy) begin
         if (start_edge) begin
-          step     <= POWER_FIRING;
-          FIRE_PWR <= 1'b1;
-          DONE     <= 1'b0;
-          PASS     <= 1'b0;
+          busy  <= 1'b1;
+          cycle <= '0;
+          CLEAR <= 1'b1;
+          TRIM  <= TRIM_MID;
+          DONE  <= 1'b0;
+          PASS  <= 1'b0;
         end
-        POWER_FIRING:
-        if (PWR_OK) step <= POWER_PASSED;
-        else begin
-          step <= IDLE;
-          DONE <= 1'b1;
-        end
-        POWER_PASSED: step <= SETTLING;
-        SETTLING: step <= RETURN_ARMED;
-        RETURN_ARMED: begin
-          step    <= RETURN_FIRING;
-          FIRE_RL <= 1'b1;
-        end
-        RETURN_FIRING: begin
-          step <= IDLE;
-          DONE <= 1'b1;
-          PASS <= RL_OK;
-        end
-        default: step <= IDLE;
-      endcase
+      end else begin
+        cycle <= cycle + 4'd1;
+
+        case (cycle)
+          4'd0: FIRE_PWR <= 1'b1;
+
+          // A powered LO before LO_EN would make the search null the load's own signal.
+          POWER_CHECK:
+          if (PWR_OK) begin
+            busy <= 1'b0;
+            DONE <= 1'b1;
+          end else FIRE_RL <= 1'b1;
+
+          // A fail at a trial code means the code is too high, so its bit is dropped.
+          SEARCH_FIRST, 4'd3, 4'd4, 4'd5, SEARCH_LAST: begin
+            if (!RL_OK) TRIM[trial_bit] <= 1'b0;
+            if (cycle == SEARCH_LAST) begin
+              CLEAR     <= 1'b1;
+              lo_window <= 1'b1;
+            end else begin
+              TRIM[trial_bit-3'd1] <= 1'b1;
+              FIRE_RL <= 1'b1;
+            end
+          end
+
+          RECLEAR: begin
+            FIRE_PWR <= 1'b1;
+            FIRE_RL  <= 1'b1;
+          end
+
+          DECIDE: begin
+            busy      <= 1'b0;
+            lo_window <= 1'b0;
+            DONE      <= 1'b1;
+            PASS      <= PWR_OK & RL_OK;
+          end
+
+          default: busy <= 1'b0;
+        endcase
+      end
     end
+
+  // LO request
+  // LO_EN rises on the falling edge of the re-clear cycle, half a cycle after the latches were
+  // cleared, and falls with the rising edge that ends the decision cycle.
+  always_ff @(negedge CLK or negedge reset_n)
+    if (!reset_n) lo_window_late <= 1'b0;
+    else lo_window_late <= lo_window;
+
+  assign LO_EN = lo_window & lo_window_late;
 
 endmodule

@@ -2,7 +2,7 @@
 .include sequencer.spice
 
 .subckt fumix LO ANT FWD_RF REV_RF FWD_OUT FWD_REF REV_OUT REV_REF BB_OUT BB_AC IREF
-+ BIAS0 BIAS1 BIAS2 CLK RST_N START DONE PASS VDD VSS
++ BIAS0 BIAS1 BIAS2 CLK RST_N START DONE PASS LO_EN VDD VSS
 
 * bias
 Xbias IREF en_n0 en_n1 en_n2 bb vcm iamp ipair_f ipair_r idref_f idref_r icmp_rl icmp_pwr ipwr VDD VSS bias
@@ -26,25 +26,38 @@ Xref_r dref_r dref_r ret_r ret_r idref_r VDD VSS det_ref
 Xdiv_f FWD_REF tap FWD_OUT VSS divider
 Xdiv_r REV_REF tap_dummy REV_OUT VSS divider
 
-* power check and return-loss decision
+* power check and return-loss decision; the power comparator's trim sits at mid-scale
 Xthr vth_p vth_n ipwr VDD VSS pwr_ref
-Xcmp_pwr vth_p vth_n FWD_REF FWD_OUT fire_pwr_b pwr_ok icmp_pwr VDD VSS comparator
-Xcmp_rl REV_REF REV_OUT FWD_REF tap fire_rl_b rl_ok icmp_rl VDD VSS comparator
+Xcmp_pwr vth_p vth_n FWD_REF FWD_OUT fire_pwr clear VDD VSS VSS VSS VSS pwr_ok icmp_pwr VDD VSS
++ comparator
+Xcmp_rl REV_REF REV_OUT FWD_REF tap fire_rl clear trim4 trim3 trim2 trim1 trim0 rl_ok icmp_rl VDD VSS
++ comparator
 
 * self-test sequencer
-Xseq clk_b rst_n_b start_b pwr_ok rl_ok fire_pwr fire_rl done_i pass_i VDD VSS sequencer
+Xseq clk_b rst_n_b start_b pwr_ok rl_ok fire_pwr_en fire_rl_en clear_i lo_en_i
++ trim4_i trim3_i trim2_i trim1_i trim0_i done_i pass_i VDD VSS sequencer
 
-* digital pins, and the comparator clocks, through kit cells
+* comparator clocks: gated in the low half of each enabled cycle
+Xinv_clk clk_n clk_b VDD VSS sg13g2_inv_1
+Xgate_pwr fire_pwr clk_n fire_pwr_en VDD VSS sg13g2_lgcp_1
+Xgate_rl fire_rl clk_n fire_rl_en VDD VSS sg13g2_lgcp_1
+
+* digital pins, latch clear and trim code through kit cells
 Xinv_bias0 en_n0 BIAS0 VDD VSS sg13g2_inv_1
 Xinv_bias1 en_n1 BIAS1 VDD VSS sg13g2_inv_1
 Xinv_bias2 en_n2 BIAS2 VDD VSS sg13g2_inv_1
 Xbuf_clk clk_b CLK VDD VSS sg13g2_buf_1
 Xbuf_rst rst_n_b RST_N VDD VSS sg13g2_buf_1
 Xbuf_start start_b START VDD VSS sg13g2_buf_1
-Xbuf_fire_pwr fire_pwr_b fire_pwr VDD VSS sg13g2_buf_1
-Xbuf_fire_rl fire_rl_b fire_rl VDD VSS sg13g2_buf_1
+Xbuf_clear clear clear_i VDD VSS sg13g2_buf_1
+Xbuf_trim4 trim4 trim4_i VDD VSS sg13g2_buf_1
+Xbuf_trim3 trim3 trim3_i VDD VSS sg13g2_buf_1
+Xbuf_trim2 trim2 trim2_i VDD VSS sg13g2_buf_1
+Xbuf_trim1 trim1 trim1_i VDD VSS sg13g2_buf_1
+Xbuf_trim0 trim0 trim0_i VDD VSS sg13g2_buf_1
 Xbuf_done DONE done_i VDD VSS sg13g2_buf_1
 Xbuf_pass PASS pass_i VDD VSS sg13g2_buf_1
+Xbuf_lo_en LO_EN lo_en_i VDD VSS sg13g2_buf_1
 
 * pads, with an estimated 80 fF each since the kit's bondpad model is empty
 Xpad_fwd_out FWD_OUT bondpad
@@ -62,6 +75,7 @@ Xpad_rst_n RST_N bondpad
 Xpad_start START bondpad
 Xpad_done DONE bondpad
 Xpad_pass PASS bondpad
+Xpad_lo_en LO_EN bondpad
 Xpad_vdd VDD bondpad
 Xpad_vss VSS bondpad
 Xcpad_fwd_out FWD_OUT VSS cparasitic C=80f
@@ -79,4 +93,5 @@ Xcpad_rst_n RST_N VSS cparasitic C=80f
 Xcpad_start START VSS cparasitic C=80f
 Xcpad_done DONE VSS cparasitic C=80f
 Xcpad_pass PASS VSS cparasitic C=80f
+Xcpad_lo_en LO_EN VSS cparasitic C=80f
 .ends fumix

@@ -11,7 +11,9 @@
 .param tline = {(phase + 360)/(360*f0)}
 .param echo_stop = {echo_on + max(ceil((echo_off - echo_on)*echo_freq), 0)/echo_freq}
 
-Tline port vss far vss z0=50 td={tline}
+* rel and abs keep the line from setting a breakpoint at every turn of its wave,
+* which restarted the integrator and made 39% of the chip's LO-on points
+Tline port vss far vss z0=50 td={tline} rel=1 abs=1e30
 Rload far inner {rload}
 Vecho inner mid dc 0 sin(0 {emf} {echo_freq} {echo_on})
 Vstop mid vss dc 0 sin(0 {-emf} {echo_freq} {echo_stop})

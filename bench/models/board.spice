@@ -11,19 +11,14 @@ Rload pad vss 10k
 Cload pad vss 5p
 .ends bbout_load
 
-* Cext started at the LO-on level. The board takes 10 to 100 ms to settle after the
-* LO starts, so a bench buffer copies the pad's level onto the capacitor until ton,
-* while the pad sees only its trace and the amplifier runs at unity gain. At ton the
-* charged capacitor is switched onto the pad.
-.subckt cext_lo_on pad vss ton=15n
-Vphase phase vss pwl(0 0 {ton} 0 {ton + 10p} 1)
-Ecopy copy vss pad vss 1
-Scopy copy top vss phase copy_closed
-Sjoin top n1 phase vss join_closed
-Cext top vss 10u
-Resr n1 n2 0.05
-Lesl n2 pad 1n
-Ctrace pad vss 1p
-.model copy_closed sw(vt=-0.5 vh=0.1 ron=1u roff=1e12)
-.model join_closed sw(vt=0.5 vh=0.1 ron=1m roff=1e12)
-.ends cext_lo_on
+* BB held at its LO-on level through the operating point and the LO's first
+* nanoseconds, so that the operating point charges Cext to where a settled Cext sits
+* (the amplifier's inverting input, with no current in Rg). Settling on the board
+* takes 10 to 100 ms after the LO starts. The level comes from a short LO-on run of
+* the same corner and sample. The hold is 1 uohm and lets go at trelease.
+.subckt bb_lo_on node vss level=0.6 hold=1 trelease=4n
+Vlevel target vss {level}
+Vhold gate vss pwl(0 {hold} {trelease} {hold} {trelease + 10p} 0)
+Shold node target gate vss hold_closed
+.model hold_closed sw(vt=0.5 vh=0.1 ron=1u roff=1e12)
+.ends bb_lo_on

@@ -11,3 +11,11 @@ Von2 n2 n3 dc 0 sin(0 {vpeak} {freq} {ton2})
 Voff2 n3 vss dc 0 sin(0 {-vpeak} {freq} {tstop2})
 Rsrc emf out 50
 .ends lo_source
+
+* LO chain keyed by the chip's LO_EN: the available power follows the request, with
+* the edges of the pin's own buffer
+.subckt lo_keyed out en vss pdbm=3 freq=61e9
+.param vpeak = {sqrt(8*50*1e-3*pow(10, pdbm/10))}
+Bemf emf vss v = {vpeak}*sin(6.283185307*{freq}*time)*min(max((v(en, vss) - {0.25*vdd})/{0.5*vdd}, 0), 1)
+Rsrc emf out 50
+.ends lo_keyed

@@ -1,0 +1,97 @@
+Integration error at 61 GHz: each bench's settings against a fine reference
+.include models/lo.spice
+.include models/antenna.spice
+.include models/coupler.spice
+
+* The reading bench's circuit with a 10 dB load and an echo 200 MHz off the LO, so
+* that one short run carries the detectors' rectification, the mixer's conversion
+* and the LO at the antenna. Each settings group below is run again over 4 ns, and
+* its figures are printed against the fine reference (trap, reltol 1e-4, 0.25 ps).
+
+Vdd vdd 0 {vdd}
+Iref 0 iref 10u
+Vhigh high 0 {vdd}
+Ren0 0 en_n0 1k
+Ren1 0 en_n1 1k
+Ren2 high en_n2 1k
+Xbias iref en_n0 en_n1 en_n2 bb vcm iamp ipair_f ipair_r idref_f idref_r icmp_rl icmp_pwr ipwr vdd 0 bias
+
+Xlo lo 0 lo_source pdbm=3
+Xmix lo ant bb 0 mixer
+Xcm bb vcm 0 cm_ref
+Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
+Xant load 0 antenna gamma=0.31623 phase=67.5 echo_dbm=-40 echo_freq=61.2e9
+Rbb_load bb 0 1meg
+
+Xdet_f fwd_rf rf_f ret_f 0 detector
+Xpair_f rf_f dref_f ret_f ipair_f fwd_out fwd_ref vdd 0 det_pair
+Xref_f dref_f dref_f ret_f ret_f idref_f vdd 0 det_ref
+Xdet_r rev_rf rf_r ret_r 0 detector
+Xpair_r rf_r dref_r ret_r ipair_r rev_out rev_ref vdd 0 det_pair
+Xref_r dref_r dref_r ret_r ret_r idref_r vdd 0 det_ref
+Xdiv_f fwd_ref tap fwd_out 0 divider
+Xdiv_r rev_ref tap_dummy rev_out 0 divider
+Xload_fo fwd_out 0 cparasitic C=130f
+Xload_fr fwd_ref 0 cparasitic C=130f
+Xload_ro rev_out 0 cparasitic C=130f
+Xload_rr rev_ref 0 cparasitic C=130f
+
+.options method=trap reltol=1e-4 klu
+
+.control
+set num_threads=1
+save v(fwd_out) v(fwd_ref) v(rev_out) v(rev_ref) v(bb) v(ant)
+
+* fine reference
+tran 0.1p 4n 0 0.25p
+let fwd = v(fwd_ref) - v(fwd_out)
+let rev = v(rev_ref) - v(rev_out)
+let wif = 2*pi*200e6
+let bbc = v(bb)*cos(wif*time)
+let bbs = v(bb)*sin(wif*time)
+meas tran fwd_fine avg fwd from=3n to=4n
+meas tran rev_fine avg rev from=3n to=4n
+meas tran bbc_fine integ bbc from=3n to=4n
+meas tran bbs_fine integ bbs from=3n to=4n
+let if_fine = sqrt(bbc_fine^2 + bbs_fine^2)
+set fwd_fine = "$&fwd_fine"
+set rev_fine = "$&rev_fine"
+set if_fine = "$&if_fine"
+rusage trantime tranpoints
+
+* each bench's settings: method, reltol, step and maximum step
+foreach group chip receive mixer detector
+  reset
+  if $group eq chip
+    option method=gear reltol=1e-3
+    tran 10p 4n
+  end
+  if $group eq receive
+    option method=gear reltol=1e-3
+    tran 1p 4n 0 1p
+  end
+  if $group eq mixer
+    option method=gear reltol=1e-4
+    tran 1p 4n 0 1p
+  end
+  if $group eq detector
+    option method=trap reltol=1e-4
+    tran 1p 4n
+  end
+  rusage trantime tranpoints
+  let fwd = v(fwd_ref) - v(fwd_out)
+  let rev = v(rev_ref) - v(rev_out)
+  let bbc = v(bb)*cos(wif*time)
+  let bbs = v(bb)*sin(wif*time)
+  meas tran fwd_run avg fwd from=3n to=4n
+  meas tran rev_run avg rev from=3n to=4n
+  meas tran bbc_run integ bbc from=3n to=4n
+  meas tran bbs_run integ bbs from=3n to=4n
+  let fwd_error_pct = 100*(fwd_run/$fwd_fine - 1)
+  let rev_error_pct = 100*(rev_run/$rev_fine - 1)
+  let if_error_db = 20*log10(sqrt(bbc_run^2 + bbs_run^2)/$if_fine)
+  echo "$group:"
+  print fwd_error_pct rev_error_pct if_error_db
+end
+.endc
+.end

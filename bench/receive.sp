@@ -1,0 +1,92 @@
+Whole front end in receive operation: echo to BB_OUT, supply power
+.include ../spice/fumix.spice
+.include models/lo.spice
+.include models/antenna.spice
+.include models/coupler.spice
+.include models/board.spice
+
+* A short LO-on run gives BB's LO-on level. BB is then held there through the operating
+* point, which leaves Cext at its settled charge, and through the LO's first 4 ns. The
+* echo starts when BB is let go, and the window is one IF period, opened once the
+* amplifier's 20 MHz response has settled for 30 ns.
+.param trelease=4n bb_level=0.6 bb_hold=0
+
+* tester: supply, reference, BIAS = 3, the self-test held in reset
+Vdd vdd 0 {vdd}
+Iref 0 iref 10u
+Vhigh high 0 {vdd}
+Rbias0 high bias0 1k
+Rbias1 high bias1 1k
+Rbias2 0 bias2 1k
+Rclk 0 clk 50
+Rrst 0 rst_n 50
+Rstart 0 start 50
+
+Xlo lo 0 lo_source pdbm=3
+Xchip lo ant fwd_rf rev_rf fwd_out fwd_ref rev_out rev_ref bb_out bb_ac iref
++ bias0 bias1 bias2 clk rst_n start done pass lo_en vdd 0 fumix
+Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
+Xant load 0 antenna gamma=0 echo_dbm=-40 echo_on={trelease}
+Xhold xchip.bb 0 bb_lo_on level={bb_level} hold={bb_hold} trelease={trelease}
+Xcext bb_ac 0 cext
+Xload bb_out 0 bbout_load
+Rdone done 0 1meg
+Rpass pass 0 1meg
+Rlo_en lo_en 0 1meg
+
+.options method=gear chgtol=1e-11 klu
+
+.control
+set num_threads=1
+set window_start = 34n
+set window_stop = 84n
+save v(vdd) i(Vdd) v(bb_out) v(xchip.bb)
+
+* BB's LO-on level
+tran 1p 5n 0 1p
+meas tran bb_lo_on avg v(xchip.bb) from=4n to=5n
+rusage trantime traniter tranpoints
+alterparam bb_level = $&bb_lo_on
+alterparam bb_hold = 1
+reset
+
+* receive operation
+tran 1p $window_stop 0 1p
+rusage trantime traniter tranpoints
+
+* supply power, the LO's own power excluded
+let pdd = -v(vdd)*i(Vdd)
+meas tran pdd_avg avg pdd from=2n to=$window_stop
+let power_mw = 1e3*pdd_avg
+
+* 20 MHz at BB_OUT over one IF period
+let wif = 2*pi*20e6
+let outc = v(bb_out)*cos(wif*time)
+let outs = v(bb_out)*sin(wif*time)
+meas tran outc_int integ outc from=$window_start to=$window_stop
+meas tran outs_int integ outs from=$window_start to=$window_stop
+meas tran bb_out_mean avg v(bb_out) from=$window_start to=$window_stop
+meas tran bb_mean avg v(xchip.bb) from=$window_start to=$window_stop
+let period = $window_stop - $window_start
+let cosine = 2*outc_int/period
+let sine = 2*outs_int/period
+let vout = sqrt(cosine^2 + sine^2)
+let cg_db = 20*log10(vout/sqrt(2*50*1e-7))
+
+* what is left once the mean and the tone are taken out
+let residue = v(bb_out) - bb_out_mean - cosine*cos(wif*time) - sine*sin(wif*time)
+meas tran residue_max max residue from=$window_start to=$window_stop
+meas tran residue_min min residue from=$window_start to=$window_stop
+let bb_out_dc = bb_out_mean
+let bb_dc = bb_mean
+let bb_out_residue_mv = 1e3*abs(residue_max)
+if abs(residue_min) gt abs(residue_max)
+  let bb_out_residue_mv = 1e3*abs(residue_min)
+end
+let bb_out_tone_mv = 1e3*vout
+print cg_db bb_out_tone_mv bb_out_dc bb_dc bb_out_residue_mv power_mw
+
+* time of the last analysis, toward the bench's CPU budget
+rusage time
+.endc
+.end
