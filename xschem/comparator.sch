@@ -4,18 +4,24 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=INA_P}
-C {devices/ipin.sym} -400 -560 0 0 {name=p2 lab=INA_N}
-C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=INB_P}
-C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=INB_N}
-C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=CLK}
-C {devices/opin.sym} -400 -400 0 0 {name=p6 lab=OUT}
-C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=IBIAS}
-C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=VSS}
+C {devices/ipin.sym} -400 -1200 0 0 {name=p1 lab=INA_P}
+C {devices/ipin.sym} -400 -1160 0 0 {name=p2 lab=INA_N}
+C {devices/ipin.sym} -400 -1120 0 0 {name=p3 lab=INB_P}
+C {devices/ipin.sym} -400 -1080 0 0 {name=p4 lab=INB_N}
+C {devices/ipin.sym} -400 -1040 0 0 {name=p5 lab=CLK}
+C {devices/ipin.sym} -400 -1000 0 0 {name=p6 lab=CLR}
+C {devices/ipin.sym} -400 -960 0 0 {name=p7 lab=TRIM4}
+C {devices/ipin.sym} -400 -920 0 0 {name=p8 lab=TRIM3}
+C {devices/ipin.sym} -400 -880 0 0 {name=p9 lab=TRIM2}
+C {devices/ipin.sym} -400 -840 0 0 {name=p10 lab=TRIM1}
+C {devices/ipin.sym} -400 -800 0 0 {name=p11 lab=TRIM0}
+C {devices/opin.sym} -400 -760 0 0 {name=p12 lab=OUT}
+C {devices/iopin.sym} -400 -720 0 0 {name=p13 lab=IBIAS}
+C {devices/iopin.sym} -400 -680 0 0 {name=p14 lab=VDD}
+C {devices/iopin.sym} -400 -640 0 0 {name=p15 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1
-l=2u
-w=5u
+l=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -27,9 +33,9 @@ C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 lab=IBIAS}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 lab=VDD}
 T {bias diode, sinks IBIAS (10 uA)} 40 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M2
-l=2u
-w=15u
-ng=1
+l=1u
+w=48u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -38,11 +44,11 @@ C {devices/lab_pin.sym} 420 -630 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 420 -570 0 0 {name=l6 lab=TAILA}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l7 lab=IBIAS}
 C {devices/lab_pin.sym} 420 -600 0 0 {name=l8 lab=VDD}
-T {tail of pair A, 3x the diode} 440 -610 0 0 0.2 0.2 {}
+T {tail of pair A, 120 uA} 440 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M3
-l=2u
-w=15u
-ng=1
+l=1u
+w=48u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -51,110 +57,314 @@ C {devices/lab_pin.sym} 820 -630 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l10 lab=TAILB}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l11 lab=IBIAS}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l12 lab=VDD}
-T {tail of pair B, 3x the diode} 840 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=M4
-l=2.5u
-w=300u
-ng=30
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=M4
+l=0.25u
+w=96u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -380 0 0 {name=l13 lab=TAILA}
-C {devices/lab_pin.sym} 20 -320 0 0 {name=l14 lab=X}
-C {devices/lab_pin.sym} -20 -350 0 0 {name=l15 lab=INA_P}
-C {devices/lab_pin.sym} 20 -350 0 0 {name=l16 lab=VDD}
-T {750 um2, 0.08 mV of Vt sigma} 40 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -350 0 0 {name=M5
-l=2.5u
-w=300u
-ng=30
+C {devices/lab_pin.sym} 1220 -630 0 0 {name=l13 lab=TAILA}
+C {devices/lab_pin.sym} 1220 -570 0 0 {name=l14 lab=FX}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l15 lab=INA_P}
+C {devices/lab_pin.sym} 1220 -600 0 0 {name=l16 lab=VDD}
+T {weak inversion, gm tracks kT/q} 1240 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=M5
+l=0.25u
+w=96u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -380 0 0 {name=l17 lab=TAILA}
-C {devices/lab_pin.sym} 420 -320 0 0 {name=l18 lab=Y}
-C {devices/lab_pin.sym} 380 -350 0 0 {name=l19 lab=INA_N}
-C {devices/lab_pin.sym} 420 -350 0 0 {name=l20 lab=VDD}
-T {bulk at VDD lifts the source for drain headroom} 440 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=M6
-l=2.5u
-w=300u
-ng=30
+C {devices/lab_pin.sym} 1620 -630 0 0 {name=l17 lab=TAILA}
+C {devices/lab_pin.sym} 1620 -570 0 0 {name=l18 lab=FY}
+C {devices/lab_pin.sym} 1580 -600 0 0 {name=l19 lab=INA_N}
+C {devices/lab_pin.sym} 1620 -600 0 0 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M6
+l=0.25u
+w=96u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -380 0 0 {name=l21 lab=TAILB}
-C {devices/lab_pin.sym} 820 -320 0 0 {name=l22 lab=Y}
-C {devices/lab_pin.sym} 780 -350 0 0 {name=l23 lab=INB_P}
-C {devices/lab_pin.sym} 820 -350 0 0 {name=l24 lab=VDD}
-T {same size as pair A} 840 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -350 0 0 {name=M7
-l=2.5u
-w=300u
-ng=30
+C {devices/lab_pin.sym} 2020 -630 0 0 {name=l21 lab=TAILB}
+C {devices/lab_pin.sym} 2020 -570 0 0 {name=l22 lab=FY}
+C {devices/lab_pin.sym} 1980 -600 0 0 {name=l23 lab=INB_P}
+C {devices/lab_pin.sym} 2020 -600 0 0 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=M7
+l=0.25u
+w=96u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -380 0 0 {name=l25 lab=TAILB}
-C {devices/lab_pin.sym} 1220 -320 0 0 {name=l26 lab=X}
-C {devices/lab_pin.sym} 1180 -350 0 0 {name=l27 lab=INB_N}
-C {devices/lab_pin.sym} 1220 -350 0 0 {name=l28 lab=VDD}
-T {same size as pair A} 1240 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M8
-l=14u
-w=56u
+C {devices/lab_pin.sym} 20 -380 0 0 {name=l25 lab=TAILB}
+C {devices/lab_pin.sym} 20 -320 0 0 {name=l26 lab=FX}
+C {devices/lab_pin.sym} -20 -350 0 0 {name=l27 lab=INB_N}
+C {devices/lab_pin.sym} 20 -350 0 0 {name=l28 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -350 0 0 {name=M8
+l=4u
+w=40u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -380 0 0 {name=l29 lab=FX}
+C {devices/lab_pin.sym} 420 -320 0 0 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 380 -350 0 0 {name=l31 lab=NB}
+C {devices/lab_pin.sym} 420 -350 0 0 {name=l32 lab=VSS}
+T {fold sink, 200 uA} 440 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -350 0 0 {name=M9
+l=4u
+w=40u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -380 0 0 {name=l33 lab=FY}
+C {devices/lab_pin.sym} 820 -320 0 0 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 780 -350 0 0 {name=l35 lab=NB}
+C {devices/lab_pin.sym} 820 -350 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -350 0 0 {name=M10
+l=0.3u
+w=16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -380 0 0 {name=l37 lab=X}
+C {devices/lab_pin.sym} 1220 -320 0 0 {name=l38 lab=FX}
+C {devices/lab_pin.sym} 1180 -350 0 0 {name=l39 lab=NC}
+C {devices/lab_pin.sym} 1220 -350 0 0 {name=l40 lab=VSS}
+T {cascode keeps the pair drains off X} 1240 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -350 0 0 {name=M11
+l=0.3u
+w=16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -380 0 0 {name=l41 lab=Y}
+C {devices/lab_pin.sym} 1620 -320 0 0 {name=l42 lab=FY}
+C {devices/lab_pin.sym} 1580 -350 0 0 {name=l43 lab=NC}
+C {devices/lab_pin.sym} 1620 -350 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -350 0 0 {name=M12
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -380 0 0 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 2020 -320 0 0 {name=l46 lab=X}
+C {devices/lab_pin.sym} 1980 -350 0 0 {name=l47 lab=CM}
+C {devices/lab_pin.sym} 2020 -350 0 0 {name=l48 lab=VDD}
+T {load, gate on the common mode} 2040 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M13
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l50 lab=Y}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l51 lab=CM}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l52 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M14
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -130 0 0 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 420 -70 0 0 {name=l54 lab=NB}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l55 lab=IBIAS}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l56 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=M15
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l57 lab=NB}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=l59 lab=NB}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M16
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -130 0 0 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 1220 -70 0 0 {name=l62 lab=NC}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=l63 lab=IBIAS}
+C {devices/lab_pin.sym} 1220 -100 0 0 {name=l64 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=M17
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -130 0 0 {name=l65 lab=NC}
+C {devices/lab_pin.sym} 1620 -70 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l67 lab=NC}
+C {devices/lab_pin.sym} 1620 -100 0 0 {name=l68 lab=VSS}
+T {long, sets the fold nodes near 0.2 V} 1640 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M18
+l=13u
+w=1u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 120 0 0 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} 20 180 0 0 {name=l70 lab=D0}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l71 lab=IBIAS}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l72 lab=VDD}
+T {two half-LSB fingers} 40 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=M19
+l=13u
+w=2u
 ng=4
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -130 0 0 {name=l29 lab=X}
-C {devices/lab_pin.sym} 20 -70 0 0 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l31 lab=CM}
-C {devices/lab_pin.sym} 20 -100 0 0 {name=l32 lab=VSS}
-T {long load, 780 um2 for offset} 40 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=M9
-l=14u
-w=56u
-ng=4
+C {devices/lab_pin.sym} 420 120 0 0 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 420 180 0 0 {name=l74 lab=D1}
+C {devices/lab_pin.sym} 380 150 0 0 {name=l75 lab=IBIAS}
+C {devices/lab_pin.sym} 420 150 0 0 {name=l76 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 150 0 0 {name=M20
+l=13u
+w=4u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 820 180 0 0 {name=l78 lab=D2}
+C {devices/lab_pin.sym} 780 150 0 0 {name=l79 lab=IBIAS}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l80 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=M21
+l=13u
+w=8u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 120 0 0 {name=l81 lab=VDD}
+C {devices/lab_pin.sym} 1220 180 0 0 {name=l82 lab=D3}
+C {devices/lab_pin.sym} 1180 150 0 0 {name=l83 lab=IBIAS}
+C {devices/lab_pin.sym} 1220 150 0 0 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=M22
+l=13u
+w=16u
+ng=32
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 120 0 0 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 1620 180 0 0 {name=l86 lab=D4}
+C {devices/lab_pin.sym} 1580 150 0 0 {name=l87 lab=IBIAS}
+C {devices/lab_pin.sym} 1620 150 0 0 {name=l88 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=M23
+l=0.13u
+w=0.5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -130 0 0 {name=l33 lab=Y}
-C {devices/lab_pin.sym} 420 -70 0 0 {name=l34 lab=VSS}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l35 lab=CM}
-C {devices/lab_pin.sym} 420 -100 0 0 {name=l36 lab=VSS}
-T {long load, 780 um2 for offset} 440 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -100 0 0 {name=R1
-w=0.5e-6
-l=200e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
+C {devices/lab_pin.sym} 2020 120 0 0 {name=l89 lab=FY}
+C {devices/lab_pin.sym} 2020 180 0 0 {name=l90 lab=D0}
+C {devices/lab_pin.sym} 1980 150 0 0 {name=l91 lab=TRIM0}
+C {devices/lab_pin.sym} 2020 150 0 0 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M24
+l=0.13u
+w=0.5u
+ng=1
 m=1
-}
-C {devices/lab_pin.sym} 800 -130 0 0 {name=l37 lab=X}
-C {devices/lab_pin.sym} 800 -70 0 0 {name=l38 lab=CM}
-T {sets the gain, about 100 kohm} 820 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=R2
-w=0.5e-6
-l=200e-6
-model=rppd
-body=VSS
+model=sg13_lv_nmos
 spiceprefix=X
-b=0
-m=1
 }
-C {devices/lab_pin.sym} 1000 -130 0 0 {name=l39 lab=Y}
-C {devices/lab_pin.sym} 1000 -70 0 0 {name=l40 lab=CM}
-T {sets the gain, about 100 kohm} 1020 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M10
+C {devices/lab_pin.sym} 20 370 0 0 {name=l93 lab=FY}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l94 lab=D1}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l95 lab=TRIM1}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M25
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l97 lab=FY}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l98 lab=D2}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l99 lab=TRIM2}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M26
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l101 lab=FY}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l102 lab=D3}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l103 lab=TRIM3}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M27
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l105 lab=FY}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l106 lab=D4}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l107 lab=TRIM4}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M28
+l=13u
+w=15.5u
+ng=31
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l110 lab=FX}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l111 lab=IBIAS}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l112 lab=VDD}
+T {31 half-LSB fingers, the half-LSB offset} 1640 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 650 0 0 {name=M30
 l=0.13u
 w=2u
 ng=1
@@ -162,12 +372,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 120 0 0 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 20 180 0 0 {name=l42 lab=CLKB}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l43 lab=CLK}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l44 lab=VDD}
-T {drives the tail and four resets} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M11
+C {devices/lab_pin.sym} 20 620 0 0 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} 20 680 0 0 {name=l114 lab=CLKB}
+C {devices/lab_pin.sym} -20 650 0 0 {name=l115 lab=CLK}
+C {devices/lab_pin.sym} 20 650 0 0 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 650 0 0 {name=M31
 l=0.13u
 w=1u
 ng=1
@@ -175,12 +384,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 270 0 0 {name=l45 lab=CLKB}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l46 lab=VSS}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l47 lab=CLK}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l48 lab=VSS}
-T {half the pmos width} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=M12
+C {devices/lab_pin.sym} 420 620 0 0 {name=l117 lab=CLKB}
+C {devices/lab_pin.sym} 420 680 0 0 {name=l118 lab=VSS}
+C {devices/lab_pin.sym} 380 650 0 0 {name=l119 lab=CLK}
+C {devices/lab_pin.sym} 420 650 0 0 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 650 0 0 {name=M32
 l=0.13u
 w=4u
 ng=1
@@ -188,38 +396,36 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 120 0 0 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 420 180 0 0 {name=l50 lab=LTAIL}
-C {devices/lab_pin.sym} 380 150 0 0 {name=l51 lab=CLKB}
-C {devices/lab_pin.sym} 420 150 0 0 {name=l52 lab=VDD}
-T {tail, fires while CLK is high} 440 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 150 0 0 {name=M13
-l=0.5u
-w=4u
+C {devices/lab_pin.sym} 820 620 0 0 {name=l121 lab=VDD}
+C {devices/lab_pin.sym} 820 680 0 0 {name=l122 lab=LTAIL}
+C {devices/lab_pin.sym} 780 650 0 0 {name=l123 lab=CLKB}
+C {devices/lab_pin.sym} 820 650 0 0 {name=l124 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 650 0 0 {name=M33
+l=0.25u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 120 0 0 {name=l53 lab=LTAIL}
-C {devices/lab_pin.sym} 820 180 0 0 {name=l54 lab=P1}
-C {devices/lab_pin.sym} 780 150 0 0 {name=l55 lab=X}
-C {devices/lab_pin.sym} 820 150 0 0 {name=l56 lab=VDD}
-T {small, its offset is divided by the preamp gain} 840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=M14
-l=0.5u
-w=4u
+C {devices/lab_pin.sym} 1220 620 0 0 {name=l125 lab=LTAIL}
+C {devices/lab_pin.sym} 1220 680 0 0 {name=l126 lab=P1}
+C {devices/lab_pin.sym} 1180 650 0 0 {name=l127 lab=X}
+C {devices/lab_pin.sym} 1220 650 0 0 {name=l128 lab=VDD}
+T {small, its offset is divided by the preamp gain} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 650 0 0 {name=M34
+l=0.25u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 120 0 0 {name=l57 lab=LTAIL}
-C {devices/lab_pin.sym} 1220 180 0 0 {name=l58 lab=P2}
-C {devices/lab_pin.sym} 1180 150 0 0 {name=l59 lab=Y}
-C {devices/lab_pin.sym} 1220 150 0 0 {name=l60 lab=VDD}
-T {matches M13} 1240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M15
+C {devices/lab_pin.sym} 1620 620 0 0 {name=l129 lab=LTAIL}
+C {devices/lab_pin.sym} 1620 680 0 0 {name=l130 lab=P2}
+C {devices/lab_pin.sym} 1580 650 0 0 {name=l131 lab=Y}
+C {devices/lab_pin.sym} 1620 650 0 0 {name=l132 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 650 0 0 {name=M35
 l=0.13u
 w=2u
 ng=1
@@ -227,12 +433,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 370 0 0 {name=l61 lab=P1}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l62 lab=OP}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l63 lab=ON}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l64 lab=VDD}
-T {regeneration pair} 840 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M16
+C {devices/lab_pin.sym} 2020 620 0 0 {name=l133 lab=P1}
+C {devices/lab_pin.sym} 2020 680 0 0 {name=l134 lab=OP}
+C {devices/lab_pin.sym} 1980 650 0 0 {name=l135 lab=ON}
+C {devices/lab_pin.sym} 2020 650 0 0 {name=l136 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M36
 l=0.13u
 w=2u
 ng=1
@@ -240,12 +445,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l65 lab=P2}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l66 lab=ON}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l67 lab=OP}
-C {devices/lab_pin.sym} 1220 400 0 0 {name=l68 lab=VDD}
-T {regeneration pair} 1240 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 650 0 0 {name=M17
+C {devices/lab_pin.sym} 20 870 0 0 {name=l137 lab=P2}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l138 lab=ON}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l139 lab=OP}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l140 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M37
 l=0.13u
 w=1u
 ng=1
@@ -253,12 +457,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 620 0 0 {name=l69 lab=OP}
-C {devices/lab_pin.sym} 820 680 0 0 {name=l70 lab=VSS}
-C {devices/lab_pin.sym} 780 650 0 0 {name=l71 lab=ON}
-C {devices/lab_pin.sym} 820 650 0 0 {name=l72 lab=VSS}
-T {cross-coupled nmos} 840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 650 0 0 {name=M18
+C {devices/lab_pin.sym} 420 870 0 0 {name=l141 lab=OP}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l142 lab=VSS}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l143 lab=ON}
+C {devices/lab_pin.sym} 420 900 0 0 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=M38
 l=0.13u
 w=1u
 ng=1
@@ -266,12 +469,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 620 0 0 {name=l73 lab=ON}
-C {devices/lab_pin.sym} 1220 680 0 0 {name=l74 lab=VSS}
-C {devices/lab_pin.sym} 1180 650 0 0 {name=l75 lab=OP}
-C {devices/lab_pin.sym} 1220 650 0 0 {name=l76 lab=VSS}
-T {cross-coupled nmos} 1240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 150 0 0 {name=M19
+C {devices/lab_pin.sym} 820 870 0 0 {name=l145 lab=ON}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l146 lab=VSS}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l147 lab=OP}
+C {devices/lab_pin.sym} 820 900 0 0 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=M39
 l=0.13u
 w=0.5u
 ng=1
@@ -279,12 +481,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 120 0 0 {name=l77 lab=P1}
-C {devices/lab_pin.sym} 1620 180 0 0 {name=l78 lab=VSS}
-C {devices/lab_pin.sym} 1580 150 0 0 {name=l79 lab=CLKB}
-C {devices/lab_pin.sym} 1620 150 0 0 {name=l80 lab=VSS}
-T {reset to ground} 1640 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=M20
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l149 lab=P1}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l150 lab=VSS}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l151 lab=CLKB}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M40
 l=0.13u
 w=0.5u
 ng=1
@@ -292,12 +493,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 120 0 0 {name=l81 lab=P2}
-C {devices/lab_pin.sym} 2020 180 0 0 {name=l82 lab=VSS}
-C {devices/lab_pin.sym} 1980 150 0 0 {name=l83 lab=CLKB}
-C {devices/lab_pin.sym} 2020 150 0 0 {name=l84 lab=VSS}
-T {reset to ground} 2040 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M21
+C {devices/lab_pin.sym} 1620 870 0 0 {name=l153 lab=P2}
+C {devices/lab_pin.sym} 1620 930 0 0 {name=l154 lab=VSS}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l155 lab=CLKB}
+C {devices/lab_pin.sym} 1620 900 0 0 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=M41
 l=0.13u
 w=0.5u
 ng=1
@@ -305,12 +505,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l85 lab=OP}
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l86 lab=VSS}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l87 lab=CLKB}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l88 lab=VSS}
-T {reset to ground} 1640 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M22
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l157 lab=OP}
+C {devices/lab_pin.sym} 2020 930 0 0 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l159 lab=CLKB}
+C {devices/lab_pin.sym} 2020 900 0 0 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1150 0 0 {name=M42
 l=0.13u
 w=0.5u
 ng=1
@@ -318,12 +517,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 370 0 0 {name=l89 lab=ON}
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l90 lab=VSS}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l91 lab=CLKB}
-C {devices/lab_pin.sym} 2020 400 0 0 {name=l92 lab=VSS}
-T {reset to ground} 2040 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 150 0 0 {name=M23
+C {devices/lab_pin.sym} 20 1120 0 0 {name=l161 lab=ON}
+C {devices/lab_pin.sym} 20 1180 0 0 {name=l162 lab=VSS}
+C {devices/lab_pin.sym} -20 1150 0 0 {name=l163 lab=CLKB}
+C {devices/lab_pin.sym} 20 1150 0 0 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M43
 l=0.13u
 w=1u
 ng=1
@@ -331,12 +529,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 120 0 0 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 2420 180 0 0 {name=l94 lab=OPB}
-C {devices/lab_pin.sym} 2380 150 0 0 {name=l95 lab=OP}
-C {devices/lab_pin.sym} 2420 150 0 0 {name=l96 lab=VDD}
-T {minimum load on OP} 2440 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M24
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l165 lab=VDD}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l166 lab=OPB}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l167 lab=OP}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l168 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M44
 l=0.5u
 w=0.3u
 ng=1
@@ -344,12 +541,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 370 0 0 {name=l97 lab=OPB}
-C {devices/lab_pin.sym} 2420 430 0 0 {name=l98 lab=VSS}
-C {devices/lab_pin.sym} 2380 400 0 0 {name=l99 lab=OP}
-C {devices/lab_pin.sym} 2420 400 0 0 {name=l100 lab=VSS}
-T {weak nmos lifts the threshold} 2440 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 150 0 0 {name=M25
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l169 lab=OPB}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l170 lab=VSS}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l171 lab=OP}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l172 lab=VSS}
+T {weak nmos lifts the threshold} 440 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=M45
 l=0.13u
 w=1u
 ng=1
@@ -357,12 +554,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 120 0 0 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 2820 180 0 0 {name=l102 lab=ONB}
-C {devices/lab_pin.sym} 2780 150 0 0 {name=l103 lab=ON}
-C {devices/lab_pin.sym} 2820 150 0 0 {name=l104 lab=VDD}
-T {same as M23} 2840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 400 0 0 {name=M26
+C {devices/lab_pin.sym} 820 1370 0 0 {name=l173 lab=VDD}
+C {devices/lab_pin.sym} 820 1430 0 0 {name=l174 lab=ONB}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l175 lab=ON}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=l176 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=M46
 l=0.5u
 w=0.3u
 ng=1
@@ -370,116 +566,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 370 0 0 {name=l105 lab=ONB}
-C {devices/lab_pin.sym} 2820 430 0 0 {name=l106 lab=VSS}
-C {devices/lab_pin.sym} 2780 400 0 0 {name=l107 lab=ON}
-C {devices/lab_pin.sym} 2820 400 0 0 {name=l108 lab=VSS}
-T {same as M24} 2840 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 150 0 0 {name=M27
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 120 0 0 {name=l109 lab=VDD}
-C {devices/lab_pin.sym} 3220 180 0 0 {name=l110 lab=Q}
-C {devices/lab_pin.sym} 3180 150 0 0 {name=l111 lab=ONB}
-C {devices/lab_pin.sym} 3220 150 0 0 {name=l112 lab=VDD}
-T {set by ONB} 3240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 150 0 0 {name=M28
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3620 120 0 0 {name=l113 lab=VDD}
-C {devices/lab_pin.sym} 3620 180 0 0 {name=l114 lab=Q}
-C {devices/lab_pin.sym} 3580 150 0 0 {name=l115 lab=QB}
-C {devices/lab_pin.sym} 3620 150 0 0 {name=l116 lab=VDD}
-T {minimum size} 3640 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 400 0 0 {name=M29
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 370 0 0 {name=l117 lab=Q}
-C {devices/lab_pin.sym} 3220 430 0 0 {name=l118 lab=NAND1}
-C {devices/lab_pin.sym} 3180 400 0 0 {name=l119 lab=ONB}
-C {devices/lab_pin.sym} 3220 400 0 0 {name=l120 lab=VSS}
-T {series pair, twice the unit} 3240 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 650 0 0 {name=M30
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 620 0 0 {name=l121 lab=NAND1}
-C {devices/lab_pin.sym} 3220 680 0 0 {name=l122 lab=VSS}
-C {devices/lab_pin.sym} 3180 650 0 0 {name=l123 lab=QB}
-C {devices/lab_pin.sym} 3220 650 0 0 {name=l124 lab=VSS}
-T {series pair, twice the unit} 3240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 150 0 0 {name=M31
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4020 120 0 0 {name=l125 lab=VDD}
-C {devices/lab_pin.sym} 4020 180 0 0 {name=l126 lab=QB}
-C {devices/lab_pin.sym} 3980 150 0 0 {name=l127 lab=OPB}
-C {devices/lab_pin.sym} 4020 150 0 0 {name=l128 lab=VDD}
-T {reset by OPB} 4040 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 150 0 0 {name=M32
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4420 120 0 0 {name=l129 lab=VDD}
-C {devices/lab_pin.sym} 4420 180 0 0 {name=l130 lab=QB}
-C {devices/lab_pin.sym} 4380 150 0 0 {name=l131 lab=Q}
-C {devices/lab_pin.sym} 4420 150 0 0 {name=l132 lab=VDD}
-T {minimum size} 4440 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 400 0 0 {name=M33
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4020 370 0 0 {name=l133 lab=QB}
-C {devices/lab_pin.sym} 4020 430 0 0 {name=l134 lab=NAND2}
-C {devices/lab_pin.sym} 3980 400 0 0 {name=l135 lab=OPB}
-C {devices/lab_pin.sym} 4020 400 0 0 {name=l136 lab=VSS}
-T {series pair, twice the unit} 4040 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 650 0 0 {name=M34
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 4020 620 0 0 {name=l137 lab=NAND2}
-C {devices/lab_pin.sym} 4020 680 0 0 {name=l138 lab=VSS}
-C {devices/lab_pin.sym} 3980 650 0 0 {name=l139 lab=Q}
-C {devices/lab_pin.sym} 4020 650 0 0 {name=l140 lab=VSS}
-T {series pair, twice the unit} 4040 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 150 0 0 {name=M35
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l177 lab=ONB}
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=l178 lab=VSS}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l179 lab=ON}
+C {devices/lab_pin.sym} 1220 1400 0 0 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=M47
 l=0.13u
 w=2u
 ng=1
@@ -487,12 +578,35 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4820 120 0 0 {name=l141 lab=VDD}
-C {devices/lab_pin.sym} 4820 180 0 0 {name=l142 lab=OUT}
-C {devices/lab_pin.sym} 4780 150 0 0 {name=l143 lab=QB}
-C {devices/lab_pin.sym} 4820 150 0 0 {name=l144 lab=VDD}
-T {drives the logic input} 4840 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 400 0 0 {name=M36
+C {devices/lab_pin.sym} 1620 1370 0 0 {name=l181 lab=VDD}
+C {devices/lab_pin.sym} 1620 1430 0 0 {name=l182 lab=QP}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l183 lab=CLR}
+C {devices/lab_pin.sym} 1620 1400 0 0 {name=l184 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=M48
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 1370 0 0 {name=l185 lab=QP}
+C {devices/lab_pin.sym} 2020 1430 0 0 {name=l186 lab=Q}
+C {devices/lab_pin.sym} 1980 1400 0 0 {name=l187 lab=ONB}
+C {devices/lab_pin.sym} 2020 1400 0 0 {name=l188 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1650 0 0 {name=M49
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1620 0 0 {name=l189 lab=QP}
+C {devices/lab_pin.sym} 20 1680 0 0 {name=l190 lab=Q}
+C {devices/lab_pin.sym} -20 1650 0 0 {name=l191 lab=QB}
+C {devices/lab_pin.sym} 20 1650 0 0 {name=l192 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1650 0 0 {name=M50
 l=0.13u
 w=1u
 ng=1
@@ -500,31 +614,154 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4820 370 0 0 {name=l145 lab=OUT}
-C {devices/lab_pin.sym} 4820 430 0 0 {name=l146 lab=VSS}
-C {devices/lab_pin.sym} 4780 400 0 0 {name=l147 lab=QB}
-C {devices/lab_pin.sym} 4820 400 0 0 {name=l148 lab=VSS}
-T {half the pmos width} 4840 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5200 300 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 5200 270 0 0 {name=l149 lab=X}
-C {devices/lab_pin.sym} 5200 330 0 0 {name=l150 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5350 300 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 5350 270 0 0 {name=l151 lab=Y}
-C {devices/lab_pin.sym} 5350 330 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5500 300 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 5500 270 0 0 {name=l153 lab=CM}
-C {devices/lab_pin.sym} 5500 330 0 0 {name=l154 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5650 300 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 5650 270 0 0 {name=l155 lab=CLKB}
-C {devices/lab_pin.sym} 5650 330 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5800 300 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 5800 270 0 0 {name=l157 lab=OP}
-C {devices/lab_pin.sym} 5800 330 0 0 {name=l158 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 5950 300 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 5950 270 0 0 {name=l159 lab=ON}
-C {devices/lab_pin.sym} 5950 330 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 6100 300 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 6100 270 0 0 {name=l161 lab=OUT}
-C {devices/lab_pin.sym} 6100 330 0 0 {name=l162 lab=VSS}
-C {devices/code_shown.sym} 5200 -600 0 0 {name=s1 only_toplevel=false value=".ic v(Q)=0"}
-T {OUT starts low, so the latch never powers up metastable} 5200 -450 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1620 0 0 {name=l193 lab=Q}
+C {devices/lab_pin.sym} 420 1680 0 0 {name=l194 lab=N1}
+C {devices/lab_pin.sym} 380 1650 0 0 {name=l195 lab=ONB}
+C {devices/lab_pin.sym} 420 1650 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1650 0 0 {name=M51
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1620 0 0 {name=l197 lab=N1}
+C {devices/lab_pin.sym} 820 1680 0 0 {name=l198 lab=VSS}
+C {devices/lab_pin.sym} 780 1650 0 0 {name=l199 lab=QB}
+C {devices/lab_pin.sym} 820 1650 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1650 0 0 {name=M52
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1620 0 0 {name=l201 lab=Q}
+C {devices/lab_pin.sym} 1220 1680 0 0 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} 1180 1650 0 0 {name=l203 lab=CLR}
+C {devices/lab_pin.sym} 1220 1650 0 0 {name=l204 lab=VSS}
+T {clear pulls Q low, so OUT reads fail} 1240 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1650 0 0 {name=M53
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 1620 0 0 {name=l205 lab=VDD}
+C {devices/lab_pin.sym} 1620 1680 0 0 {name=l206 lab=QB}
+C {devices/lab_pin.sym} 1580 1650 0 0 {name=l207 lab=OPB}
+C {devices/lab_pin.sym} 1620 1650 0 0 {name=l208 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1650 0 0 {name=M54
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 1620 0 0 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 2020 1680 0 0 {name=l210 lab=QB}
+C {devices/lab_pin.sym} 1980 1650 0 0 {name=l211 lab=Q}
+C {devices/lab_pin.sym} 2020 1650 0 0 {name=l212 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=M55
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1870 0 0 {name=l213 lab=QB}
+C {devices/lab_pin.sym} 20 1930 0 0 {name=l214 lab=N2}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l215 lab=OPB}
+C {devices/lab_pin.sym} 20 1900 0 0 {name=l216 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=M56
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1870 0 0 {name=l217 lab=N2}
+C {devices/lab_pin.sym} 420 1930 0 0 {name=l218 lab=VSS}
+C {devices/lab_pin.sym} 380 1900 0 0 {name=l219 lab=Q}
+C {devices/lab_pin.sym} 420 1900 0 0 {name=l220 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1900 0 0 {name=M57
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1870 0 0 {name=l221 lab=VDD}
+C {devices/lab_pin.sym} 820 1930 0 0 {name=l222 lab=OUT}
+C {devices/lab_pin.sym} 780 1900 0 0 {name=l223 lab=QB}
+C {devices/lab_pin.sym} 820 1900 0 0 {name=l224 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=M58
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 1870 0 0 {name=l225 lab=OUT}
+C {devices/lab_pin.sym} 1220 1930 0 0 {name=l226 lab=VSS}
+C {devices/lab_pin.sym} 1180 1900 0 0 {name=l227 lab=QB}
+C {devices/lab_pin.sym} 1220 1900 0 0 {name=l228 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 2150 0 0 {name=R1
+w=0.5e-6
+l=56e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 0 2120 0 0 {name=l229 lab=X}
+C {devices/lab_pin.sym} 0 2180 0 0 {name=l230 lab=CM}
+T {sets the gain with the load} 20 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2150 0 0 {name=R2
+w=0.5e-6
+l=56e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 400 2120 0 0 {name=l231 lab=Y}
+C {devices/lab_pin.sym} 400 2180 0 0 {name=l232 lab=CM}
+C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l233 lab=X}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l234 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 2400 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 400 2370 0 0 {name=l235 lab=Y}
+C {devices/lab_pin.sym} 400 2430 0 0 {name=l236 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 2400 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 800 2370 0 0 {name=l237 lab=CM}
+C {devices/lab_pin.sym} 800 2430 0 0 {name=l238 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 2400 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l239 lab=FX}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l240 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2370 0 0 {name=l241 lab=FY}
+C {devices/lab_pin.sym} 1600 2430 0 0 {name=l242 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 2400 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2000 2370 0 0 {name=l243 lab=CLKB}
+C {devices/lab_pin.sym} 2000 2430 0 0 {name=l244 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 2650 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 2620 0 0 {name=l245 lab=OP}
+C {devices/lab_pin.sym} 0 2680 0 0 {name=l246 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 2650 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 400 2620 0 0 {name=l247 lab=ON}
+C {devices/lab_pin.sym} 400 2680 0 0 {name=l248 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 2650 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 800 2620 0 0 {name=l249 lab=OUT}
+C {devices/lab_pin.sym} 800 2680 0 0 {name=l250 lab=VSS}

@@ -35,10 +35,10 @@ C {devices/lab_pin.sym} 420 -270 0 0 {name=l6 lab=VTH_P}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l7 lab=IBIAS}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l8 lab=VDD}
 T {1:1 copy, long for output resistance} 440 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 -50 0 0 {name=R1
-w=4e-6
-l=0.9e-6
-model=rhigh
+C {sg13g2_pr/rppd.sym} 400 -50 0 0 {name=R1
+w=2e-6
+l=3.6e-6
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
@@ -46,7 +46,7 @@ m=1
 }
 C {devices/lab_pin.sym} 400 -80 0 0 {name=l9 lab=VTH_P}
 C {devices/lab_pin.sym} 400 -20 0 0 {name=l10 lab=VTH_N}
-T {rhigh, 350 ohm: 3.5 mV at 10 uA, falling with temperature as the readings do} 420 -60 0 0 0.2 0.2 {}
+T {rppd, about 500 ohm: 5 mV at 10 uA, nearly flat in temperature} 420 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 150 0 0 {name=R2
 w=0.5e-6
 l=38e-6
