@@ -58,7 +58,9 @@ cpfwd_out pfwd_out 0 130f
 xpw vth_p vth_n pfwd_ref pfwd_out clk_pw clr vdd_pw 0 0 0 0 pwr_ok ibias_pw vdd_pw 0 comparator
 xload_pw pwr_ok_buf pwr_ok vdd_logic 0 sg13g2_buf_1
 
-* gear at 1e-4 and 20 ps; against 5 ps at reltol 1e-5, trip_mv moved by TBD mV at tt
+* steps of at most 0.5 ns, 0.2 ns in the short runs. Against a run at tt with steps of at most 10 ps,
+* trip_mv and pwr_trip_mv took the same bisection steps (so moved by less than their 0.023 mV
+* resolution) and tau_ns moved by 0.007 ns
 .options method=gear reltol=1e-4 klu
 
 .control
@@ -73,9 +75,6 @@ set half = "$&half"
 let xy = (v(xrl.x) - v(xrl.y)) * 1000
 
 * time constant: 63% of the way from the value before the step to the settled value
-let xy_before = 0
-let xy_after = 0
-let t_63 = 0
 meas tran xy_before find xy at=19.9n
 meas tran xy_after find xy at=39.9n
 let xy_63 = xy_before + 0.632 * (xy_after - xy_before)
@@ -231,7 +230,7 @@ let step_24_31 = ($trip_code_24 - $trip_code_31) / 7
 print trip_mv dec_below dec_above pwr_trip_mv searches_failed
 print trim_lsb_mv trim_range_mv trip_dc0_mv trip_dc16_mv trip_dc31_mv step_0_8 step_8_16 step_16_24 step_24_31
 
-* time of the last analysis, toward the bench's CPU budget
+* CPU time of every analysis so far, toward the bench's budget
 rusage time
 .endc
 

@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 lab=VDD}
 T {bias diode, sinks IBIAS (10 uA)} 40 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=M2
 l=1u
-w=48u
-ng=8
+w=96u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -44,11 +44,11 @@ C {devices/lab_pin.sym} 420 -630 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 420 -570 0 0 {name=l6 lab=TAILA}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l7 lab=IBIAS}
 C {devices/lab_pin.sym} 420 -600 0 0 {name=l8 lab=VDD}
-T {tail of pair A, 120 uA} 440 -610 0 0 0.2 0.2 {}
+T {tail of pair A, 240 uA} 440 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M3
 l=1u
-w=48u
-ng=8
+w=96u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -58,9 +58,9 @@ C {devices/lab_pin.sym} 820 -570 0 0 {name=l10 lab=TAILB}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l11 lab=IBIAS}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=M4
-l=0.25u
-w=96u
-ng=12
+l=0.5u
+w=384u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -69,11 +69,11 @@ C {devices/lab_pin.sym} 1220 -630 0 0 {name=l13 lab=TAILA}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l14 lab=FX}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l15 lab=INA_P}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l16 lab=VDD}
-T {weak inversion, gm tracks kT/q} 1240 -610 0 0 0.2 0.2 {}
+T {near weak inversion, gm follows kT/q} 1240 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=M5
-l=0.25u
-w=96u
-ng=12
+l=0.5u
+w=384u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -83,9 +83,9 @@ C {devices/lab_pin.sym} 1620 -570 0 0 {name=l18 lab=FY}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l19 lab=INA_N}
 C {devices/lab_pin.sym} 1620 -600 0 0 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=M6
-l=0.25u
-w=96u
-ng=12
+l=0.5u
+w=384u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -95,9 +95,9 @@ C {devices/lab_pin.sym} 2020 -570 0 0 {name=l22 lab=FY}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l23 lab=INB_P}
 C {devices/lab_pin.sym} 2020 -600 0 0 {name=l24 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -350 0 0 {name=M7
-l=0.25u
-w=96u
-ng=12
+l=0.5u
+w=384u
+ng=48
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -108,8 +108,8 @@ C {devices/lab_pin.sym} -20 -350 0 0 {name=l27 lab=INB_N}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l28 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -350 0 0 {name=M8
 l=4u
-w=40u
-ng=5
+w=68u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -118,11 +118,11 @@ C {devices/lab_pin.sym} 420 -380 0 0 {name=l29 lab=FX}
 C {devices/lab_pin.sym} 420 -320 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 380 -350 0 0 {name=l31 lab=NB}
 C {devices/lab_pin.sym} 420 -350 0 0 {name=l32 lab=VSS}
-T {fold sink, 200 uA} 440 -360 0 0 0.2 0.2 {}
+T {fold sink, 340 uA} 440 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -350 0 0 {name=M9
 l=4u
-w=40u
-ng=5
+w=68u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -132,8 +132,8 @@ C {devices/lab_pin.sym} 820 -320 0 0 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 780 -350 0 0 {name=l35 lab=NB}
 C {devices/lab_pin.sym} 820 -350 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -350 0 0 {name=M10
-l=0.3u
-w=16u
+l=0.6u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -145,8 +145,8 @@ C {devices/lab_pin.sym} 1180 -350 0 0 {name=l39 lab=NC}
 C {devices/lab_pin.sym} 1220 -350 0 0 {name=l40 lab=VSS}
 T {cascode keeps the pair drains off X} 1240 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -350 0 0 {name=M11
-l=0.3u
-w=16u
+l=0.6u
+w=40u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -157,8 +157,8 @@ C {devices/lab_pin.sym} 1620 -320 0 0 {name=l42 lab=FY}
 C {devices/lab_pin.sym} 1580 -350 0 0 {name=l43 lab=NC}
 C {devices/lab_pin.sym} 1620 -350 0 0 {name=l44 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -350 0 0 {name=M12
-l=0.5u
-w=8u
+l=0.6u
+w=24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -170,8 +170,8 @@ C {devices/lab_pin.sym} 1980 -350 0 0 {name=l47 lab=CM}
 C {devices/lab_pin.sym} 2020 -350 0 0 {name=l48 lab=VDD}
 T {load, gate on the common mode} 2040 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M13
-l=0.5u
-w=8u
+l=0.6u
+w=24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 1580 -100 0 0 {name=l67 lab=NC}
 C {devices/lab_pin.sym} 1620 -100 0 0 {name=l68 lab=VSS}
 T {long, sets the fold nodes near 0.2 V} 1640 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M18
-l=13u
+l=6.5u
 w=1u
 ng=2
 m=1
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} -20 150 0 0 {name=l71 lab=IBIAS}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l72 lab=VDD}
 T {two half-LSB fingers} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=M19
-l=13u
+l=6.5u
 w=2u
 ng=4
 m=1
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 420 180 0 0 {name=l74 lab=D1}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l75 lab=IBIAS}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 150 0 0 {name=M20
-l=13u
+l=6.5u
 w=4u
 ng=8
 m=1
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 820 180 0 0 {name=l78 lab=D2}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l79 lab=IBIAS}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l80 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=M21
-l=13u
+l=6.5u
 w=8u
 ng=16
 m=1
@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 1220 180 0 0 {name=l82 lab=D3}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=l83 lab=IBIAS}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=M22
-l=13u
+l=6.5u
 w=16u
 ng=32
 m=1
@@ -351,8 +351,9 @@ C {devices/lab_pin.sym} 1220 370 0 0 {name=l105 lab=FY}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l106 lab=D4}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l107 lab=TRIM4}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l108 lab=VSS}
+T {a set bit adds to FY, toward fail} 1240 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M28
-l=13u
+l=6.5u
 w=15.5u
 ng=31
 m=1
@@ -363,7 +364,7 @@ C {devices/lab_pin.sym} 1620 370 0 0 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 1620 430 0 0 {name=l110 lab=FX}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l111 lab=IBIAS}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l112 lab=VDD}
-T {31 half-LSB fingers, the half-LSB offset} 1640 390 0 0 0.2 0.2 {}
+T {15.5 steps on FX centre the codes half a step toward fail} 1640 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 650 0 0 {name=M30
 l=0.13u
 w=2u
@@ -401,8 +402,8 @@ C {devices/lab_pin.sym} 820 680 0 0 {name=l122 lab=LTAIL}
 C {devices/lab_pin.sym} 780 650 0 0 {name=l123 lab=CLKB}
 C {devices/lab_pin.sym} 820 650 0 0 {name=l124 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 650 0 0 {name=M33
-l=0.25u
-w=1.5u
+l=0.4u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -414,8 +415,8 @@ C {devices/lab_pin.sym} 1180 650 0 0 {name=l127 lab=X}
 C {devices/lab_pin.sym} 1220 650 0 0 {name=l128 lab=VDD}
 T {small, its offset is divided by the preamp gain} 1240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 650 0 0 {name=M34
-l=0.25u
-w=1.5u
+l=0.4u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -717,7 +718,7 @@ C {devices/lab_pin.sym} 1180 1900 0 0 {name=l227 lab=QB}
 C {devices/lab_pin.sym} 1220 1900 0 0 {name=l228 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 2150 0 0 {name=R1
 w=0.5e-6
-l=56e-6
+l=18e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -729,7 +730,7 @@ C {devices/lab_pin.sym} 0 2180 0 0 {name=l230 lab=CM}
 T {sets the gain with the load} 20 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 2150 0 0 {name=R2
 w=0.5e-6
-l=56e-6
+l=18e-6
 model=rppd
 body=VSS
 spiceprefix=X

@@ -97,6 +97,70 @@ and 104 kohm loads give 19 at tt.
 **Offset 0.355 mV sigma.** Larger input devices and loads bring it to 0.284 mV (10 samples). A larger latch
 input was tried and reverted: its kickback shifted the trip point by -0.3 mV.
 
+**The preamplifier settled in 26 ns.** The 300u/2.5u pairs and 104 kohm loads above gave a time constant of
+about 26 ns, so a decision taken half a cycle after a trim step still saw the previous code (design review,
+findings 17 and 25). The cell was redesigned around the trim: the trim DAC takes the offset, so the pairs no
+longer need to be large, and the preamplifier must settle with a time constant of 1.5 ns or less.
+
+**NMOS loads on the common mode could not give a gain of 10.** A first cut kept the double pair into NMOS
+loads whose gates sit on the common mode, with shorter devices. Each output node carries the drains of two
+input devices, and with the lv devices' Early voltage of a few volts the output resistance alone held the gain
+to 9 to 13, and to 4 or 5 at a time constant near 1 ns (AC probe of the preamplifier at tt, ss_cold and
+ff_hot). The preamplifier is now a folded cascode. The pairs drain into NMOS sinks at about 0.2 V, and NMOS
+cascodes carry the signal to X and Y, which see only the cascode, a PMOS load whose gate is on the common
+mode, an rppd to the common-mode node and the small StrongARM input.
+
+**The first folded cascode gave a gain of 7 at 1.7 ns.** Its cascodes carried 10 to 30 uA, so the fold nodes,
+which hold the input drains' capacitance, had a pole close to the output's (AC probe at tt). The pairs now run
+near weak inversion at 60 uA a device (96u/0.25u), each cascode carries about 80 uA, and the load resistor
+sets a gain of 12 to 14 at 1.1 to 1.35 ns (comparator bench at each corner).
+
+**The trim step was 0.32 mV at tt.** The DAC's half-LSB fingers were sized for the first, smaller tails
+(comparator bench at tt). The fingers mirror IBIAS like the tails, so with the pairs near weak inversion the
+input-referred step roughly follows kT/q. With the final pairs and 0.5u/6.5u fingers it is 0.17, 0.21 and 0.26
+mV at ss_cold, tt and ff_hot, and 32 steps span 5.4 mV at ss_cold, where the range is smallest. The code
+sources feed the fold node FY and a fixed source of 15.5 steps feeds FX, which puts the half-LSB offset in the
+DAC itself.
+
+**The comparator's own offset was about 2 mV sigma.** In the first mismatch run (comparator bench, 10 samples
+at tt) the mid-scale trip point spread from -5 to +3 mV, twice the detector pairs' offset that the trim is
+sized for. A DC probe of the preamplifier alone, with mismatch in one group of devices at a time, put about as
+much on the input pairs, the loads and the cascodes, and less on the sinks. The kit's 2 nm length mismatch is
+absolute, so the 0.25 um pairs and 0.3 um cascodes lost as much to it as to their threshold mismatch, and a
+cascode's threshold mismatch moves its fold node against the pairs' output conductance. The pairs are now
+384u/0.5u, the cascodes 40u/0.6u and the loads 24u/0.6u. To keep the speed, the tails went to 240 uA and the
+load resistor down to about 9 kohm, and the StrongARM's input pair grew to 3u/0.4u, since its offset is
+divided by a gain of only 10 to 13. The preamplifier is now at 0.65 mV sigma (DC probe, 40 samples), of which
+the loads take 0.36 mV, the pairs 0.29 mV, the cascodes 0.20 mV and the sinks 0.16 mV (30 samples each), and
+the whole comparator at 1.0 mV sigma (comparator bench, 10 samples at tt). That is still as large as the
+detector pairs' offset. If the comparator's part is the same at every corner, the trim still spans 4 sigma of
+the two together, because its step follows temperature: 8.2 mV against 6.2 mV at ff_hot, 6.6 against 5.6 mV at
+tt, and only just at ss_cold, 5.4 against 5.1 mV. The pairs' input capacitance is now about 0.96 pF a pin,
+which the detector followers (about 1 kohm) and the divider tap (about 1.8 kohm) drive in 1 to 2 ns, an
+estimate from their netlists. A further halving of the offset would need about four times the area in the
+loads and cascodes, which the 1.5 ns time constant does not leave room for.
+
+**The power threshold fell to 2.3 mV at ff_hot.** With the new preamplifier, the rhigh threshold resistor
+(-2300 ppm/K, and low at bcs) put the power trip point at 5.1, 3.6 and 2.3 mV at ss_cold, tt and ff_hot, under
+the 2.5 mV floor at ff_hot (comparator bench). The forward readings fall with temperature, about 14 mV at tt
+nominal and a tenth of that with the LO 10 dB low, so a threshold that falls faster than they do moves toward
+the low LO's reading. The threshold resistor is now an rppd of about 500 ohm, nearly flat in temperature, and
+the trip point is 5.5, 5.1 and 4.7 mV. The readings' midpoint would be about 7.7 mV at tt, but the row caps
+the trip point at 6 mV, so we sit near that cap with some room for the res corners. The power instance has no
+trim, so its own offset (0.94 mV sigma in the 10 samples above) adds to the forward pair's. At tt the trip
+point sits about 3.7 mV above a 10 dB low LO's reading, about 2.7 sigma of the two together, short of the
+three sigmas that the plan asks for.
+
+**A latch that powered up as a pass.** The old cell's SR latch relied on an .ic, which the sign-off drops
+(design review, finding 18). The Q gate is now an AOI with a CLR input, so a clear sets OUT to 0, and a
+StrongARM that never regenerates leaves both of its skewed inverters high and the latch as it was, a fail
+after a clear. The cell has no .ic.
+
+**The bench took 75 CPU seconds.** Its transients were given a 20 ps first argument, which ngspice also takes
+as the maximum step. The bench now steps at most 0.5 ns, uses KLU, finds the trim steps from DC sweeps of the
+preamplifier's zero crossing, and bisects the decision trip points within 1.5 mV of those crossings, in 21 to
+30 CPU seconds a corner.
+
 ## Sequencer
 
 **The first START after reset was lost.** With the START synchroniser reset to ones, a START in the first
