@@ -66,6 +66,7 @@ xload_pw pwr_ok_buf pwr_ok vdd_logic 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(rl_ok) v(pwr_ok) v(xrl.x) v(xrl.y) v(xpw.x) v(xpw.y) v(rev_out) v(rev_out_s) v(vdd_rl) v(vth_p) v(vth_n)
++ i(vrl)
 
 * first transient: one decision, the settling step, alternating inputs and the clear
 alter vab dc = -1m
@@ -111,7 +112,11 @@ let cleared_fails = (out_cleared lt half) and (out_cleared gt -0.5) and (out_pre
 * the power threshold at rest
 let threshold = (v(vth_p) - v(vth_n)) * 1000
 meas tran vth_mv find threshold at=30n
-print tau_ns pre_gain alternating_errors kick_mv cleared_fails vth_mv
+
+* supply current over eight whole cycles of firing, the 10 uA bias included
+meas tran idd_avg avg i(vrl) from=45n to=125n
+let idd_ua = -idd_avg * 1e6
+print tau_ns pre_gain alternating_errors kick_mv cleared_fails vth_mv idd_ua
 destroy all
 
 * trim steps: where X - Y crosses zero with CLK low, at five codes. The latch's own offset is
