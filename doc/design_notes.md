@@ -141,15 +141,16 @@ estimate from their netlists. A further halving of the offset would need about f
 loads and cascodes, which the 1.5 ns time constant does not leave room for.
 
 **A step on B moves the A inputs behind 20 kohm.** Not fixed. A step of the B pair moves the fold nodes by
-about 2 mV, and the input pairs' gate-drain capacitance carries about a tenth of that onto the A gates. Behind
+about 3 mV, and the input pairs' gate-drain capacitance carries about a tenth of that onto the A gates. Behind
 the 20 kohm and 130 fF that the comparator bench gives the A inputs, with the pairs' 0.96 pF, that disturbance
-(0.24 to 0.29 mV against the 2 mV step) decays with about 20 ns, so X - Y is only 85 to 87% of the way 5 ns
-after a step and 91 to 92% after 20 ns (step probe with the bench's source at each corner). The bench's gain
-and time constant carry it: its gain is 8% below a probe with stiff inputs. A trim step reaches the fold nodes
-the same way, so a search behind 20 kohm sees about 15% of a large code change late. The detector outputs that
-drive these pins are emitter followers of about 1 kohm and a divider tap of about 1.8 kohm (estimates from
-their netlists), which would settle the disturbance in 1 to 2 ns, but that has not been simulated here.
-Smaller pairs or stronger cascodes would cut it, at the cost of offset or of the output node's capacitance.
+(0.24 to 0.29 mV, against an input step of 2 mV) decays with about 20 ns, so X - Y is only 85 to 87% of the
+way 5 ns after a step and 91 to 92% after 20 ns (step probe with the bench's source at each corner). The
+bench's gain and time constant carry it: its gain is 8% below a probe with stiff inputs. A trim step reaches
+the fold nodes the same way, so a search behind 20 kohm sees about 15% of a large code change late. The
+detector outputs that drive these pins are emitter followers of about 1 kohm and a divider tap of about 1.8
+kohm (estimates from their netlists), which would settle the disturbance in 1 to 2 ns, but that has not been
+simulated here. Smaller pairs or stronger cascodes would cut it, at the cost of offset or of the output node's
+capacitance.
 
 **The power threshold fell to 2.3 mV at ff_hot.** With the new preamplifier, the rhigh threshold resistor
 (-2300 ppm/K, and low at bcs) put the power trip point at 5.1, 3.6 and 2.3 mV at ss_cold, tt and ff_hot, under
