@@ -232,8 +232,8 @@ C {devices/lab_pin.sym} 1620 -100 0 0 {name=l68 lab=VSS}
 T {long, sets the fold nodes near 0.2 V} 1640 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M18
 l=6.5u
-w=1u
-ng=2
+w=0.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -242,11 +242,11 @@ C {devices/lab_pin.sym} 20 120 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l70 lab=D0}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l71 lab=IBIAS}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l72 lab=VDD}
-T {two half-LSB fingers} 40 140 0 0 0.2 0.2 {}
+T {one finger is half a step} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=M19
 l=6.5u
-w=2u
-ng=4
+w=1u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -257,8 +257,8 @@ C {devices/lab_pin.sym} 380 150 0 0 {name=l75 lab=IBIAS}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 150 0 0 {name=M20
 l=6.5u
-w=4u
-ng=8
+w=2u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -269,8 +269,8 @@ C {devices/lab_pin.sym} 780 150 0 0 {name=l79 lab=IBIAS}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l80 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=M21
 l=6.5u
-w=8u
-ng=16
+w=4u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -281,8 +281,8 @@ C {devices/lab_pin.sym} 1180 150 0 0 {name=l83 lab=IBIAS}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=M22
 l=6.5u
-w=16u
-ng=32
+w=8u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -352,20 +352,188 @@ C {devices/lab_pin.sym} 1220 430 0 0 {name=l106 lab=D4}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l107 lab=TRIM4}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l108 lab=VSS}
 T {a set bit adds to FY, toward fail} 1240 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=M28
-l=6.5u
-w=15.5u
-ng=31
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M59
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l109 lab=FX}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l110 lab=D0}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l111 lab=TRIMB0}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l112 lab=VSS}
+T {both paths sit at a fold node, so a code step barely moves D} 1640 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M60
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l113 lab=FX}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l114 lab=D1}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l115 lab=TRIMB1}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=M61
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 620 0 0 {name=l117 lab=FX}
+C {devices/lab_pin.sym} 20 680 0 0 {name=l118 lab=D2}
+C {devices/lab_pin.sym} -20 650 0 0 {name=l119 lab=TRIMB2}
+C {devices/lab_pin.sym} 20 650 0 0 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 650 0 0 {name=M62
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 620 0 0 {name=l121 lab=FX}
+C {devices/lab_pin.sym} 420 680 0 0 {name=l122 lab=D3}
+C {devices/lab_pin.sym} 380 650 0 0 {name=l123 lab=TRIMB3}
+C {devices/lab_pin.sym} 420 650 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 650 0 0 {name=M63
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 620 0 0 {name=l125 lab=FX}
+C {devices/lab_pin.sym} 820 680 0 0 {name=l126 lab=D4}
+C {devices/lab_pin.sym} 780 650 0 0 {name=l127 lab=TRIMB4}
+C {devices/lab_pin.sym} 820 650 0 0 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 650 0 0 {name=M64
+l=0.13u
+w=0.5u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l109 lab=VDD}
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l110 lab=FX}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l111 lab=IBIAS}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l112 lab=VDD}
-T {15.5 steps on FX centre the codes half a step toward fail} 1640 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 650 0 0 {name=M30
+C {devices/lab_pin.sym} 1220 620 0 0 {name=l129 lab=VDD}
+C {devices/lab_pin.sym} 1220 680 0 0 {name=l130 lab=TRIMB0}
+C {devices/lab_pin.sym} 1180 650 0 0 {name=l131 lab=TRIM0}
+C {devices/lab_pin.sym} 1220 650 0 0 {name=l132 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 650 0 0 {name=M65
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 620 0 0 {name=l133 lab=TRIMB0}
+C {devices/lab_pin.sym} 1620 680 0 0 {name=l134 lab=VSS}
+C {devices/lab_pin.sym} 1580 650 0 0 {name=l135 lab=TRIM0}
+C {devices/lab_pin.sym} 1620 650 0 0 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 650 0 0 {name=M66
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 620 0 0 {name=l137 lab=VDD}
+C {devices/lab_pin.sym} 2020 680 0 0 {name=l138 lab=TRIMB1}
+C {devices/lab_pin.sym} 1980 650 0 0 {name=l139 lab=TRIM1}
+C {devices/lab_pin.sym} 2020 650 0 0 {name=l140 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M67
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l141 lab=TRIMB1}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l142 lab=VSS}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l143 lab=TRIM1}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=M68
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l145 lab=VDD}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l146 lab=TRIMB2}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l147 lab=TRIM2}
+C {devices/lab_pin.sym} 420 900 0 0 {name=l148 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=M69
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l149 lab=TRIMB2}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l150 lab=VSS}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l151 lab=TRIM2}
+C {devices/lab_pin.sym} 820 900 0 0 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M70
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l153 lab=VDD}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l154 lab=TRIMB3}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l155 lab=TRIM3}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l156 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M71
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 870 0 0 {name=l157 lab=TRIMB3}
+C {devices/lab_pin.sym} 1620 930 0 0 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l159 lab=TRIM3}
+C {devices/lab_pin.sym} 1620 900 0 0 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=M72
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l161 lab=VDD}
+C {devices/lab_pin.sym} 2020 930 0 0 {name=l162 lab=TRIMB4}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l163 lab=TRIM4}
+C {devices/lab_pin.sym} 2020 900 0 0 {name=l164 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1150 0 0 {name=M73
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1120 0 0 {name=l165 lab=TRIMB4}
+C {devices/lab_pin.sym} 20 1180 0 0 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} -20 1150 0 0 {name=l167 lab=TRIM4}
+C {devices/lab_pin.sym} 20 1150 0 0 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M30
 l=0.13u
 w=2u
 ng=1
@@ -373,11 +541,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 620 0 0 {name=l113 lab=VDD}
-C {devices/lab_pin.sym} 20 680 0 0 {name=l114 lab=CLKB}
-C {devices/lab_pin.sym} -20 650 0 0 {name=l115 lab=CLK}
-C {devices/lab_pin.sym} 20 650 0 0 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 650 0 0 {name=M31
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l169 lab=VDD}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l170 lab=CLKB}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l171 lab=CLK}
+C {devices/lab_pin.sym} 20 1400 0 0 {name=l172 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M31
 l=0.13u
 w=1u
 ng=1
@@ -385,11 +553,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 620 0 0 {name=l117 lab=CLKB}
-C {devices/lab_pin.sym} 420 680 0 0 {name=l118 lab=VSS}
-C {devices/lab_pin.sym} 380 650 0 0 {name=l119 lab=CLK}
-C {devices/lab_pin.sym} 420 650 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 650 0 0 {name=M32
+C {devices/lab_pin.sym} 420 1370 0 0 {name=l173 lab=CLKB}
+C {devices/lab_pin.sym} 420 1430 0 0 {name=l174 lab=VSS}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l175 lab=CLK}
+C {devices/lab_pin.sym} 420 1400 0 0 {name=l176 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=M32
 l=0.13u
 w=4u
 ng=1
@@ -397,11 +565,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 620 0 0 {name=l121 lab=VDD}
-C {devices/lab_pin.sym} 820 680 0 0 {name=l122 lab=LTAIL}
-C {devices/lab_pin.sym} 780 650 0 0 {name=l123 lab=CLKB}
-C {devices/lab_pin.sym} 820 650 0 0 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 650 0 0 {name=M33
+C {devices/lab_pin.sym} 820 1370 0 0 {name=l177 lab=VDD}
+C {devices/lab_pin.sym} 820 1430 0 0 {name=l178 lab=LTAIL}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l179 lab=CLKB}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=l180 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=M33
 l=0.4u
 w=3u
 ng=1
@@ -409,12 +577,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 620 0 0 {name=l125 lab=LTAIL}
-C {devices/lab_pin.sym} 1220 680 0 0 {name=l126 lab=P1}
-C {devices/lab_pin.sym} 1180 650 0 0 {name=l127 lab=X}
-C {devices/lab_pin.sym} 1220 650 0 0 {name=l128 lab=VDD}
-T {small, its offset is divided by the preamp gain} 1240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 650 0 0 {name=M34
+C {devices/lab_pin.sym} 1220 1370 0 0 {name=l181 lab=LTAIL}
+C {devices/lab_pin.sym} 1220 1430 0 0 {name=l182 lab=P1}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=l183 lab=X}
+C {devices/lab_pin.sym} 1220 1400 0 0 {name=l184 lab=VDD}
+T {small, its offset is divided by the preamp gain} 1240 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=M34
 l=0.4u
 w=3u
 ng=1
@@ -422,11 +590,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 620 0 0 {name=l129 lab=LTAIL}
-C {devices/lab_pin.sym} 1620 680 0 0 {name=l130 lab=P2}
-C {devices/lab_pin.sym} 1580 650 0 0 {name=l131 lab=Y}
-C {devices/lab_pin.sym} 1620 650 0 0 {name=l132 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 650 0 0 {name=M35
+C {devices/lab_pin.sym} 1620 1370 0 0 {name=l185 lab=LTAIL}
+C {devices/lab_pin.sym} 1620 1430 0 0 {name=l186 lab=P2}
+C {devices/lab_pin.sym} 1580 1400 0 0 {name=l187 lab=Y}
+C {devices/lab_pin.sym} 1620 1400 0 0 {name=l188 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=M35
 l=0.13u
 w=2u
 ng=1
@@ -434,11 +602,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 620 0 0 {name=l133 lab=P1}
-C {devices/lab_pin.sym} 2020 680 0 0 {name=l134 lab=OP}
-C {devices/lab_pin.sym} 1980 650 0 0 {name=l135 lab=ON}
-C {devices/lab_pin.sym} 2020 650 0 0 {name=l136 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M36
+C {devices/lab_pin.sym} 2020 1370 0 0 {name=l189 lab=P1}
+C {devices/lab_pin.sym} 2020 1430 0 0 {name=l190 lab=OP}
+C {devices/lab_pin.sym} 1980 1400 0 0 {name=l191 lab=ON}
+C {devices/lab_pin.sym} 2020 1400 0 0 {name=l192 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1650 0 0 {name=M36
 l=0.13u
 w=2u
 ng=1
@@ -446,11 +614,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 870 0 0 {name=l137 lab=P2}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l138 lab=ON}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l139 lab=OP}
-C {devices/lab_pin.sym} 20 900 0 0 {name=l140 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M37
+C {devices/lab_pin.sym} 20 1620 0 0 {name=l193 lab=P2}
+C {devices/lab_pin.sym} 20 1680 0 0 {name=l194 lab=ON}
+C {devices/lab_pin.sym} -20 1650 0 0 {name=l195 lab=OP}
+C {devices/lab_pin.sym} 20 1650 0 0 {name=l196 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1650 0 0 {name=M37
 l=0.13u
 w=1u
 ng=1
@@ -458,11 +626,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 870 0 0 {name=l141 lab=OP}
-C {devices/lab_pin.sym} 420 930 0 0 {name=l142 lab=VSS}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l143 lab=ON}
-C {devices/lab_pin.sym} 420 900 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=M38
+C {devices/lab_pin.sym} 420 1620 0 0 {name=l197 lab=OP}
+C {devices/lab_pin.sym} 420 1680 0 0 {name=l198 lab=VSS}
+C {devices/lab_pin.sym} 380 1650 0 0 {name=l199 lab=ON}
+C {devices/lab_pin.sym} 420 1650 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1650 0 0 {name=M38
 l=0.13u
 w=1u
 ng=1
@@ -470,11 +638,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 870 0 0 {name=l145 lab=ON}
-C {devices/lab_pin.sym} 820 930 0 0 {name=l146 lab=VSS}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l147 lab=OP}
-C {devices/lab_pin.sym} 820 900 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=M39
+C {devices/lab_pin.sym} 820 1620 0 0 {name=l201 lab=ON}
+C {devices/lab_pin.sym} 820 1680 0 0 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} 780 1650 0 0 {name=l203 lab=OP}
+C {devices/lab_pin.sym} 820 1650 0 0 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1650 0 0 {name=M39
 l=0.13u
 w=0.5u
 ng=1
@@ -482,11 +650,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 870 0 0 {name=l149 lab=P1}
-C {devices/lab_pin.sym} 1220 930 0 0 {name=l150 lab=VSS}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l151 lab=CLKB}
-C {devices/lab_pin.sym} 1220 900 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=M40
+C {devices/lab_pin.sym} 1220 1620 0 0 {name=l205 lab=P1}
+C {devices/lab_pin.sym} 1220 1680 0 0 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 1180 1650 0 0 {name=l207 lab=CLKB}
+C {devices/lab_pin.sym} 1220 1650 0 0 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1650 0 0 {name=M40
 l=0.13u
 w=0.5u
 ng=1
@@ -494,11 +662,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 870 0 0 {name=l153 lab=P2}
-C {devices/lab_pin.sym} 1620 930 0 0 {name=l154 lab=VSS}
-C {devices/lab_pin.sym} 1580 900 0 0 {name=l155 lab=CLKB}
-C {devices/lab_pin.sym} 1620 900 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=M41
+C {devices/lab_pin.sym} 1620 1620 0 0 {name=l209 lab=P2}
+C {devices/lab_pin.sym} 1620 1680 0 0 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 1580 1650 0 0 {name=l211 lab=CLKB}
+C {devices/lab_pin.sym} 1620 1650 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1650 0 0 {name=M41
 l=0.13u
 w=0.5u
 ng=1
@@ -506,11 +674,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 870 0 0 {name=l157 lab=OP}
-C {devices/lab_pin.sym} 2020 930 0 0 {name=l158 lab=VSS}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l159 lab=CLKB}
-C {devices/lab_pin.sym} 2020 900 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1150 0 0 {name=M42
+C {devices/lab_pin.sym} 2020 1620 0 0 {name=l213 lab=OP}
+C {devices/lab_pin.sym} 2020 1680 0 0 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} 1980 1650 0 0 {name=l215 lab=CLKB}
+C {devices/lab_pin.sym} 2020 1650 0 0 {name=l216 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=M42
 l=0.13u
 w=0.5u
 ng=1
@@ -518,11 +686,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1120 0 0 {name=l161 lab=ON}
-C {devices/lab_pin.sym} 20 1180 0 0 {name=l162 lab=VSS}
-C {devices/lab_pin.sym} -20 1150 0 0 {name=l163 lab=CLKB}
-C {devices/lab_pin.sym} 20 1150 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=M43
+C {devices/lab_pin.sym} 20 1870 0 0 {name=l217 lab=ON}
+C {devices/lab_pin.sym} 20 1930 0 0 {name=l218 lab=VSS}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l219 lab=CLKB}
+C {devices/lab_pin.sym} 20 1900 0 0 {name=l220 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2150 0 0 {name=M43
 l=0.13u
 w=1u
 ng=1
@@ -530,11 +698,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1370 0 0 {name=l165 lab=VDD}
-C {devices/lab_pin.sym} 20 1430 0 0 {name=l166 lab=OPB}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l167 lab=OP}
-C {devices/lab_pin.sym} 20 1400 0 0 {name=l168 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M44
+C {devices/lab_pin.sym} 20 2120 0 0 {name=l221 lab=VDD}
+C {devices/lab_pin.sym} 20 2180 0 0 {name=l222 lab=OPB}
+C {devices/lab_pin.sym} -20 2150 0 0 {name=l223 lab=OP}
+C {devices/lab_pin.sym} 20 2150 0 0 {name=l224 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2150 0 0 {name=M44
 l=0.5u
 w=0.3u
 ng=1
@@ -542,12 +710,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 1370 0 0 {name=l169 lab=OPB}
-C {devices/lab_pin.sym} 420 1430 0 0 {name=l170 lab=VSS}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l171 lab=OP}
-C {devices/lab_pin.sym} 420 1400 0 0 {name=l172 lab=VSS}
-T {weak nmos lifts the threshold} 440 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1400 0 0 {name=M45
+C {devices/lab_pin.sym} 420 2120 0 0 {name=l225 lab=OPB}
+C {devices/lab_pin.sym} 420 2180 0 0 {name=l226 lab=VSS}
+C {devices/lab_pin.sym} 380 2150 0 0 {name=l227 lab=OP}
+C {devices/lab_pin.sym} 420 2150 0 0 {name=l228 lab=VSS}
+T {weak nmos lifts the threshold} 440 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2150 0 0 {name=M45
 l=0.13u
 w=1u
 ng=1
@@ -555,11 +723,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1370 0 0 {name=l173 lab=VDD}
-C {devices/lab_pin.sym} 820 1430 0 0 {name=l174 lab=ONB}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l175 lab=ON}
-C {devices/lab_pin.sym} 820 1400 0 0 {name=l176 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=M46
+C {devices/lab_pin.sym} 820 2120 0 0 {name=l229 lab=VDD}
+C {devices/lab_pin.sym} 820 2180 0 0 {name=l230 lab=ONB}
+C {devices/lab_pin.sym} 780 2150 0 0 {name=l231 lab=ON}
+C {devices/lab_pin.sym} 820 2150 0 0 {name=l232 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2150 0 0 {name=M46
 l=0.5u
 w=0.3u
 ng=1
@@ -567,11 +735,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 1370 0 0 {name=l177 lab=ONB}
-C {devices/lab_pin.sym} 1220 1430 0 0 {name=l178 lab=VSS}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l179 lab=ON}
-C {devices/lab_pin.sym} 1220 1400 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=M47
+C {devices/lab_pin.sym} 1220 2120 0 0 {name=l233 lab=ONB}
+C {devices/lab_pin.sym} 1220 2180 0 0 {name=l234 lab=VSS}
+C {devices/lab_pin.sym} 1180 2150 0 0 {name=l235 lab=ON}
+C {devices/lab_pin.sym} 1220 2150 0 0 {name=l236 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2150 0 0 {name=M47
 l=0.13u
 w=2u
 ng=1
@@ -579,11 +747,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 1370 0 0 {name=l181 lab=VDD}
-C {devices/lab_pin.sym} 1620 1430 0 0 {name=l182 lab=QP}
-C {devices/lab_pin.sym} 1580 1400 0 0 {name=l183 lab=CLR}
-C {devices/lab_pin.sym} 1620 1400 0 0 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1400 0 0 {name=M48
+C {devices/lab_pin.sym} 1620 2120 0 0 {name=l237 lab=VDD}
+C {devices/lab_pin.sym} 1620 2180 0 0 {name=l238 lab=QP}
+C {devices/lab_pin.sym} 1580 2150 0 0 {name=l239 lab=CLR}
+C {devices/lab_pin.sym} 1620 2150 0 0 {name=l240 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2150 0 0 {name=M48
 l=0.13u
 w=2u
 ng=1
@@ -591,11 +759,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 1370 0 0 {name=l185 lab=QP}
-C {devices/lab_pin.sym} 2020 1430 0 0 {name=l186 lab=Q}
-C {devices/lab_pin.sym} 1980 1400 0 0 {name=l187 lab=ONB}
-C {devices/lab_pin.sym} 2020 1400 0 0 {name=l188 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1650 0 0 {name=M49
+C {devices/lab_pin.sym} 2020 2120 0 0 {name=l241 lab=QP}
+C {devices/lab_pin.sym} 2020 2180 0 0 {name=l242 lab=Q}
+C {devices/lab_pin.sym} 1980 2150 0 0 {name=l243 lab=ONB}
+C {devices/lab_pin.sym} 2020 2150 0 0 {name=l244 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=M49
 l=0.13u
 w=2u
 ng=1
@@ -603,11 +771,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1620 0 0 {name=l189 lab=QP}
-C {devices/lab_pin.sym} 20 1680 0 0 {name=l190 lab=Q}
-C {devices/lab_pin.sym} -20 1650 0 0 {name=l191 lab=QB}
-C {devices/lab_pin.sym} 20 1650 0 0 {name=l192 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1650 0 0 {name=M50
+C {devices/lab_pin.sym} 20 2370 0 0 {name=l245 lab=QP}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l246 lab=Q}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l247 lab=QB}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=l248 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=M50
 l=0.13u
 w=1u
 ng=1
@@ -615,11 +783,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 1620 0 0 {name=l193 lab=Q}
-C {devices/lab_pin.sym} 420 1680 0 0 {name=l194 lab=N1}
-C {devices/lab_pin.sym} 380 1650 0 0 {name=l195 lab=ONB}
-C {devices/lab_pin.sym} 420 1650 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1650 0 0 {name=M51
+C {devices/lab_pin.sym} 420 2370 0 0 {name=l249 lab=Q}
+C {devices/lab_pin.sym} 420 2430 0 0 {name=l250 lab=N1}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l251 lab=ONB}
+C {devices/lab_pin.sym} 420 2400 0 0 {name=l252 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=M51
 l=0.13u
 w=1u
 ng=1
@@ -627,11 +795,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1620 0 0 {name=l197 lab=N1}
-C {devices/lab_pin.sym} 820 1680 0 0 {name=l198 lab=VSS}
-C {devices/lab_pin.sym} 780 1650 0 0 {name=l199 lab=QB}
-C {devices/lab_pin.sym} 820 1650 0 0 {name=l200 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1650 0 0 {name=M52
+C {devices/lab_pin.sym} 820 2370 0 0 {name=l253 lab=N1}
+C {devices/lab_pin.sym} 820 2430 0 0 {name=l254 lab=VSS}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=l255 lab=QB}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l256 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=M52
 l=0.13u
 w=1u
 ng=1
@@ -639,12 +807,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 1620 0 0 {name=l201 lab=Q}
-C {devices/lab_pin.sym} 1220 1680 0 0 {name=l202 lab=VSS}
-C {devices/lab_pin.sym} 1180 1650 0 0 {name=l203 lab=CLR}
-C {devices/lab_pin.sym} 1220 1650 0 0 {name=l204 lab=VSS}
-T {clear pulls Q low, so OUT reads fail} 1240 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1650 0 0 {name=M53
+C {devices/lab_pin.sym} 1220 2370 0 0 {name=l257 lab=Q}
+C {devices/lab_pin.sym} 1220 2430 0 0 {name=l258 lab=VSS}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=l259 lab=CLR}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=l260 lab=VSS}
+T {clear pulls Q low, so OUT reads fail} 1240 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=M53
 l=0.13u
 w=1u
 ng=1
@@ -652,11 +820,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 1620 0 0 {name=l205 lab=VDD}
-C {devices/lab_pin.sym} 1620 1680 0 0 {name=l206 lab=QB}
-C {devices/lab_pin.sym} 1580 1650 0 0 {name=l207 lab=OPB}
-C {devices/lab_pin.sym} 1620 1650 0 0 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1650 0 0 {name=M54
+C {devices/lab_pin.sym} 1620 2370 0 0 {name=l261 lab=VDD}
+C {devices/lab_pin.sym} 1620 2430 0 0 {name=l262 lab=QB}
+C {devices/lab_pin.sym} 1580 2400 0 0 {name=l263 lab=OPB}
+C {devices/lab_pin.sym} 1620 2400 0 0 {name=l264 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=M54
 l=0.13u
 w=1u
 ng=1
@@ -664,11 +832,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 1620 0 0 {name=l209 lab=VDD}
-C {devices/lab_pin.sym} 2020 1680 0 0 {name=l210 lab=QB}
-C {devices/lab_pin.sym} 1980 1650 0 0 {name=l211 lab=Q}
-C {devices/lab_pin.sym} 2020 1650 0 0 {name=l212 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=M55
+C {devices/lab_pin.sym} 2020 2370 0 0 {name=l265 lab=VDD}
+C {devices/lab_pin.sym} 2020 2430 0 0 {name=l266 lab=QB}
+C {devices/lab_pin.sym} 1980 2400 0 0 {name=l267 lab=Q}
+C {devices/lab_pin.sym} 2020 2400 0 0 {name=l268 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2650 0 0 {name=M55
 l=0.13u
 w=1u
 ng=1
@@ -676,11 +844,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1870 0 0 {name=l213 lab=QB}
-C {devices/lab_pin.sym} 20 1930 0 0 {name=l214 lab=N2}
-C {devices/lab_pin.sym} -20 1900 0 0 {name=l215 lab=OPB}
-C {devices/lab_pin.sym} 20 1900 0 0 {name=l216 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1900 0 0 {name=M56
+C {devices/lab_pin.sym} 20 2620 0 0 {name=l269 lab=QB}
+C {devices/lab_pin.sym} 20 2680 0 0 {name=l270 lab=N2}
+C {devices/lab_pin.sym} -20 2650 0 0 {name=l271 lab=OPB}
+C {devices/lab_pin.sym} 20 2650 0 0 {name=l272 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2650 0 0 {name=M56
 l=0.13u
 w=1u
 ng=1
@@ -688,11 +856,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 1870 0 0 {name=l217 lab=N2}
-C {devices/lab_pin.sym} 420 1930 0 0 {name=l218 lab=VSS}
-C {devices/lab_pin.sym} 380 1900 0 0 {name=l219 lab=Q}
-C {devices/lab_pin.sym} 420 1900 0 0 {name=l220 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1900 0 0 {name=M57
+C {devices/lab_pin.sym} 420 2620 0 0 {name=l273 lab=N2}
+C {devices/lab_pin.sym} 420 2680 0 0 {name=l274 lab=VSS}
+C {devices/lab_pin.sym} 380 2650 0 0 {name=l275 lab=Q}
+C {devices/lab_pin.sym} 420 2650 0 0 {name=l276 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2650 0 0 {name=M57
 l=0.13u
 w=2u
 ng=1
@@ -700,11 +868,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 1870 0 0 {name=l221 lab=VDD}
-C {devices/lab_pin.sym} 820 1930 0 0 {name=l222 lab=OUT}
-C {devices/lab_pin.sym} 780 1900 0 0 {name=l223 lab=QB}
-C {devices/lab_pin.sym} 820 1900 0 0 {name=l224 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1900 0 0 {name=M58
+C {devices/lab_pin.sym} 820 2620 0 0 {name=l277 lab=VDD}
+C {devices/lab_pin.sym} 820 2680 0 0 {name=l278 lab=OUT}
+C {devices/lab_pin.sym} 780 2650 0 0 {name=l279 lab=QB}
+C {devices/lab_pin.sym} 820 2650 0 0 {name=l280 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2650 0 0 {name=M58
 l=0.13u
 w=1u
 ng=1
@@ -712,11 +880,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 1870 0 0 {name=l225 lab=OUT}
-C {devices/lab_pin.sym} 1220 1930 0 0 {name=l226 lab=VSS}
-C {devices/lab_pin.sym} 1180 1900 0 0 {name=l227 lab=QB}
-C {devices/lab_pin.sym} 1220 1900 0 0 {name=l228 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 2150 0 0 {name=R1
+C {devices/lab_pin.sym} 1220 2620 0 0 {name=l281 lab=OUT}
+C {devices/lab_pin.sym} 1220 2680 0 0 {name=l282 lab=VSS}
+C {devices/lab_pin.sym} 1180 2650 0 0 {name=l283 lab=QB}
+C {devices/lab_pin.sym} 1220 2650 0 0 {name=l284 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 2900 0 0 {name=R1
 w=0.5e-6
 l=18e-6
 model=rppd
@@ -725,10 +893,10 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 0 2120 0 0 {name=l229 lab=X}
-C {devices/lab_pin.sym} 0 2180 0 0 {name=l230 lab=CM}
-T {sets the gain with the load} 20 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2150 0 0 {name=R2
+C {devices/lab_pin.sym} 0 2870 0 0 {name=l285 lab=X}
+C {devices/lab_pin.sym} 0 2930 0 0 {name=l286 lab=CM}
+T {sets the gain with the load} 20 2890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2900 0 0 {name=R2
 w=0.5e-6
 l=18e-6
 model=rppd
@@ -737,32 +905,32 @@ spiceprefix=X
 b=0
 m=1
 }
-C {devices/lab_pin.sym} 400 2120 0 0 {name=l231 lab=Y}
-C {devices/lab_pin.sym} 400 2180 0 0 {name=l232 lab=CM}
-C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l233 lab=X}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l234 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 2400 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 400 2370 0 0 {name=l235 lab=Y}
-C {devices/lab_pin.sym} 400 2430 0 0 {name=l236 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 2400 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 2370 0 0 {name=l237 lab=CM}
-C {devices/lab_pin.sym} 800 2430 0 0 {name=l238 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 2400 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 2370 0 0 {name=l239 lab=FX}
-C {devices/lab_pin.sym} 1200 2430 0 0 {name=l240 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2370 0 0 {name=l241 lab=FY}
-C {devices/lab_pin.sym} 1600 2430 0 0 {name=l242 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 2400 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 2370 0 0 {name=l243 lab=CLKB}
-C {devices/lab_pin.sym} 2000 2430 0 0 {name=l244 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 2650 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 2620 0 0 {name=l245 lab=OP}
-C {devices/lab_pin.sym} 0 2680 0 0 {name=l246 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 2650 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 400 2620 0 0 {name=l247 lab=ON}
-C {devices/lab_pin.sym} 400 2680 0 0 {name=l248 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 2650 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 800 2620 0 0 {name=l249 lab=OUT}
-C {devices/lab_pin.sym} 800 2680 0 0 {name=l250 lab=VSS}
+C {devices/lab_pin.sym} 400 2870 0 0 {name=l287 lab=Y}
+C {devices/lab_pin.sym} 400 2930 0 0 {name=l288 lab=CM}
+C {sg13g2_pr/cap_cpara.sym} 0 3150 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 0 3120 0 0 {name=l289 lab=X}
+C {devices/lab_pin.sym} 0 3180 0 0 {name=l290 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 3150 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 400 3120 0 0 {name=l291 lab=Y}
+C {devices/lab_pin.sym} 400 3180 0 0 {name=l292 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 3150 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 800 3120 0 0 {name=l293 lab=CM}
+C {devices/lab_pin.sym} 800 3180 0 0 {name=l294 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 3150 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 3120 0 0 {name=l295 lab=FX}
+C {devices/lab_pin.sym} 1200 3180 0 0 {name=l296 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 3150 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1600 3120 0 0 {name=l297 lab=FY}
+C {devices/lab_pin.sym} 1600 3180 0 0 {name=l298 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 3150 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 2000 3120 0 0 {name=l299 lab=CLKB}
+C {devices/lab_pin.sym} 2000 3180 0 0 {name=l300 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 3400 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 0 3370 0 0 {name=l301 lab=OP}
+C {devices/lab_pin.sym} 0 3430 0 0 {name=l302 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 3400 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 400 3370 0 0 {name=l303 lab=ON}
+C {devices/lab_pin.sym} 400 3430 0 0 {name=l304 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 800 3400 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 800 3370 0 0 {name=l305 lab=OUT}
+C {devices/lab_pin.sym} 800 3430 0 0 {name=l306 lab=VSS}

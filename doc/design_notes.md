@@ -118,9 +118,7 @@ sets a gain of 12 to 14 at 1.1 to 1.35 ns (comparator bench at each corner).
 **The trim step was 0.32 mV at tt.** The DAC's half-LSB fingers were sized for the first, smaller tails
 (comparator bench at tt). The fingers mirror IBIAS like the tails, so with the pairs near weak inversion the
 input-referred step roughly follows kT/q. With the final pairs and 0.5u/6.5u fingers it is 0.17, 0.21 and 0.26
-mV at ss_cold, tt and ff_hot, and 32 steps span 5.4 mV at ss_cold, where the range is smallest. The code
-sources feed the fold node FY and a fixed source of 15.5 steps feeds FX, which puts the half-LSB offset in the
-DAC itself.
+mV at ss_cold, tt and ff_hot, and 32 steps span 5.4 mV at ss_cold, where the range is smallest.
 
 **The comparator's own offset was about 2 mV sigma.** In the first mismatch run (comparator bench, 10 samples
 at tt) the mid-scale trip point spread from -5 to +3 mV, twice the detector pairs' offset that the trim is
@@ -139,6 +137,19 @@ tt, and only just at ss_cold, 5.4 against 5.1 mV. The pairs' input capacitance i
 which the detector followers (about 1 kohm) and the divider tap (about 1.8 kohm) drive in 1 to 2 ns, an
 estimate from their netlists. A further halving of the offset would need about four times the area in the
 loads and cascodes, which the 1.5 ns time constant does not leave room for.
+
+**A code step was still more than a step off 5 ns later.** The first DAC switched each bit's PMOS source on
+and off into FY, with a fixed source of 15.5 steps on FX. A source that is switched off falls into triode, and
+switching it back on moves its gate charge, and its drain's, through the shared IBIAS node and the fold node,
+which we take to be the slow part. From code 15 to 16, X - Y was 1.4 steps off 5 ns later behind 20 kohm, and
+4 steps off behind 1 kohm (trim step probe at tt). Each bit now steers its current to FY when set and to FX
+when clear, through NMOS switches driven by TRIM and by a small inverter, so the sources stay saturated and
+both paths sit at a fold node. The steering also gives the half-step offset by itself, since FY - FX is (2
+code - 31) fingers. A PMOS switch to FX, driven by TRIM alone, was tried first: it saves the inverters, but
+its path sits a threshold above the fold node, and a bit that turns off must charge that difference with its
+own current, which left 0.4 to 0.7 step of error 5 ns after a step from 16 to 8. With the inverters the error
+5 ns after a step of eight codes is 0.2 to 0.34 step with sources of 1 kohm, and 1.0 to 1.2 steps behind 20
+kohm, where the input coupling of the next entry dominates.
 
 **A step on B moves the A inputs behind 20 kohm.** Not fixed. A step of the B pair moves the fold nodes by
 about 3 mV, and the input pairs' gate-drain capacitance carries about a tenth of that onto the A gates. Behind
