@@ -130,13 +130,14 @@ cascode's threshold mismatch moves its fold node against the pairs' output condu
 load resistor down to about 9 kohm, and the StrongARM's input pair grew to 3u/0.4u, since its offset is
 divided by a gain of only 10 to 13. The preamplifier is now at 0.65 mV sigma (DC probe, 40 samples), of which
 the loads take 0.36 mV, the pairs 0.29 mV, the cascodes 0.20 mV and the sinks 0.16 mV (30 samples each), and
-the whole comparator at 1.0 mV sigma (comparator bench, 10 samples at tt). That is still as large as the
-detector pairs' offset. If the comparator's part is the same at every corner, the trim still spans 4 sigma of
-the two together, because its step follows temperature: 8.2 mV against 6.2 mV at ff_hot, 6.6 against 5.6 mV at
-tt, and only just at ss_cold, 5.4 against 5.1 mV. The pairs' input capacitance is now about 0.96 pF a pin,
-which the detector followers (about 1 kohm) and the divider tap (about 1.8 kohm) drive in 1 to 2 ns, an
-estimate from their netlists. A further halving of the offset would need about four times the area in the
-loads and cascodes, which the 1.5 ns time constant does not leave room for.
+the whole comparator at 1.1 mV sigma (comparator bench with the final DAC, 10 samples at tt, where the
+preamplifier's zero crossing alone spread by 0.93 mV). That is still as large as the detector pairs' offset.
+If the comparator's part is the same at every corner, the trim spans 4 sigma of the two together at ff_hot and
+tt, because its step follows temperature (8.2 mV against 6.6 mV, and 6.6 against 6.1 mV), but falls short at
+ss_cold (5.4 against 5.6 mV). The pairs' input capacitance is now about 0.96 pF a pin, which the detector
+followers (about 1 kohm) and the divider tap (about 1.8 kohm) drive in 1 to 2 ns, an estimate from their
+netlists. A further halving of the offset would need about four times the area in the loads and cascodes,
+which the 1.5 ns time constant does not leave room for.
 
 **A code step was still more than a step off 5 ns later.** The first DAC switched each bit's PMOS source on
 and off into FY, with a fixed source of 15.5 steps on FX. A source that is switched off falls into triode, and
@@ -170,8 +171,8 @@ nominal and a tenth of that with the LO 10 dB low, so a threshold that falls fas
 the low LO's reading. The threshold resistor is now an rppd of about 500 ohm, nearly flat in temperature, and
 the trip point is 5.5, 5.1 and 4.7 mV. The readings' midpoint would be about 7.7 mV at tt, but the row caps
 the trip point at 6 mV, so we sit near that cap with some room for the res corners. The power instance has no
-trim, so its own offset (0.94 mV sigma in the 10 samples above) adds to the forward pair's. At tt the trip
-point sits about 3.7 mV above a 10 dB low LO's reading, about 2.7 sigma of the two together, short of the
+trim, so its own offset (0.84 mV sigma in the 10 samples above) adds to the forward pair's. At tt the trip
+point sits about 3.7 mV above a 10 dB low LO's reading, about 2.8 sigma of the two together, short of the
 three sigmas that the plan asks for.
 
 **A latch that powered up as a pass.** The old cell's SR latch relied on an .ic, which the sign-off drops
