@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/fumix.toml
 BENCHES := mixer amp detector reading comparator coupler chip receive noise powercheck
 
-.PHONY: all netlist rtl check demo crossings selftest-ff-hot $(BENCHES)
+.PHONY: all netlist rtl check demo crossings selftest-ff-hot accuracy $(BENCHES)
 
 all: netlist rtl
 
@@ -40,6 +40,9 @@ demo: netlist rtl
 # long runs outside CI, each into its own folder; the README records their results
 crossings: netlist rtl
 	signoff run tests/cases/crossings.toml
+
+accuracy: netlist
+	signoff sim tests/cases/accuracy.toml accuracy --corner tt --out build/accuracy
 
 selftest-ff-hot: netlist rtl
 	signoff sim $(CONFIG) chip --corner ff_hot --samples 10 --out build/selftest-ff-hot

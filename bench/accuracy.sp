@@ -59,39 +59,99 @@ set rev_fine = "$&rev_fine"
 set if_fine = "$&if_fine"
 rusage trantime tranpoints
 
-* each bench's settings: method, reltol, step and maximum step
-foreach group chip receive mixer detector
-  reset
-  if $group eq chip
-    option method=gear reltol=1e-3
-    tran 10p 4n
-  end
-  if $group eq receive
-    option method=gear reltol=1e-3
-    tran 1p 4n 0 1p
-  end
-  if $group eq mixer
-    option method=gear reltol=1e-4
-    tran 1p 4n 0 1p
-  end
-  if $group eq detector
-    option method=trap reltol=1e-4
-    tran 1p 4n
-  end
-  rusage trantime tranpoints
-  let fwd = v(fwd_ref) - v(fwd_out)
-  let rev = v(rev_ref) - v(rev_out)
-  let bbc = v(bb)*cos(wif*time)
-  let bbs = v(bb)*sin(wif*time)
-  meas tran fwd_run avg fwd from=3n to=4n
-  meas tran rev_run avg rev from=3n to=4n
-  meas tran bbc_run integ bbc from=3n to=4n
-  meas tran bbs_run integ bbs from=3n to=4n
-  let fwd_error_pct = 100*(fwd_run/$fwd_fine - 1)
-  let rev_error_pct = 100*(rev_run/$rev_fine - 1)
-  let if_error_db = 20*log10(sqrt(bbc_run^2 + bbs_run^2)/$if_fine)
-  echo "$group:"
-  print fwd_error_pct rev_error_pct if_error_db
-end
+* chip and power check: trap, steps by the error bound, 100 ps at most
+reset
+option method=trap reltol=1e-3 chgtol=1e-14
+tran 100p 4n
+let wif = 2*pi*200e6
+let fwd = v(fwd_ref) - v(fwd_out)
+let rev = v(rev_ref) - v(rev_out)
+let bbc = v(bb)*cos(wif*time)
+let bbs = v(bb)*sin(wif*time)
+meas tran fwd_chip avg fwd from=3n to=4n
+meas tran rev_chip avg rev from=3n to=4n
+meas tran bbc_chip integ bbc from=3n to=4n
+meas tran bbs_chip integ bbs from=3n to=4n
+let chip_fwd_error_pct = 100*(fwd_chip/$fwd_fine - 1)
+let chip_rev_error_pct = 100*(rev_chip/$rev_fine - 1)
+let chip_if_error_db = 20*log10(sqrt(bbc_chip^2 + bbs_chip^2)/$if_fine)
+print chip_fwd_error_pct chip_rev_error_pct chip_if_error_db
+rusage trantime tranpoints
+
+* receive: trap, steps by the error bound, 10 ps at most
+reset
+option method=trap reltol=1e-3 chgtol=1e-14
+tran 10p 4n
+let wif = 2*pi*200e6
+let fwd = v(fwd_ref) - v(fwd_out)
+let rev = v(rev_ref) - v(rev_out)
+let bbc = v(bb)*cos(wif*time)
+let bbs = v(bb)*sin(wif*time)
+meas tran fwd_receive avg fwd from=3n to=4n
+meas tran rev_receive avg rev from=3n to=4n
+meas tran bbc_receive integ bbc from=3n to=4n
+meas tran bbs_receive integ bbs from=3n to=4n
+let receive_fwd_error_pct = 100*(fwd_receive/$fwd_fine - 1)
+let receive_rev_error_pct = 100*(rev_receive/$rev_fine - 1)
+let receive_if_error_db = 20*log10(sqrt(bbc_receive^2 + bbs_receive^2)/$if_fine)
+print receive_fwd_error_pct receive_rev_error_pct receive_if_error_db
+rusage trantime tranpoints
+
+* mixer and noise: gear, reltol 1e-4, 1 ps
+reset
+option method=gear reltol=1e-4 chgtol=1e-14
+tran 1p 4n 0 1p
+let wif = 2*pi*200e6
+let fwd = v(fwd_ref) - v(fwd_out)
+let rev = v(rev_ref) - v(rev_out)
+let bbc = v(bb)*cos(wif*time)
+let bbs = v(bb)*sin(wif*time)
+meas tran fwd_mixer avg fwd from=3n to=4n
+meas tran rev_mixer avg rev from=3n to=4n
+meas tran bbc_mixer integ bbc from=3n to=4n
+meas tran bbs_mixer integ bbs from=3n to=4n
+let mixer_fwd_error_pct = 100*(fwd_mixer/$fwd_fine - 1)
+let mixer_rev_error_pct = 100*(rev_mixer/$rev_fine - 1)
+let mixer_if_error_db = 20*log10(sqrt(bbc_mixer^2 + bbs_mixer^2)/$if_fine)
+print mixer_fwd_error_pct mixer_rev_error_pct mixer_if_error_db
+rusage trantime tranpoints
+
+* reading: gear, reltol 1e-4, chgtol 1e-11, 1 ps
+reset
+option method=gear reltol=1e-4 chgtol=1e-11
+tran 1p 4n 0 1p
+let wif = 2*pi*200e6
+let fwd = v(fwd_ref) - v(fwd_out)
+let rev = v(rev_ref) - v(rev_out)
+let bbc = v(bb)*cos(wif*time)
+let bbs = v(bb)*sin(wif*time)
+meas tran fwd_reading avg fwd from=3n to=4n
+meas tran rev_reading avg rev from=3n to=4n
+meas tran bbc_reading integ bbc from=3n to=4n
+meas tran bbs_reading integ bbs from=3n to=4n
+let reading_fwd_error_pct = 100*(fwd_reading/$fwd_fine - 1)
+let reading_rev_error_pct = 100*(rev_reading/$rev_fine - 1)
+let reading_if_error_db = 20*log10(sqrt(bbc_reading^2 + bbs_reading^2)/$if_fine)
+print reading_fwd_error_pct reading_rev_error_pct reading_if_error_db
+rusage trantime tranpoints
+
+* detector: trap, reltol 1e-4, 1 ps
+reset
+option method=trap reltol=1e-4 chgtol=1e-14
+tran 1p 4n
+let wif = 2*pi*200e6
+let fwd = v(fwd_ref) - v(fwd_out)
+let rev = v(rev_ref) - v(rev_out)
+let bbc = v(bb)*cos(wif*time)
+let bbs = v(bb)*sin(wif*time)
+meas tran fwd_detector avg fwd from=3n to=4n
+meas tran rev_detector avg rev from=3n to=4n
+meas tran bbc_detector integ bbc from=3n to=4n
+meas tran bbs_detector integ bbs from=3n to=4n
+let detector_fwd_error_pct = 100*(fwd_detector/$fwd_fine - 1)
+let detector_rev_error_pct = 100*(rev_detector/$rev_fine - 1)
+let detector_if_error_db = 20*log10(sqrt(bbc_detector^2 + bbs_detector^2)/$if_fine)
+print detector_fwd_error_pct detector_rev_error_pct detector_if_error_db
+rusage trantime tranpoints
 .endc
 .end

@@ -6,8 +6,8 @@ Whole front end with its sequencer: self-test verdicts for a 20 dB and a 5 dB lo
 .include models/board.spice
 
 * Each load runs its own sequence from reset. The LO follows LO_EN, so it runs only
-* for the final decision (97 to 112 ns), and the transient takes no maximum step: the
-* LO's own edges and its 61 GHz error bound set the step while it runs.
+* for the final decision (97 to 112 ns), and the transient steps up to 100 ps while
+* the LO is off.
 .param gamma=0.1
 
 * tester: supply, reference, BIAS = 3, clock, reset and start
@@ -35,7 +35,10 @@ Rdone done 0 1meg
 Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
-.options method=gear chgtol=1e-11 klu
+* Trap with its own error bound sets the step, 100 ps at most: within 1% (forward) and 3%
+* (reverse) of the fine reference on the detectors (accuracy bench, tt). Gear at 1 ps read
+* them 17% and 26% low.
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -49,7 +52,7 @@ set fire = 106.9n
 set settled = 113.5n
 
 * 20 dB load
-tran 10p 114n
+tran 100p 114n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -80,7 +83,7 @@ print pass_20db rl_margin_20db_mv pwr_margin_20db_mv trim_code_20db preamp_rl_20
 * 5 dB load
 alterparam gamma=0.562
 reset
-tran 10p 114n
+tran 100p 114n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)

@@ -39,7 +39,10 @@ Rdone done 0 1meg
 Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
-.options method=gear chgtol=1e-11 klu
+* Trap with its own error bound sets the step, 100 ps at most: within 1% (forward) and 3%
+* (reverse) of the fine reference on the detectors (accuracy bench, tt). Gear at 1 ps read
+* them 17% and 26% low.
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -49,7 +52,7 @@ set fire = 106.9n
 set settled = 113.5n
 
 * no LO
-tran 10p 114n
+tran 100p 114n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -68,7 +71,7 @@ print rejects_no_lo no_lo_margin_mv preamp_no_lo_mv
 * LO 10 dB low
 alterparam lo_dbm=-7
 reset
-tran 10p 114n
+tran 100p 114n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -91,7 +94,7 @@ alterparam lo_dbm=3
 alterparam ctrl_on=27n
 alterparam ctrl_off=43n
 reset
-tran 10p 45n
+tran 100p 45n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)

@@ -116,8 +116,8 @@ First review
        only DC return.
      - detector bench (``rl_port_db``, ``read_16dbm_mv``, ``law_error_db``)
 
-Second review
--------------
+Cases worked after the first review
+-----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +164,112 @@ Second review
        next. Run inside ngspice with START held for 100 cycles, outside the project; the held-START case
        belongs in the logic bench, which is not built yet.
      - pending (``logic_bench``)
+
+Review of the first landing
+---------------------------
+
+The first front end was read at tt (netlists, benches, waveforms of the chip bench and a CPU profile), and the
+revised plan was then checked by hand. Findings 16 to 24 come from the landing and 25 to 30 from the revised
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - Cext joined BB_AC only after BB had settled, on 1 pF of trace, so BB_OUT slewed to 0.06 to 0.20 V and
+       the chip bench's gain figures were no conversion gain. The noise bench ran through the same fixture.
+     - high
+     - A receive bench. BB is held at its LO-on level (measured by a short LO-on run of the same corner and
+       sample) through the operating point, which leaves Cext at a settled Cext's charge, and for the LO's
+       first 4 ns; the echo then starts and the window opens 30 ns later. The top-plate hold of the plan was
+       built first and failed (design notes). The noise bench uses a plain Cext.
+     - receive bench (``cg_db``, rows ``bb_out_level`` and ``bb_out_residue``); noise bench
+   * - 17
+     - The preamplifier settled in about 26 ns, and decisions taken 5 ns after an input change were wrong.
+     - high
+     - A folded-cascode preamplifier with a time constant of 1.28 to 1.38 ns and a gain of 10.4 to 13.2.
+     - comparator bench (rows ``comparator_tau``, ``comparator_gain``, ``comparator_alternating``)
+   * - 18
+     - Both SR latches started as a pass through a dropped ``.ic``.
+     - medium
+     - An AOI latch with a clear input; a cleared or undecided latch reads as a fail; no ``.ic``. The
+       sequencer clears both latches in cycles 0 and 7 and while reset is asserted.
+     - comparator bench (row ``comparator_cleared``); chip bench
+   * - 19
+     - DONE and PASS kept the old verdict for 2.5 cycles after a new START.
+     - medium
+     - Both clear on the edge that starts the sequence, three cycles after the START pin at most.
+     - chip bench (``DONE`` low at 30 ns in each sequence); the logic bench is not built yet
+   * - 20
+     - The follower sink was in triode at ff_hot, with a gain of 0.77.
+     - medium
+     - FOLLOWER_FIX
+     - detector bench (row ``follower_gain`` at each corner)
+   * - 21
+     - Untrimmed, the offset at the return-loss comparator had a sigma near 1 mV against a 20 dB margin of
+       1.0 to 1.3 mV.
+     - high
+     - A 5-bit trim of the return-loss comparator, searched with the LO off at every self-test, and the
+       tester's LO-off subtraction for the reading.
+     - chip bench mismatch rows; reading bench (row ``rl_corrected_mismatch``); ``make selftest-ff-hot``
+   * - 22
+     - A chip run took 28 to 31 CPU minutes, and signoff run 71 minutes on 8 cores.
+     - high
+     - The LO follows LO_EN (15 ns a load), the transient steps up to 100 ps with the LO off, the antenna
+       line sets no breakpoints, and the gain window moved to the receive bench.
+     - CPU table of the README, from the CI run
+   * - 23
+     - Gear at 1 ps read the detectors 10 to 21% low.
+     - medium
+     - Each 61 GHz bench's settings are compared with a fine reference (trap, reltol 1e-4, 0.25 ps), and the
+       chip, power-check and receive benches moved to trap.
+     - accuracy bench (``make accuracy``); design notes
+   * - 24
+     - The offset figure divides by each sample's own reading.
+     - low
+     - The detector bench also prints the offset against the sample's signal net of the offset.
+     - detector bench (``offset_nominal_pct``)
+   * - 25
+     - A comparator fired on the edge that writes the next trial bit sees the previous code.
+     - high
+     - Each bit is written on the rising edge, and the comparator fires in the low half through a kit
+       clock gate on the inverted clock. The DAC is offset by half a step.
+     - comparator bench (``trim_lsb_mv``, ``comparator_search``); chip bench (trim codes); logic bench not
+       built yet
+   * - 26
+     - With the LO on through the trim, the search nulls the load's own signal.
+     - high
+     - The power comparator fires in cycle 1 with LO_EN low, and a high PWR_OK ends the sequence with
+       PASS = 0.
+     - powercheck bench (row ``power_check_lo_in_trim``)
+   * - 27
+     - The return-loss latch held the last trim decision through the final decision.
+     - medium
+     - Both latches are cleared again in cycle 7.
+     - chip bench; logic bench not built yet
+   * - 28
+     - One IF period opened as the echo starts reads low, a BB-held Cext puts BB_OUT off its level, and 10 mV
+       of drift reads as a 0 dB tone.
+     - medium
+     - The echo starts when BB is let go and the window opens 30 ns later; BB_OUT's mean and its residue
+       after the mean and the tone are taken out are printed and bounded.
+     - receive bench (rows ``bb_out_level``, ``bb_out_residue``)
+   * - 29
+     - The CPU table did not add up, and LO_EN stayed high for 30 ns a load.
+     - medium
+     - LO_EN is high from the falling edge of cycle 7 to the rising edge of cycle 9, 15 ns a load.
+     - CPU table of the README, from the CI run
+   * - 30
+     - The power threshold sat one offset sigma above a weak LO's reading at ff_hot, and the trim spanned
+       3.5 sigma there.
+     - low
+     - POWER_FIX
+     - powercheck bench (``low_lo_margin_mv``); chip bench (``pwr_margin_*``); comparator bench
+       (``trim_range_mv``)
+
