@@ -3,12 +3,13 @@
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 
-CELLS := mixer cm_ref bias bb_amp detector det_pair det_ref divider comparator pwr_ref
+CELLS := mixer_diodes bias bb_amp detector det_pair det_ref divider comparator pwr_ref
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/fumix.toml
+DRAWN := mixer_diodes
 BENCHES := mixer amp detector reading comparator coupler chip noise powercheck
 
-.PHONY: all netlist rtl check demo $(BENCHES)
+.PHONY: all netlist rtl layout extracted check demo $(BENCHES)
 
 all: netlist rtl
 
@@ -30,15 +31,33 @@ build/rtl/sequencer.so: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	@test -f build/rtl/vlng/.so || { cat build/rtl/vlng/vlnggen.log; echo "the sequencer library was not built" >&2; exit 1; }
 	mv build/rtl/vlng/.so $@
 
-$(BENCHES): netlist rtl
+# the drawn core, from the kit's PCells through the klayout module of $$PYTHON_EXE
+layout: $(DRAWN:%=build/layout/%.gds)
+
+$(DRAWN:%=build/layout/%.gds) &: layout/draw.py
+	@$${PYTHON_EXE:-false} -c 'import klayout.db' || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $$PYTHON_EXE layout/draw.py build/layout
+
+# Magic's netlist drops selft=0, so it is put back on every HBT to simulate the same
+# devices as the schematic; the count check stops a netlist whose format has moved
+extracted: $(DRAWN:%=build/layout/%.extracted.spice)
+
+build/layout/%.extracted.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract -D extracted= --out build/layout/extract-$* --to build/layout/magic signoff/$*.toml $*
+	sed '/ npn13g2 /s/$$/ selft=0/' build/layout/magic/$*.spice > $@.tmp
+	@test "$$(grep -c ' npn13g2 ' $@.tmp)" -gt 0 && test "$$(grep -c ' npn13g2 ' $@.tmp)" = "$$(grep -c ' selft=0$$' $@.tmp)" \
+	  || { echo "no HBT of $* took selft=0" >&2; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+$(BENCHES): netlist rtl extracted
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
 # the whole front end at tt: self-test verdicts, conversion gain and power
-demo: netlist rtl
+demo: netlist rtl extracted
 	signoff sim $(CONFIG) chip --corner tt --samples 0
 
 # every configuration in signoff/, then what is still open
-check: netlist rtl
+check: netlist rtl layout extracted
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending

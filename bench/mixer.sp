@@ -2,6 +2,7 @@ Mixer: LO insertion loss, conversion loss and the LO-on BB level
 .include models/lo.spice
 .include models/antenna.spice
 .include models/board.spice
+.include ../spice/mixer.spice
 
 .param code=3 gamma=0 phase=0
 .param bit0 = {code - 2*floor(code/2)}
@@ -21,7 +22,7 @@ Ven2 en2 0 {vdd*(1 - bit2)}
 Ren2 en2 en_n2 1k
 
 Xbias iref en_n0 en_n1 en_n2 bb vcm iamp ipair_f ipair_r idref_f idref_r icmp_rl icmp_pwr ipwr vdd 0 bias
-Xmix lo ant bb 0 mixer
+Xmix lo ant bb vcm 0 mixer
 Xcm bb vcm 0 cm_ref
 Xamp bb bb_ac bb_out iamp vdd 0 bb_amp
 Xcext bb_ac 0 cext_lo_on ton=10n

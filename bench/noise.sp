@@ -17,7 +17,7 @@ Ren1 0 en_n1 1k
 Ren2 high en_n2 1k
 Xbias iref en_n0 en_n1 en_n2 bb vcm iamp ipair_f ipair_r idref_f idref_r icmp_rl icmp_pwr ipwr vdd 0 bias
 Xlo lo 0 lo_source pdbm={lopdbm}
-Xmix lo ant bb 0 mixer
+Xmix lo ant bb vcm 0 mixer
 Xcm bb vcm 0 cm_ref
 Xamp bb bb_ac bb_out iamp vdd 0 bb_amp
 Xant ant 0 antenna gamma=0 echo_dbm=-40

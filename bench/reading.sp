@@ -18,7 +18,7 @@ Ren2 high en_n2 1k
 Xbias iref en_n0 en_n1 en_n2 bb vcm iamp ipair_f ipair_r idref_f idref_r icmp_rl icmp_pwr ipwr vdd 0 bias
 
 Xlo lo 0 lo_source pdbm=3
-Xmix lo ant bb 0 mixer
+Xmix lo ant bb vcm 0 mixer
 Xcm bb vcm 0 cm_ref
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
 Xant load 0 antenna gamma={gamma} phase={phase} echo_dbm=-100

@@ -8,7 +8,7 @@
 Xbias IREF en_n0 en_n1 en_n2 bb vcm iamp ipair_f ipair_r idref_f idref_r icmp_rl icmp_pwr ipwr VDD VSS bias
 
 * receive path
-Xmix LO ANT bb VSS mixer
+Xmix LO ANT bb vcm VSS mixer
 Xcm bb vcm VSS cm_ref
 Xamp bb BB_AC BB_OUT iamp VDD VSS bb_amp
 
