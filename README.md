@@ -10,7 +10,7 @@ preamplified StrongARM comparator, run by a small sequencer, decides whether the
 better than 10 dB.
 
 This is the first landing: every block is a schematic at transistor level and works at the typical corner.
-Nothing is drawn yet, and the real-number model, the logic's own bench and flow, and the datasheet are
+Only the mixer diodes are drawn so far, and the real-number model, the logic's own bench and flow, and the datasheet are
 still to come (see `signoff/pending`).
 
 ## Block diagram
@@ -99,13 +99,15 @@ point. A chip run is well over the 8 CPU minutes that the plan budgeted; the des
 ## Running it
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator and GNU
-make, and `signoff`, the project's sign-off command. `signoff run` judges every row of
+make, `signoff`, the project's sign-off command (which runs KLayout, Magic and netgen), and a Python with
+the klayout module named by `PYTHON_EXE` for `make layout`. `signoff run` judges every row of
 `signoff/fumix.toml`; its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand
 in `signoff/pending` it ends in SIGNOFF OPEN.
 
 ```
 make demo     # the whole front end at tt: self-test verdicts and the baseband gain
-make check    # netlists and sequencer from source, signoff run on each configuration, the open items
+make layout   # the drawn core as GDS in build/layout, from layout/draw.py
+make check    # netlists, sequencer and layout from source, signoff run on each configuration, the open items
 ```
 
 `make check` is what `.ci/run` calls. `make BENCH` (mixer, amp, detector, reading, comparator, coupler,
@@ -116,8 +118,10 @@ chip, noise, powercheck) runs one bench at tt while designing.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, and the xschemrc |
-| spice/ | the hand-written top `fumix`, the sequencer's d_cosim wrapper, the project's inductor model |
+| spice/ | the hand-written top `fumix`, `mixer` and `cm_ref`, the sequencer's d_cosim wrapper, the project's inductor model |
+| layout/ | draw.py, which draws the mixer diodes from the kit's PCells |
 | bench/ | one ngspice deck for each bench; bench/models/ holds the LO, antenna, coupler and board models |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| signoff/ | fumix.toml, the locked limits, and the list of open items |
-| doc/ | design_review.rst and design_notes.md |
+| signoff/ | fumix.toml, mixer_diodes.toml, the locked limits, and the list of open items |
+| tests/faults/ | planted faults that signoff must catch |
+| doc/ | design_review.rst, design_notes.md and the layout plot mixer_diodes.png |

@@ -144,3 +144,92 @@ comparator that fails to decide reads as a pass; that start should be the other 
 **Two instances of the sequencer library crashed ngspice.** Two chips in one run (one for each load) loaded
 the same Verilator library twice, and the second instance segfaulted. The chip bench has one chip and one
 transient for each load.
+
+## Drawn core
+
+mixer_diodes holds the four Q3 units and the four Q4 units (npn13G2, Nx = 10, collector tied to base) in one
+row of ten, with the pSD edges of neighbouring units touching (23.35 um pitch). From left to right the row is
+dummy, Q4, Q3, Q3, Q4, Q4, Q3, Q3, Q4, dummy, so both diodes have their centroid at the middle of the row
+and a linear gradient along it cancels between the diode that mixes and the one that sets its bias. The
+dummies have every terminal on VSS. The mixer and cm_ref are now hand-written SPICE around the cell
+(`mixer LO ANT BB VCM VSS` and `cm_ref BB VCM VSS`), since one instance holds both diodes.
+
+| Net | Wiring |
+|---|---|
+| A (Q3 anode) | Metal1 bus above the row, fed by a Metal1 tap from each Q3 collector strip |
+| B (Q3 emitter) | Metal2 bus above A, fed by two Metal2 taps from each Q3 emitter strip |
+| VCM (Q4 anode) | Metal1 bus below the row, fed by a Metal1 tap from each Q4 base strip |
+| VSS | Metal1 bus below VCM, over a ptap1 at every unit; Q4 emitters and the dummies reach it on Metal2 |
+
+Collector and base of every unit are strapped at both ends of the unit, clear of the emitter pads. Buses
+and taps are 1 um wide, and the ports are labelled at the middle of the row, where the mixer's wiring
+meets it. The cell is drawn by `layout/draw.py` from the kit's PCells, and `make layout` writes
+`build/layout/mixer_diodes.gds`.
+
+![mixer_diodes](mixer_diodes.png)
+
+**Self-heating of the extracted diodes.** Magic's netlist drops `selft=0`, so the extracted HBTs would
+simulate with a thermal node while the schematic's do not. We put `selft=0` back on every extracted HBT
+(`make extracted`, which runs `signoff extract` and then checks that each npn13g2 line took it) and sign
+off on that netlist. The diodes heat by about 0.2 K, and the thermal node is what stalled the mixer bench
+at ss_cold, so a thermal node would add a stall risk and no accuracy, and the extracted run then differs
+from the schematic by wiring alone. The rule depends on the GDS, the schematic and the configuration, so
+the netlist is rebuilt whenever any of them changes, and signoff holds it to the schematic.
+
+**The first drawing cost 1.9 dB of insertion loss.** The first row was dummy, Q3, Q4, Q4, Q3, Q3, Q4, Q4,
+Q3, dummy, with 2 um buses: A and VCM on Metal2 above the row, VSS and then B on Metal1 below it. Magic
+found 25 fF from A and 39 fF from B to VSS, against the 5 fF that the schematic had estimated for each, and
+il_db rose from 1.13 dB (schematic diodes) to 3.05 dB in a 20 ns probe of the mixer bench at tt, and read
+3.08, 2.90 and 3.37 dB at tt, ss_cold and ff_hot in signoff run. The chokes La and Lb tune nodes A and B
+as part of the matching network, and the extra capacitance detunes it. The Q3
+units now sit in the two middle pairs, so the A and B buses span five units instead of seven, B moved above
+the row on Metal2, where its taps are short, and buses and taps are 1 um wide. That leaves 22 fF on A and
+18 fF on B, with 18 fF between them, and the same probe gives 1.77 dB. The capacitance between A and B
+bridges the diode and helps: without it the probe read 0.2 dB more. Shrinking La and Lb to an inner
+diameter of 80 um would take another 0.19 dB off at tt; it is not done, because it would move every bench
+that uses the mixer for little gain.
+
+**signoff did not see mixer_diodes in the mixer bench.** With the hand-written mixer given only in
+`[spice] include`, the row failed with "the deck of bench mixer does not instantiate mixer_diodes": a bench's
+cells are found through the deck and its own includes. The mixer bench now includes `spice/mixer.spice`
+itself. The other benches still get the mixer and cm_ref through `[spice] include`.
+
+**`signoff extract` refused to run** while the configuration named the netlist that the extraction is meant
+to produce. The path is a `[vars]` entry, and the make rule runs the extraction with it set empty.
+
+**The mixer_diodes row reads as schematic-level.** signoff runs the bench with the extracted diodes, but it
+judges the row "met on the schematic" because bias, bb_amp and the mixer's chokes and capacitors have no
+layout, although the locked limits ask for exactly that mix. The extracted figures are below.
+
+**det_pair is not drawn yet.** Its schematic holds the RF traps (CAS with the inductor2 LAS, and CAR with
+LAR) and four `cparasitic` wire loads. Magic cannot extract an inductor from a KLayout PCell, so the
+spiral would short TRAP to VSS in LVS, and LVS refuses ideal elements. The traps and wire loads have to
+move out of det_pair (into the detector, or a cell of their own) before it can be drawn.
+
+### Figures
+
+From `signoff run -j 2 signoff/mixer_diodes.toml` on the committed layout (CPU time is each run's, one
+ngspice thread). Schematic figures are from `signoff sim signoff/mixer_diodes.toml mixer --schematic` at
+each corner.
+
+| Corner | il_db, schematic | il_db, extracted | cl_db, schematic | cl_db, extracted | Extracted run |
+|---|---|---|---|---|---|
+| tt | 1.16 dB | 1.80 dB | 8.28 dB | 10.27 dB | 427 s |
+| ss_cold | 1.15 dB | 1.71 dB | 9.51 dB | 10.84 dB | 440 s |
+| ff_hot | 1.24 dB | 1.98 dB | 6.79 dB | 9.53 dB | 340 s |
+
+The limit on il_db is 4 dB. The run times are the wall time of each one-thread ngspice run (the mixer bench
+prints only the last analysis's time); the three schematic runs took 371 to 456 s. The whole signoff run
+took 13.0 minutes on two cores (20.1 CPU minutes).
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation, 21 s (density and antenna rules are not run on this cell) |
+| LVS, Magic and netgen | match, 7 s |
+| Area | 3743 um2 (234 um by 16 um) |
+| Wiring capacitance | 104 fF in all; 22 fF A to VSS, 18 fF B to VSS, 18 fF A to B, 44 fF VCM to VSS |
+| Planted fault `open_q3_emitter` | caught: LVS reports the first Q3 unit's emitter as an unmatched net |
+
+The drawn diodes also lift the LO-on BB level, because the extra capacitance on A takes some LO swing off
+Q3. At ff_hot the matched level is 0.443 V extracted against 0.384 V on the schematic, and 0.404 V against
+0.341 V with BIAS = 0 (mixer bench), so both now clear the 0.40 V floor of their rows.
