@@ -31,7 +31,7 @@ build/rtl/sequencer.so: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	@test -f build/rtl/vlng/.so || { cat build/rtl/vlng/vlnggen.log; echo "the sequencer library was not built" >&2; exit 1; }
 	mv build/rtl/vlng/.so $@
 
-# the drawn core, from the kit's PCells through the klayout module of $$PYTHON_EXE
+# the drawn core, from the kit's PCells through the klayout module of $PYTHON_EXE
 layout: $(DRAWN:%=build/layout/%.gds)
 
 $(DRAWN:%=build/layout/%.gds) &: layout/draw.py

@@ -1,4 +1,4 @@
-# Drawn core of Fumix: the mixer diodes (and the detector pair), from the kit's PCells
+# Drawn core of Fumix: the mixer diodes, from the kit's PCells
 import os
 import sys
 
@@ -133,6 +133,7 @@ def render(gds, png, width):
     box = view.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
     height = int(width * box.height() / box.width())
     view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
+
 
 if __name__ == "__main__":
     # draw.py OUT, or draw.py --png OUT DOC to render the drawn cells for the documents
