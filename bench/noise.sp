@@ -2,6 +2,7 @@ Mixer and amplifier noise at 1 MHz, double sideband, an estimate from .noise
 .include models/lo.spice
 .include models/antenna.spice
 .include models/board.spice
+.include ../spice/mixer.spice
 
 * ngspice has no periodic noise analysis. The LO run gives the conversion to the BB
 * node and Q3's LO-averaged current; the LO is then switched off, a bench source

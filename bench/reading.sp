@@ -2,6 +2,7 @@ Return-loss reading of a 10 dB load through the self-test coupler
 .include models/lo.spice
 .include models/antenna.spice
 .include models/coupler.spice
+.include ../spice/mixer.spice
 
 * Load phases, one way at 61 GHz, that turn the reflected wave into line with the
 * coupler's directivity leakage and against it (found by an ac sweep of the coupler

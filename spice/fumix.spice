@@ -1,5 +1,6 @@
 * Fumix: 61 GHz receive front end with return-loss self-test
 .include sequencer.spice
+.include mixer.spice
 
 .subckt fumix LO ANT FWD_RF REV_RF FWD_OUT FWD_REF REV_OUT REV_REF BB_OUT BB_AC IREF
 + BIAS0 BIAS1 BIAS2 CLK RST_N START DONE PASS VDD VSS

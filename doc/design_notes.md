@@ -191,8 +191,10 @@ that uses the mixer for little gain.
 
 **signoff did not see mixer_diodes in the mixer bench.** With the hand-written mixer given only in
 `[spice] include`, the row failed with "the deck of bench mixer does not instantiate mixer_diodes": a bench's
-cells are found through the deck and its own includes. The mixer bench now includes `spice/mixer.spice`
-itself. The other benches still get the mixer and cm_ref through `[spice] include`.
+cells are found through the deck and its own includes. signoff also supplies a cell only to the benches
+that instantiate it that way, so the noise and reading benches of fumix.toml stopped with "unknown subckt
+... mixer_diodes" (at tt). The mixer, noise and reading benches and the top `fumix` now include
+`spice/mixer.spice` themselves, and only cm_ref, which holds no cell, comes through `[spice] include`.
 
 **`signoff extract` refused to run** while the configuration named the netlist that the extraction is meant
 to produce. The path is a `[vars]` entry, and the make rule runs the extraction with it set empty.
@@ -233,3 +235,8 @@ took 13.0 minutes on two cores (20.1 CPU minutes).
 The drawn diodes also lift the LO-on BB level, because the extra capacitance on A takes some LO swing off
 Q3. At ff_hot the matched level is 0.443 V extracted against 0.384 V on the schematic, and 0.404 V against
 0.341 V with BIAS = 0 (mixer bench), so both now clear the 0.40 V floor of their rows.
+
+Other benches of fumix.toml that run the drawn diodes, each by `signoff sim` at tt only: the reading error
+for the 10 dB load is 1.13, 1.41 and 1.60 dB at -40, 27 and 125 C (reading bench, 210 to 387 s a run), and
+the noise estimate is 41.6 dB (noise bench, 258 s). The chip and powercheck benches were not run with the
+drawn diodes.
