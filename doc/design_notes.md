@@ -180,14 +180,14 @@ the netlist is rebuilt whenever any of them changes, and signoff holds it to the
 Q3, dummy, with 2 um buses: A and VCM on Metal2 above the row, VSS and then B on Metal1 below it. Magic
 found 25 fF from A and 39 fF from B to VSS, against the 5 fF that the schematic had estimated for each, and
 il_db rose from 1.13 dB (schematic diodes) to 3.05 dB in a 20 ns probe of the mixer bench at tt, and read
-3.08, 2.90 and 3.37 dB at tt, ss_cold and ff_hot in signoff run. The chokes La and Lb tune nodes A and B
-as part of the matching network, and the extra capacitance detunes it. The Q3
-units now sit in the two middle pairs, so the A and B buses span five units instead of seven, B moved above
-the row on Metal2, where its taps are short, and buses and taps are 1 um wide. That leaves 22 fF on A and
-18 fF on B, with 18 fF between them, and the same probe gives 1.77 dB. The capacitance between A and B
-bridges the diode and helps: without it the probe read 0.2 dB more. Shrinking La and Lb to an inner
-diameter of 80 um would take another 0.19 dB off at tt; it is not done, because it would move every bench
-that uses the mixer for little gain.
+3.08, 2.90 and 3.37 dB at tt, ss_cold and ff_hot in signoff run. The chokes La and Lb tune nodes A and B as
+part of the matching network, and the extra capacitance detunes it. The Q3 units now sit in the two middle
+pairs, so the A and B buses span five units instead of seven, B moved above the row on Metal2, where its
+taps are short, and buses and taps are 1 um wide. That leaves 22 fF on A and 18 fF on B, with 18 fF between
+them, and the same probe gives 1.77 dB. The capacitance between A and B bridges the diode and helps: taking
+it out of the netlist of an intermediate layout raised the probe's il_db by 0.2 dB. Shrinking La and Lb to
+an inner diameter of 80 um would take another 0.19 dB off at tt; it is not done, because it would move every
+bench that uses the mixer for little gain.
 
 **signoff did not see mixer_diodes in the mixer bench.** With the hand-written mixer given only in
 `[spice] include`, the row failed with "the deck of bench mixer does not instantiate mixer_diodes": a bench's
@@ -204,15 +204,15 @@ judges the row "met on the schematic" because bias, bb_amp and the mixer's choke
 layout, although the locked limits ask for exactly that mix. The extracted figures are below.
 
 **det_pair is not drawn yet.** Its schematic holds the RF traps (CAS with the inductor2 LAS, and CAR with
-LAR) and four `cparasitic` wire loads. Magic cannot extract an inductor from a KLayout PCell, so the
-spiral would short TRAP to VSS in LVS, and LVS refuses ideal elements. The traps and wire loads have to
-move out of det_pair (into the detector, or a cell of their own) before it can be drawn.
+LAR) and four `cparasitic` wire loads. LVS refuses ideal elements, and the kit's Magic setup extracts an
+inductor only with information from its own device generator, which a KLayout PCell does not carry, so
+the spiral would probably extract as a wire from TRAP to VSS (not tried). We would move the traps and
+wire loads out of det_pair, into the detector or a cell of their own, before drawing it.
 
 ### Figures
 
-From `signoff run -j 2 signoff/mixer_diodes.toml` on the committed layout (CPU time is each run's, one
-ngspice thread). Schematic figures are from `signoff sim signoff/mixer_diodes.toml mixer --schematic` at
-each corner.
+From `signoff run -j 2 signoff/mixer_diodes.toml` on the committed layout. Schematic figures are from
+`signoff sim signoff/mixer_diodes.toml mixer --schematic` at each corner.
 
 | Corner | il_db, schematic | il_db, extracted | cl_db, schematic | cl_db, extracted | Extracted run |
 |---|---|---|---|---|---|
@@ -232,9 +232,9 @@ took 13.0 minutes on two cores (20.1 CPU minutes).
 | Wiring capacitance | 104 fF in all; 22 fF A to VSS, 18 fF B to VSS, 18 fF A to B, 44 fF VCM to VSS |
 | Planted fault `open_q3_emitter` | caught: LVS reports the first Q3 unit's emitter as an unmatched net |
 
-The drawn diodes also lift the LO-on BB level, because the extra capacitance on A takes some LO swing off
-Q3. At ff_hot the matched level is 0.443 V extracted against 0.384 V on the schematic, and 0.404 V against
-0.341 V with BIAS = 0 (mixer bench), so both now clear the 0.40 V floor of their rows.
+The drawn diodes also lift the LO-on BB level, probably because less LO swing reaches Q3. At ff_hot the
+matched level is 0.443 V extracted against 0.384 V on the schematic, and 0.404 V against 0.341 V with BIAS =
+0 (mixer bench), so both now clear the 0.40 V floor of their rows.
 
 Other benches of fumix.toml that run the drawn diodes, each by `signoff sim` at tt only: the reading error
 for the 10 dB load is 1.13, 1.41 and 1.60 dB at -40, 27 and 125 C (reading bench, 210 to 387 s a run), and
