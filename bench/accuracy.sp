@@ -1,4 +1,5 @@
 Integration error at 61 GHz: each bench's settings against a fine reference
+.include ../spice/mixer.spice
 .include models/lo.spice
 .include models/antenna.spice
 .include models/coupler.spice
@@ -17,7 +18,7 @@ Ren2 high en_n2 1k
 Xbias iref en_n0 en_n1 en_n2 bb vcm iamp ipair_f ipair_r idref_f idref_r icmp_rl icmp_pwr ipwr vdd 0 bias
 
 Xlo lo 0 lo_source pdbm=3
-Xmix lo ant bb 0 mixer
+Xmix lo ant bb vcm 0 mixer
 Xcm bb vcm 0 cm_ref
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
 Xant load 0 antenna gamma=0.31623 phase=67.5 echo_dbm=-40 echo_freq=61.2e9

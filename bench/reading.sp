@@ -2,6 +2,7 @@ Return-loss reading of a 10 dB load through the self-test coupler
 .include models/lo.spice
 .include models/antenna.spice
 .include models/coupler.spice
+.include ../spice/mixer.spice
 
 * Load phases, one way at 61 GHz, that turn the reflected wave into line with the
 * coupler's directivity leakage and against it (found by an ac sweep of the coupler
@@ -18,7 +19,7 @@ Ren2 high en_n2 1k
 Xbias iref en_n0 en_n1 en_n2 bb vcm iamp ipair_f ipair_r idref_f idref_r icmp_rl icmp_pwr ipwr vdd 0 bias
 
 Xlo lo 0 lo_source pdbm=3
-Xmix lo ant bb 0 mixer
+Xmix lo ant bb vcm 0 mixer
 Xcm bb vcm 0 cm_ref
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
 Xant load 0 antenna gamma={gamma} phase={phase} echo_dbm=-100

@@ -1,5 +1,6 @@
 * Fumix: 61 GHz receive front end with return-loss self-test
 .include sequencer.spice
+.include mixer.spice
 
 .subckt fumix LO ANT FWD_RF REV_RF FWD_OUT FWD_REF REV_OUT REV_REF BB_OUT BB_AC IREF
 + BIAS0 BIAS1 BIAS2 CLK RST_N START DONE PASS LO_EN VDD VSS
@@ -8,7 +9,7 @@
 Xbias IREF en_n0 en_n1 en_n2 bb vcm iamp ipair_f ipair_r idref_f idref_r icmp_rl icmp_pwr ipwr VDD VSS bias
 
 * receive path
-Xmix LO ANT bb VSS mixer
+Xmix LO ANT bb vcm VSS mixer
 Xcm bb vcm VSS cm_ref
 Xamp bb BB_AC BB_OUT iamp VDD VSS bb_amp
 

@@ -8,11 +8,16 @@ kit = "ihp-sg13g2"
 no_liberty = "the front end has no library cell; these rows judge transistor benches"
 
 [library]
-cells = ["mixer", "cm_ref", "bias", "bb_amp", "detector", "det_pair", "det_ref", "divider", "comparator", "pwr_ref"]
+cells = ["mixer_diodes", "bias", "bb_amp", "detector", "det_pair", "det_ref", "divider", "comparator", "pwr_ref"]
 schematic = ["build/xschem/{cell}.spice"]
 
+[[cell]]
+name = "mixer_diodes"
+layout = "build/layout/mixer_diodes.gds"
+extracted = "build/layout/mixer_diodes.extracted.spice"
+
 [spice]
-include = ["spice/inductor2.spice"]
+include = ["spice/inductor2.spice", "spice/cm_ref.spice"]
 
 [[corner]]
 name = "tt"
