@@ -60,9 +60,9 @@ set rev_fine = "$&rev_fine"
 set if_fine = "$&if_fine"
 rusage trantime tranpoints
 
-* chip and power check: trap, steps by the error bound, 100 ps at most
+* chip and power check: trap, chgtol 1e-11, steps by the LO guard's error bound, 100 ps at most
 reset
-option method=trap reltol=1e-3 chgtol=1e-14
+option method=trap reltol=1e-3 chgtol=1e-11
 tran 100p 4n
 let wif = 2*pi*200e6
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -79,9 +79,9 @@ let chip_if_error_db = 20*log10(sqrt(bbc_chip^2 + bbs_chip^2)/$if_fine)
 print chip_fwd_error_pct chip_rev_error_pct chip_if_error_db
 rusage trantime tranpoints
 
-* receive: trap, steps by the error bound, 10 ps at most
+* receive: trap, chgtol 1e-11, steps by the LO guard's error bound, 10 ps at most
 reset
-option method=trap reltol=1e-3 chgtol=1e-14
+option method=trap reltol=1e-3 chgtol=1e-11
 tran 10p 4n
 let wif = 2*pi*200e6
 let fwd = v(fwd_ref) - v(fwd_out)

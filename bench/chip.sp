@@ -38,7 +38,7 @@ Rlo_en lo_en 0 1meg
 * Trap with its own error bound sets the step, 100 ps at most: within 1% (forward) and 3%
 * (reverse) of the fine reference on the detectors (accuracy bench, tt). Gear at 1 ps read
 * them 17% and 26% low.
-.options method=trap klu
+.options method=trap chgtol=1e-11 klu
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ Rlo_en lo_en 0 1meg
 
 * Trap with its own error bound sets the step: within 0.1 dB of the fine reference on the
 * conversion and 3% on the detectors (accuracy bench, tt), at half the points of a 1 ps step.
-.options method=trap klu
+.options method=trap chgtol=1e-11 klu
 
 .control
 set num_threads=1

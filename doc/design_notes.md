@@ -38,6 +38,14 @@ The noise bench, which runs the same mixer, stalled the same way in the CI run, 
 Q3 and Q4 also run without a thermal node, like the detector units: they dissipate about 0.1 mW each,
 which heats them by about 0.2 K, and the VBIC thermal node stalls in the cold.
 
+**BB sat under the 0.40 V floor at ff_hot (0.391 V matched, 0.349 V at BIAS = 0).** Two attempts on the
+schematic, both with the mixer bench at ff_hot. Halving Q3's and Q4's units to Nx = 5 raised Vbe but made
+the LO swing on the junction larger, so BB fell to 0.25 V matched and 0.19 V at BIAS = 0, with il_db 2.5 dB.
+An Rbias of about 150 ohm instead of 2 kohm pulled BB toward VCM: 0.402 V matched but still 0.351 V at
+BIAS = 0, because at 25 uA and 125 C VCM itself is low (ss_cold moved by under 10 mV). Neither was kept.
+The drawn diodes settled it: extracted, BB sits at 0.443 V matched and 0.404 V at BIAS = 0 at ff_hot
+(drawn core, below), since the wiring capacitance on A and B lowers the LO swing on the junction.
+
 ## Baseband amplifier
 
 **Too little bandwidth.** The first cut had a GBW of 93 MHz and a closed-loop bandwidth of 3.9 MHz, from a
@@ -232,6 +240,35 @@ the likely cause (see the comparator's notes).
 **Two instances of the sequencer library crashed ngspice.** Two chips in one run (one for each load) loaded
 the same Verilator library twice, and the second instance segfaulted. The chip bench has one chip and one
 transient for each load.
+
+**The top-plate hold rang and crept.** The receive bench first held Cext's top plate at a low-passed BB for
+5 ns and then at a low-passed copy of the amplifier's inverting input until 12 ns. At tt BB_OUT came out at
+0.11 V in the window with a residue of 6 mV, and the tone read 10 dB. The amplifier slews BB_OUT at about
+35 mV/ns, so it had not settled when the second hold began, and a top plate that follows the inverting input
+makes the loop unity gain at DC with a zero near 0.027/tau, which settles in about 37 tau. Each phase was
+still moving when the hold let go, and the amplifier then railed (probe of bb_amp with the hold, tt). The
+bench now holds BB itself at its LO-on level, measured by a 5 ns LO-on run of the same corner and sample,
+through the operating point and the LO's first 4 ns. The operating point then charges Cext exactly to the
+inverting input, with no current in Rg, and BB_OUT starts where it settles: 0.546 V, 19.4 dB and a residue
+of 0.95 mV at tt (receive bench, gear at 1 ps).
+
+**Gear damped the detectors, and a loose charge tolerance let trap run blind.** An accuracy probe (the
+reading circuit over 4 ns, against trap at reltol 1e-4 and 0.25 ps) read the detectors 17% (forward) and
+26% (reverse) low with gear at 1 ps, and 28% and 41% low with gear stepping on its own error bound.
+Trap on its own error bound was within 1% and 3% at half the points of a 1 ps step, but only with the
+default charge tolerance. With chgtol = 1e-11, which the chip benches use so that the LO-off time runs in
+long steps, no device's charge bounds the error and the steps grew to 8.5 ps: 14% and 40% low. A 10 nF
+capacitor across the LO's ideal EMF (Cguard) now gives the error bound the LO's own waveform, so the step
+follows the LO while it runs and grows while it is off: within 0.1% (forward), 4.4% (reverse) and 0.003 dB
+(conversion) of the reference (accuracy bench at tt). The chip, power-check and receive benches use trap
+this way. The mixer and noise benches (gear, reltol 1e-4, 1 ps) read within 0.6% and 1.3%, the detector
+bench (trap, reltol 1e-4, 1 ps) within 0.3%, and the reading bench's settings (gear, reltol 1e-4,
+chgtol 1e-11, 1 ps) 5.4% and 6.2% low, which moves the reading's ratio by about 0.04 dB.
+
+**TAP lagged the decision with the old comparator.** With the first comparator's 300u/2.5u input pairs on
+TAP, FWD_REF - TAP read 0.70 mV at the firing against a tenth of the forward reading, 1.5 mV, 10 ns after
+LO_EN rose (chip bench at tt, first comparator). The new preamplifier's 0.96 pF a pin on the divider tap's
+1.8 kohm settles in about 2 ns, and the margin at the firing is 1.07 mV for the 20 dB load.
 
 ## Drawn core
 
