@@ -1,5 +1,8 @@
 Fumix detector bench: reverse detector path, offset, square law and port match
 
+* Against trap at reltol 1e-4 with a 0.25 ps maximum step (tt), these settings read the -26 dBm output
+* 1.8% high, so offset_pct reads 1.8% low, and the law 0.11 dB low. The follower gain agrees within
+* 0.001. A 2 ps step gave the same figures in the same time.
 .options method=trap reltol=1e-4
 * source EMF amplitudes for -26 and -16 dBm available from 50 ohm
 .param vrev={sqrt(8*50*1e-3*pwr(10, -2.6))}
@@ -76,20 +79,20 @@ ac lin 1 1k 1k
 let dref_rout_ohm = mag(v(dref))
 print dref_rout_ohm
 
-* -26 dBm, averaged over 30 whole periods after the low-pass has settled
-tran 1p 2n
+* -26 dBm, averaged over 30 whole periods once the follower has settled within about 1%
+tran 1p 3n
 let reading = v(rev_ref) - v(rev_out)
-meas tran r26 avg reading from=1.5n to=1.99180n
+meas tran r26 avg reading from=2.5n to=2.99180n
 set r26 = "$&r26"
 
 * -16 dBm
 let vfwd = sqrt(8*50*1e-3*10^(-1.6))
 alter @vrf[sin] = [ 0 $&vfwd 61e9 0 0 0 ]
-tran 1p 2n
+tran 1p 3n
 let reading = v(rev_ref) - v(rev_out)
 let swing = v(xpair.anode_r) - v(xpair.anode_s)
-meas tran r16 avg reading from=1.5n to=1.99180n
-meas tran a16 avg swing from=1.5n to=1.99180n
+meas tran r16 avg reading from=2.5n to=2.99180n
+meas tran a16 avg swing from=2.5n to=2.99180n
 
 * the square law and the follower gain are taken net of the zero-input offset, so a mismatch sample cannot flip their sign
 let read_26dbm_mv = 1000*$r26
@@ -97,7 +100,10 @@ let read_16dbm_mv = 1000*r16
 let law_error_db = db((r16 + $offset)/($r26 + $offset)) - 20
 let follower_gain = (r16 + $offset)/(a16 - $swing0)
 let offset_pct = 100*$offset/(-$r26)
-print read_26dbm_mv read_16dbm_mv law_error_db follower_gain offset_pct
+
+* the same offset against the sample's own -26 dBm signal net of the offset, same sign as offset_pct
+let offset_nominal_pct = 100*$offset/(-$r26 - $offset)
+print read_26dbm_mv read_16dbm_mv law_error_db follower_gain offset_pct offset_nominal_pct
 rusage
 
 * time of the last analysis, toward the bench's CPU budget
