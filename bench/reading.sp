@@ -38,10 +38,25 @@ Xload_fr fwd_ref 0 cparasitic C=130f
 Xload_ro rev_out 0 cparasitic C=130f
 Xload_rr rev_ref 0 cparasitic C=130f
 
+* Against trap at reltol 1e-4 with a 0.25 ps maximum step, on a 4 ns probe at tt averaged over its last ns,
+* these settings read the forward output 9% low and the reverse one 12% low, so rl_error_db reads 0.14 dB
+* high in the phase of the larger error and 0.35 dB high in the other.
 .options method=gear reltol=1e-4 chgtol=1e-11 klu
 
 .control
-save v(fwd_out) v(fwd_ref) v(rev_out) v(rev_ref)
+save v(fwd_out) v(fwd_ref) v(rev_out) v(rev_ref) v(tap)
+
+* LO off: each pair's static reading, and the untrimmed offset that the return-loss
+* comparator sees from the detectors (its own offset not included)
+op
+let fwd_off = v(fwd_ref) - v(fwd_out)
+let rev_off = v(rev_ref) - v(rev_out)
+let fwd_off_mv = 1e3*fwd_off
+let rev_off_mv = 1e3*rev_off
+let cmp_offset_mv = 1e3*(rev_off - (v(fwd_ref) - v(tap)))
+print fwd_off_mv rev_off_mv cmp_offset_mv
+set fwd_off = "$&fwd_off"
+set rev_off = "$&rev_off"
 
 * load phase with the largest reading; 2 ns is 122 LO periods
 tran 1p 8n 0 1p
@@ -51,9 +66,18 @@ meas tran fwd_a avg fwd from=6n to=8n
 meas tran rev_a avg rev from=6n to=8n
 let fwd_read_mv = 1e3*fwd_a
 let rev_read_mv = 1e3*rev_a
-let rl_error_high_db = 10*log10(fwd_a/rev_a) + 20*log10(0.31623)
-print fwd_read_mv rev_read_mv rl_error_high_db
-set high = "$&rl_error_high_db"
+let rl_corrected_high_db = 10*log10((fwd_a - $fwd_off)/(rev_a - $rev_off)) + 20*log10(0.31623)
+print fwd_read_mv rev_read_mv rl_corrected_high_db
+set corrected_high = "$&rl_corrected_high_db"
+
+* under mismatch an offset can exceed the reverse signal, and the uncorrected reading then has no value
+set uncorrected = 0
+if rev_a gt 0
+  let rl_error_high_db = 10*log10(fwd_a/rev_a) + 20*log10(0.31623)
+  print rl_error_high_db
+  set high = "$&rl_error_high_db"
+  set uncorrected = 1
+end
 
 * and with the smallest
 alterparam phase=157.5
@@ -63,15 +87,31 @@ let fwd = v(fwd_ref) - v(fwd_out)
 let rev = v(rev_ref) - v(rev_out)
 meas tran fwd_b avg fwd from=6n to=8n
 meas tran rev_b avg rev from=6n to=8n
-let rl_error_low_db = 10*log10(fwd_b/rev_b) + 20*log10(0.31623)
-print rl_error_low_db
+let rl_corrected_low_db = 10*log10((fwd_b - $fwd_off)/(rev_b - $rev_off)) + 20*log10(0.31623)
+print rl_corrected_low_db
 
 * the row takes the error of larger magnitude
-let rl_error_db = rl_error_low_db
-if abs($high) gt abs(rl_error_low_db)
-  let rl_error_db = $high
+if rev_b le 0
+  set uncorrected = 0
 end
-print rl_error_db
+if $uncorrected eq 1
+  let rl_error_low_db = 10*log10(fwd_b/rev_b) + 20*log10(0.31623)
+  print rl_error_low_db
+  let rl_error_db = rl_error_low_db
+  if abs($high) gt abs(rl_error_low_db)
+    let rl_error_db = $high
+  end
+  print rl_error_db
+else
+  echo "rl_error_db not printed: a reverse reading is not positive"
+end
+
+* the tester's reading, each pair's LO-off reading subtracted, same choice of phase
+let rl_corrected_error_db = rl_corrected_low_db
+if abs($corrected_high) gt abs(rl_corrected_low_db)
+  let rl_corrected_error_db = $corrected_high
+end
+print rl_corrected_error_db
 
 * time of the last analysis, toward the bench's CPU budget
 rusage time
