@@ -85,6 +85,97 @@ negative number. The law error and follower gain are now taken net of the zero-i
 **The divider was ten unit resistors.** Each kit resistor costs a transistor's time in the chip bench, so the
 nine lower units are one track, lengthened for the eight contacts it lacks, which keeps the ratio at 0.1000.
 
+**The follower sink was in triode at ff_hot.** With 16 follower units at 2 uA and a 40u/2u sink, OUT rested at
+0.103 V at ff_hot, under the sink's saturation voltage (0.20 V in the PSP model), and the follower gain was 0.77
+there (detector bench, ff_hot). The RF node already returns to VRET at about 0.165 V, and VRET can't rise much
+further, because det_ref's pass device and replica source sit only 17 mV above their saturation voltage at
+ss_cold. The followers are now Nx = 8 units, which lowers their Vbe by about 70 mV at ff_hot, and OUT rests at
+0.178, 0.191 and 0.197 V (ss_cold, tt, ff_hot), 31 mV above the sink's saturation voltage at ff_hot (6.5 mV in
+the worst of 30 mismatch samples with 16 followers). Nx costs no simulation time, and the kit draws each
+instance's mismatch whatever its Nx.
+
+**The sink ran at 47 uA, not 32 uA.** The kit's lv NMOS gives a single 40 um finger 6.4 times the current of a
+10 um one at the same bias, so the 4:1 mirror ran 47 uA at tt and 53 uA at ss_cold. The sink and the bias diode
+are now both made of 10 um fingers (80u in 8 and 20u in 2), and the sink carries 32 uA.
+
+**The detector bench read the follower before it had settled.** With the sink saturated, the output settles
+with a time constant of about 0.5 ns, and the 2 ns transients, averaged from 1.5 ns, read the follower gain
+low. In a probe at ff_hot the gain read 0.84 averaged from 1.5 ns, 0.88 from 2.5 ns and 0.89 from 3.5 ns (0.87,
+0.90 and 0.90 at tt). Each transient now runs 3 ns and averages the last 30 periods. The follower gain is 0.90,
+0.89 and 0.88 at ss_cold, tt and ff_hot, and 0.872 to 0.879 over 30 mismatch samples at ff_hot.
+
+**The offset at the comparator's input did not fit the trim.** The trim spans 32 LSB of about 0.3 mV, so 4 sigma
+of the untrimmed offset at the comparator's input must stay under 4.8 mV. That offset is the reverse pair's,
+a tenth of the forward pair's and the comparator's own (0.3 mV). Mismatch runs of the detector bench at ff_hot
+(30 samples each) gave:
+
+| Follower units | Pair offset sigma | At the comparator's input | 4 sigma |
+|---|---|---|---|
+| 16 | 1.23 mV | 1.27 mV | 5.1 mV |
+| 24 | 0.82 mV | 0.87 mV | 3.5 mV |
+
+So each path now has 24 follower units, which adds 32 HBTs to the chip (160 detector units instead of 128).
+With 16 diode units at tt the sigma is 0.64 mV (30 samples).
+
+**Eight diode units expanded the square law.** Halving the diode array, with the feed doubled and a 4 um cmim in
+place of the missing junction capacitance, read the law at +0.47 dB at tt and +0.49 dB at ff_hot, against
+-0.09 and +0.06 dB with 16 units. The feed length moved it little (+0.50 to +0.67 dB from 220 to 680 um), and
+without the cmim the port return loss fell to 6 dB. The cause was not found, so the diode array stays at 16
+units and the chip keeps those 64 HBTs.
+
+**The offset row stays out of reach.** rev_offset divides each sample's zero-input offset by that sample's own
+-26 dBm reading, which an offset of the opposite sign brings near zero, so its 3 sigma swings by orders of
+magnitude between designs that differ little. The detector bench now also prints offset_nominal_pct, the same
+offset against the sample's -26 dBm signal net of the offset. Three attempts were recorded, each with 30
+samples at tt:
+
+| Attempt | Design | rev_offset, 3 sigma | Mean, sigma | Offset sigma | offset_nominal_pct sigma |
+|---|---|---|---|---|---|
+| 1 | 16 follower units (first landing) | 9495% | | 0.90 mV | |
+| 2 | 64 follower units of Nx = 8 at 0.5 uA | 4607% | 230%, 1459% | 0.54 mV | 66% |
+| 3 | 24 follower units, a match that raises the junction's amplitude 1.31 times | -274% | -36%, 79% | 0.64 mV | 36% |
+| kept | 24 follower units of Nx = 8 at 1.3 uA | -458908% | -26172%, 144245% | 0.64 mV | 66% |
+
+Attempt 2 adds 80 HBTs to each pair and still leaves the offset at about half the -26 dBm signal, since the
+diodes' share (0.27 mV) then dominates. It was reverted. Attempt 3 terminates the RF node in a 2.6 kohm rppd,
+returns the diodes' DC through the shunt inductor to VRET, and steps the match up so that the junction sees
+1.31 times the amplitude (port return loss 28 dB, -26 dBm reading 1.83 mV instead of 0.97 mV at tt). It is the
+best of the three against the row, but the row is still missed about 27 times over. Used on the reverse path
+alone it would read 2.8 dB high in the reading row, whose ratio assumes identical cells, and used on both
+paths it would drive the forward diode to x = 5.2 at -15 dBm and -40 C, past the range of the linearised feed.
+It was reverted, and the product keeps the 24-unit followers of the trim budget.
+
+**The reading with the LO-off subtraction.** The reading bench now takes each pair's LO-off reading from the
+operating point, prints the reading corrected as the tester reads it (rl_corrected_error_db, the larger error
+of the same two load phases) and the untrimmed offset that the return-loss comparator sees from both pairs
+(cmp_offset_mv). Without mismatch the correction changes nothing, and the reading error is 0.87 to 1.68 dB
+over the three corners and -40, 27 and 125 C (worst at ss_cold and 125 C). In 10 mismatch samples at tt the
+corrected error was 0.96 to 2.25 dB (mean 1.48 dB, sigma 0.44 dB), and two samples read 2.00 and 2.25 dB, so
+the row rl_reading_corrected fails. cmp_offset_mv had a sigma of 0.60 mV in the same samples.
+
+The subtraction leaves each pair's responsivity mismatch. The net -16 dBm reading varies with sigma 6.5% a
+pair in 30 samples of the detector bench, about 0.4 dB in the ratio, on top of a reading that sits 1.4 dB high
+at tt. Each pair's rest current is set by the feed voltage (about 9 mV) against det_ref's replica of four
+units and its input pair of two units a side, whose HBT mismatch is of the order of 2 mV, which is the likely
+source. Centring the reading, or a replica and input pair with more units, would close the row. Neither was
+done.
+
+**A mismatch sample of the reading bench was voided.** In sample 6 the reverse pair's offset (-1.15 mV) exceeded
+its signal in one load phase, the uncorrected reading took the log of a negative number, and ngspice's error
+voided the run, corrected figure included. The uncorrected reading is now left unprinted, with a message,
+when a reverse reading is not positive. Without mismatch it is always printed.
+
+**The reading bench reads high against a fine reference.** On a 4 ns probe at tt, averaged over its last ns,
+gear at 1 ps read the forward output 9% and the reverse output 12% below trap at reltol 1e-4 with a 0.25 ps
+step. The reading error then reads 0.14 dB high in the load phase of the larger error (1.55 against 1.41 dB)
+and 0.35 dB high in the other (-0.16 against -0.51 dB), so the rl_reading row is judged a little
+pessimistically. The detector bench's trap at 1 ps reads the -26 dBm output 1.8% high, and a 2 ps step gave
+the same figures in the same CPU time, which suggests that the error control keeps the step under 2 ps.
+
+**CPU of the two benches.** A detector bench run took 18 to 34 CPU seconds (ff_hot to tt) on the shared
+machine, against 16 to 19 s for the first landing's 2 ns transients. A reading run took 95 to 117 CPU
+seconds.
+
 ## Comparator
 
 **Decisions alternated at ff_hot.** Within 0.5 mV the output flipped on every firing, because the NOR latch
