@@ -74,7 +74,8 @@ now 20 kohm.
 which also offsets the follower's compression.
 
 **The readings depended on the integrator.** Gear at reltol = 1e-3 read 13% low against a 0.25 ps, 1e-5
-reference. The detector bench runs trap at 1e-4, and the reading bench gear at 1e-4, both within 1%.
+reference. The detector bench runs trap at 1e-4, and the reading bench gear at 1e-4, both within 1%. A later
+check of the reading bench on a 4 ns probe found its outputs 9 to 12% low (see below).
 
 **A mismatch sample was voided.** Its offset exceeded its signal, and the law error took the log of a
 negative number. The law error and follower gain are now taken net of the zero-input offset.
