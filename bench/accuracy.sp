@@ -8,6 +8,10 @@ Integration error at 61 GHz: each bench's settings against a fine reference
 * that one short run carries the detectors' rectification, the mixer's conversion
 * and the LO at the antenna. Each settings group below is run again over 4 ns, and
 * its figures are printed against the fine reference (trap, reltol 1e-4, 0.25 ps).
+* The whole-chip benches carry XSPICE devices, which lower trtol to 1, so their
+* groups set it too.
+
+.param lo_guard=10n
 
 Vdd vdd 0 {vdd}
 Iref 0 iref 10u
@@ -17,7 +21,7 @@ Ren1 0 en_n1 1k
 Ren2 high en_n2 1k
 Xbias iref en_n0 en_n1 en_n2 bb vcm iamp ipair_f ipair_r idref_f idref_r icmp_rl icmp_pwr ipwr vdd 0 bias
 
-Xlo lo 0 lo_source pdbm=3
+Xlo lo 0 lo_source pdbm=3 guard={lo_guard}
 Xmix lo ant bb vcm 0 mixer
 Xcm bb vcm 0 cm_ref
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
@@ -62,7 +66,7 @@ rusage trantime tranpoints
 
 * chip and power check: trap, chgtol 1e-11, steps by the LO guard's error bound, 100 ps at most
 reset
-option method=trap reltol=1e-3 chgtol=1e-11
+option method=trap reltol=1e-3 chgtol=1e-11 trtol=1
 tran 100p 4n
 let wif = 2*pi*200e6
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -79,10 +83,12 @@ let chip_if_error_db = 20*log10(sqrt(bbc_chip^2 + bbs_chip^2)/$if_fine)
 print chip_fwd_error_pct chip_rev_error_pct chip_if_error_db
 rusage trantime tranpoints
 
-* receive: trap, chgtol 1e-11, steps by the LO guard's error bound, 10 ps at most
+* the remaining groups run without the LO guard
+* receive: trap, chgtol 1e-11, 1.5 ps
+alterparam lo_guard=1f
 reset
-option method=trap reltol=1e-3 chgtol=1e-11
-tran 10p 4n
+option method=trap reltol=1e-3 chgtol=1e-11 trtol=1
+tran 1.5p 4n 0 1.5p
 let wif = 2*pi*200e6
 let fwd = v(fwd_ref) - v(fwd_out)
 let rev = v(rev_ref) - v(rev_out)
@@ -100,7 +106,7 @@ rusage trantime tranpoints
 
 * mixer and noise: gear, reltol 1e-4, 1 ps
 reset
-option method=gear reltol=1e-4 chgtol=1e-14
+option method=gear reltol=1e-4 chgtol=1e-14 trtol=7
 tran 1p 4n 0 1p
 let wif = 2*pi*200e6
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -117,9 +123,9 @@ let mixer_if_error_db = 20*log10(sqrt(bbc_mixer^2 + bbs_mixer^2)/$if_fine)
 print mixer_fwd_error_pct mixer_rev_error_pct mixer_if_error_db
 rusage trantime tranpoints
 
-* reading: gear, reltol 1e-4, chgtol 1e-11, 1 ps
+* reading: trap, reltol 1e-4, chgtol 1e-11, 1 ps
 reset
-option method=gear reltol=1e-4 chgtol=1e-11
+option method=trap reltol=1e-4 chgtol=1e-11 trtol=7
 tran 1p 4n 0 1p
 let wif = 2*pi*200e6
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -138,7 +144,7 @@ rusage trantime tranpoints
 
 * detector: trap, reltol 1e-4, 1 ps
 reset
-option method=trap reltol=1e-4 chgtol=1e-14
+option method=trap reltol=1e-4 chgtol=1e-14 trtol=7
 tran 1p 4n
 let wif = 2*pi*200e6
 let fwd = v(fwd_ref) - v(fwd_out)

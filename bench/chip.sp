@@ -24,7 +24,7 @@ Rrst rst_src rst_n 50
 Vstart start_src 0 pwl(0 0 1.5n 0 1.6n {vdd} 21.5n {vdd} 21.6n 0)
 Rstart start_src start 50
 
-Xlo lo lo_en 0 lo_keyed pdbm=3
+Xlo lo lo_en 0 lo_keyed pdbm=3 guard=10n
 Xchip lo ant fwd_rf rev_rf fwd_out fwd_ref rev_out rev_ref bb_out bb_ac iref
 + bias0 bias1 bias2 clk rst_n start done pass lo_en vdd 0 fumix
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
@@ -35,9 +35,9 @@ Rdone done 0 1meg
 Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
-* Trap with its own error bound sets the step, 100 ps at most: within 1% (forward) and 3%
-* (reverse) of the fine reference on the detectors (accuracy bench, tt). Gear at 1 ps read
-* them 17% and 26% low.
+* Trap on the LO guard's error bound, 100 ps at most: the detectors read 0.5% (forward) and
+* 0.9% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench, tt). Gear at
+* 1 ps read them 17% and 26% low.
 .options method=trap chgtol=1e-11 klu
 
 .control

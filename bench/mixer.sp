@@ -30,6 +30,8 @@ Xload bb_out 0 bbout_load
 Xlo lo 0 lo_source pdbm=3
 Xant ant 0 antenna gamma={gamma} phase={phase} echo_dbm=-40
 
+* Against trap at reltol 1e-4 and 0.25 ps (accuracy bench, tt), gear at 1e-4 and 1 ps converts within
+* 0.001 dB. It damps the LO at the antenna by about 0.1 dB, so il_db reads that much high.
 .options method=gear reltol=1e-4
 
 .control

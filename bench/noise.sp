@@ -27,6 +27,7 @@ Xload bb_out 0 bbout_load
 Iextra vdd bb dc {iextra} ac 0
 Iprobe 0 bb dc 0 ac 0
 
+* Gear at 1e-4 and 1 ps converts within 0.001 dB of trap at 1e-4 and 0.25 ps (accuracy bench, tt).
 .options method=gear reltol=1e-4
 
 .control

@@ -8,7 +8,7 @@ Power check: the self-test with the LO absent, 10 dB low, and left on through th
 * The LO chain runs while LO_EN or the radar controller asks for it. Each case runs its
 * own sequence from reset into a matched antenna and must end with PASS low: with no LO
 * and with a weak one through the final decision at 107 ns, and with the controller's
-* LO left on through the power check at 37 ns, which ends the sequence at 42 ns.
+* LO left on through the power check at 37 ns (29 to 39 ns), which ends the sequence at 42 ns.
 .param lo_dbm=-200 ctrl_on=1 ctrl_off=1
 
 Vdd vdd 0 {vdd}
@@ -27,7 +27,7 @@ Rstart start_src start 50
 * LO request: the chip's LO_EN or the controller's
 Vctrl ctrl 0 pwl(0 0 {ctrl_on} 0 {ctrl_on + 100p} {vdd} {ctrl_off} {vdd} {ctrl_off + 100p} 0)
 Brequest request 0 v = max(v(lo_en), v(ctrl))
-Xlo lo request 0 lo_keyed pdbm={lo_dbm}
+Xlo lo request 0 lo_keyed pdbm={lo_dbm} guard=10n
 
 Xchip lo ant fwd_rf rev_rf fwd_out fwd_ref rev_out rev_ref bb_out bb_ac iref
 + bias0 bias1 bias2 clk rst_n start done pass lo_en vdd 0 fumix
@@ -39,9 +39,9 @@ Rdone done 0 1meg
 Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
-* Trap with its own error bound sets the step, 100 ps at most: within 1% (forward) and 3%
-* (reverse) of the fine reference on the detectors (accuracy bench, tt). Gear at 1 ps read
-* them 17% and 26% low.
+* Trap on the LO guard's error bound, 100 ps at most: the detectors read 0.5% (forward) and
+* 0.9% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench, tt). Gear at
+* 1 ps read them 17% and 26% low.
 .options method=trap chgtol=1e-11 klu
 
 .control
@@ -91,8 +91,8 @@ print rejects_low_lo low_lo_read_mv low_lo_threshold_mv low_lo_margin_mv preamp_
 
 * LO left on by the controller through the power check
 alterparam lo_dbm=3
-alterparam ctrl_on=27n
-alterparam ctrl_off=43n
+alterparam ctrl_on=29n
+alterparam ctrl_off=39n
 reset
 tran 100p 45n
 rusage trantime traniter tranpoints

@@ -39,10 +39,9 @@ Xload_fr fwd_ref 0 cparasitic C=130f
 Xload_ro rev_out 0 cparasitic C=130f
 Xload_rr rev_ref 0 cparasitic C=130f
 
-* Against trap at reltol 1e-4 with a 0.25 ps maximum step, on a 4 ns probe at tt averaged over its last ns,
-* these settings read the forward output 9% low and the reverse one 12% low, so rl_error_db reads 0.14 dB
-* high in the phase of the larger error and 0.35 dB high in the other.
-.options method=gear reltol=1e-4 chgtol=1e-11 klu
+* Trap at 1 ps reads the forward output 0.5% and the reverse one 1.0% low against trap at reltol 1e-4
+* and 0.25 ps (accuracy bench, tt). Gear at 1 ps read them 9% and 12% low.
+.options method=trap reltol=1e-4 chgtol=1e-11 klu
 
 .control
 save v(fwd_out) v(fwd_ref) v(rev_out) v(rev_ref) v(tap)

@@ -34,8 +34,7 @@ Rdone done 0 1meg
 Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
-* Trap with its own error bound sets the step: within 0.1 dB of the fine reference on the
-* conversion and 3% on the detectors (accuracy bench, tt), at half the points of a 1 ps step.
+* Trap at 1.5 ps converts within 0.01 dB of trap at reltol 1e-4 and 0.25 ps (accuracy bench, tt)
 .options method=trap chgtol=1e-11 klu
 
 .control
@@ -45,7 +44,7 @@ set window_stop = 84n
 save v(vdd) i(Vdd) v(bb_out) v(xchip.bb)
 
 * BB's LO-on level
-tran 10p 5n
+tran 1.5p 5n 0 1.5p
 meas tran bb_lo_on avg v(xchip.bb) from=4n to=5n
 rusage trantime traniter tranpoints
 alterparam bb_level = $&bb_lo_on
@@ -53,7 +52,7 @@ alterparam bb_hold = 1
 reset
 
 * receive operation
-tran 10p $window_stop
+tran 1.5p $window_stop 0 1.5p
 rusage trantime traniter tranpoints
 
 * supply power, the LO's own power excluded

@@ -39,11 +39,10 @@ First review
      - The operating point has no LO, so Cext charges to the LO-off BB level and the amplifier rails for
        10 to 100 ms when the LO starts.
      - high
-     - Every chip run starts in the LO-on state: until Cext is switched in, a bench buffer copies the pad
-       level onto it while the amplifier runs at unity gain. Each load has its own transient, and
-       ``bb_out_dc`` is printed.
-     - chip bench (``cg_db``, row ``bb_out_level``, which stands open: BB_OUT is still off its level when
-       the gain is taken)
+     - The receive bench holds BB at its LO-on level through the operating point, so Cext starts at a
+       settled Cext's charge (finding 16). BB_OUT's mean and residue are printed and bounded. The datasheet,
+       with the LO-on settling time, is not written yet.
+     - receive bench (``cg_db``, rows ``bb_out_level`` and ``bb_out_residue``)
    * - 4
      - With the emitter on the RF node the output falls with power, so OUT - REF reads with the wrong sign
        and the self-test inverts.
@@ -67,14 +66,13 @@ First review
      - The function figure is taken at 20 MHz, on the amplifier's roll-off.
      - medium
      - GBW 427 MHz at tt and a closed-loop bandwidth of 20 MHz or more at every corner.
-     - amp bench (``gain_20mhz_db``, ``bw_mhz``); chip bench; the model is not built yet
+     - amp bench (``gain_20mhz_db``, ``bw_mhz``); receive bench; the model is not built yet
    * - 8
      - About 320 detector HBTs make a chip run 12 to 18 CPU minutes.
      - high
-     - LO-on start, selft = 0 on the detector units, one transient of 75 ns for each load. Measured far
-       above 8 minutes, so the chip was cut down: 16 follower units instead of 64, a two-resistor
-       divider, merged mirror banks, and an LO that runs only while the detectors are read. The chip run
-       is still above 8 CPU minutes; the closing figures are in the README.
+     - LO-on start, selft = 0 on the detector units, one sequence for each load. The LO now follows
+       LO_EN for 15 ns a load (finding 22), and a chip run takes about 7 CPU minutes; the closing figures
+       are in the README.
      - the chip bench's own CPU time (``rusage`` in its log)
    * - 9
      - BIAS = 0 gives the mixer no current, and BB falls below the amplifier's input range.
@@ -132,9 +130,10 @@ Cases worked after the first review
      - The budget leaves out random detector offset. At 125 C one sigma is about half the reverse
        reading, and about a third of chips would miss 2 dB.
      - high
-     - Not built yet. The tester's reading is to be each pair's LO-on difference less its LO-off
-       difference, with the residual budgeted and a mismatch run of that reading beside the locked row.
-     - pending (``reading_lo_off_residual``)
+     - The reading bench prints the tester's reading, each pair's LO-on difference less its LO-off
+       difference, and a row holds it in every one of 10 mismatch samples at tt. It misses 2 dB in 2 of 10
+       samples, so the row stands open.
+     - reading bench (row ``rl_reading_corrected``, pending)
    * - 2
      - The reading bench used one load phase, and directivity moves the reading by +0.94 or -0.85 dB with
        the phase.
@@ -146,9 +145,9 @@ Cases worked after the first review
      - At 125 C the 20 dB margin is 1.5 sigma, so about 7% of good antennas fail, and mismatch runs at
        one corner only.
      - high
-     - Not built yet: an offset trim for the return-loss comparator, set with the LO off, and mismatch
-       samples at ff_hot.
-     - pending (``rl_comparator_trim``)
+     - A 5-bit offset trim of the return-loss comparator, searched with the LO off at every self-test
+       (finding 21), and the self-test's mismatch samples at ff_hot as a make target.
+     - chip bench mismatch rows; ``make selftest-ff-hot``
    * - 4
      - No transistor run shows that the power check rejects a missing or weak LO.
      - high
@@ -209,7 +208,9 @@ plan.
    * - 20
      - The follower sink was in triode at ff_hot, with a gain of 0.77.
      - medium
-     - FOLLOWER_FIX
+     - Follower units of Nx = 8 rest 70 mV higher, so OUT sits at 0.18 to 0.20 V, about 31 mV above the
+       sink's saturation at ff_hot; the sink is built of 10 um fingers so that it carries the 32 uA meant.
+       The follower gain is 0.90, 0.89 and 0.88 at ss_cold, tt and ff_hot.
      - detector bench (row ``follower_gain`` at each corner)
    * - 21
      - Untrimmed, the offset at the return-loss comparator had a sigma near 1 mV against a 20 dB margin of
@@ -269,7 +270,11 @@ plan.
      - The power threshold sat one offset sigma above a weak LO's reading at ff_hot, and the trim spanned
        3.5 sigma there.
      - low
-     - POWER_FIX
+     - pwr_ref's resistor is now an rppd, nearly flat in temperature. In the chip and power-check benches
+       the threshold sits 4.2, 3.7 and 4.0 mV above a 10 dB low LO's reading and 7.6, 9.3 and 6.2 mV below
+       the nominal one at ss_cold, tt and ff_hot, against an untrimmed sigma of about 1.1 mV (forward pair
+       and power comparator, 10 to 30 samples at tt and ff_hot). With 24 follower units the trim spans
+       8.2 mV at ff_hot against 4 sigma of 5.8 mV (detector pairs and comparator together).
      - powercheck bench (``low_lo_margin_mv``); chip bench (``pwr_margin_*``); comparator bench
        (``trim_range_mv``)
 

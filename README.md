@@ -9,9 +9,11 @@ dual-directional coupler (a bench model) feeds a forward and a reverse square-la
 preamplified StrongARM comparator, run by a small sequencer, decides whether the antenna's return loss is
 better than 10 dB.
 
-This is the first landing: every block is a schematic at transistor level and works at the typical corner.
-Only the mixer diodes are drawn so far, and the real-number model, the logic's own bench and flow, and the datasheet are
-still to come (see `signoff/pending`).
+This is the second landing. Every block is a schematic at transistor level, the mixer diodes (Q3 and Q4)
+are drawn and simulated extracted, and the front end has been run at the three corners and in the mismatch
+runs. The return-loss comparator is trimmed with the LO off at every self-test. The detector pair's layout,
+the real-number model, the logic's own bench and flow, and the datasheet are still to come (see
+`signoff/pending`).
 
 ## Block diagram
 
@@ -24,11 +26,15 @@ still to come (see `signoff/pending`).
   |          |                   (det_ref, divider)    (det_ref, dummy divider)
  Q4       bb_amp --> BB_OUT       FWD_OUT, FWD_REF      REV_OUT, REV_REF
              |                          |                  |
-           BB_AC (Cext)           pwr_ref + comparator   comparator
-                                         \                /
-               CLK, RST_N, START ---> sequencer (d_cosim) ---> DONE, PASS
+           BB_AC (Cext)           pwr_ref + comparator   comparator <-- TRIM[4:0]
+                                         \                /               |
+               CLK, RST_N, START ---> sequencer (d_cosim) ---> DONE, PASS, LO_EN
  IREF, BIAS[2:0] ---> bias ---> every branch current
 ```
+
+Q3 and Q4 are one drawn cell, `mixer_diodes`, under the hand-written `mixer`. Both comparators are fired
+through kit clock gates in the low half of the clock, and the sequencer clears both latches to a fail before
+each decision.
 
 ## Ports
 
@@ -44,7 +50,26 @@ still to come (see `signoff/pending`).
 | IREF | in | 10 uA reference current |
 | BIAS[2:0] | in | mixer bias, (code + 1) units of 25 uA; 3 is the default |
 | CLK, RST_N, START | in | 100 MHz clock, reset, self-test start (rising edge) |
-| DONE, PASS | out | self-test result, held until the next START or reset |
+| DONE, PASS | out | self-test result, cleared within three cycles of START and held until the next START or reset |
+| LO_EN | out | the self-test's request for the LO, high for the final decision only |
+
+## Self-test
+
+A rising START is sampled by CLK through two flops, so cycle 0 begins two to three cycles after the pin.
+The LO must be off when the self-test starts.
+
+| Cycle | Action |
+|---|---|
+| 0 | DONE and PASS cleared, both comparator latches cleared to a fail, trim at mid-scale (16) |
+| 1 | power comparator fired with the LO off; a high PWR_OK ends the sequence with PASS = 0 |
+| 2 to 6 | trim search of the return-loss comparator, one bit a cycle from the MSB, LO off |
+| 7 | both latches cleared again; LO_EN rises on the falling edge |
+| 8 | both comparators fired, 10 ns after LO_EN rose |
+| 9 | DONE rises with PASS = PWR_OK and RL_OK; LO_EN falls |
+
+DONE rises 11 cycles after the START pin, and the trim code holds until the next START. A tester that
+reads the return loss itself takes each pair's difference with the LO on less its difference with the LO
+off, which removes the detectors' static offset.
 
 ## Results
 
@@ -101,17 +126,22 @@ point. A chip run is well over the 8 CPU minutes that the plan budgeted; the des
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator and GNU
 make, `signoff`, the project's sign-off command (which runs KLayout, Magic and netgen), and a Python with
 the klayout module named by `PYTHON_EXE` for `make layout`. `signoff run` judges every row of
-`signoff/fumix.toml`; its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand
-in `signoff/pending` it ends in SIGNOFF OPEN.
+`signoff/fumix.toml`, `signoff/mixer_diodes.toml` and `signoff/det_pair.toml`; its last line is the
+verdict, and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it ends in SIGNOFF
+OPEN.
 
 ```
-make demo     # the whole front end at tt: self-test verdicts and the baseband gain
-make layout   # the drawn core as GDS in build/layout, from layout/draw.py
-make check    # netlists, sequencer and layout from source, signoff run on each configuration, the open items
+make demo     # the whole front end at tt: self-test verdicts, then the receive gain and power
+make check    # netlists, sequencer, layout and extraction from source, signoff run on each configuration, the open items
 ```
 
 `make check` is what `.ci/run` calls. `make BENCH` (mixer, amp, detector, reading, comparator, coupler,
-chip, noise, powercheck) runs one bench at tt while designing.
+chip, receive, noise, powercheck) runs one bench at tt while designing. `make layout` draws the mixer
+diodes into build/layout, and `make extracted` writes their extracted netlist with `selft=0` put back on
+every HBT. Three longer runs are make targets outside CI, each into its own folder: `make crossings` (each
+block's shortest bench at the crossed corners), `make selftest-ff-hot` (the chip bench's 10 mismatch
+samples at ff_hot) and `make accuracy` (each 61 GHz bench's integration settings against a fine
+reference).
 
 ## Layout of the repository
 
@@ -122,6 +152,7 @@ chip, noise, powercheck) runs one bench at tt while designing.
 | layout/ | draw.py, which draws the mixer diodes from the kit's PCells |
 | bench/ | one ngspice deck for each bench; bench/models/ holds the LO, antenna, coupler and board models |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| signoff/ | fumix.toml, mixer_diodes.toml, the locked limits, and the list of open items |
+| signoff/ | fumix.toml, mixer_diodes.toml, det_pair.toml, the locked limits, and the list of open items |
+| tests/cases/ | the configurations of the crossed-corner and accuracy runs |
 | tests/faults/ | planted faults that signoff must catch |
 | doc/ | design_review.rst, design_notes.md and the layout plot mixer_diodes.png |

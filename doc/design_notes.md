@@ -347,15 +347,24 @@ of 0.95 mV at tt (receive bench, gear at 1 ps).
 **Gear damped the detectors, and a loose charge tolerance let trap run blind.** An accuracy probe (the
 reading circuit over 4 ns, against trap at reltol 1e-4 and 0.25 ps) read the detectors 17% (forward) and
 26% (reverse) low with gear at 1 ps, and 28% and 41% low with gear stepping on its own error bound.
-Trap on its own error bound was within 1% and 3% at half the points of a 1 ps step, but only with the
-default charge tolerance. With chgtol = 1e-11, which the chip benches use so that the LO-off time runs in
-long steps, no device's charge bounds the error and the steps grew to 8.5 ps: 14% and 40% low. A 10 nF
-capacitor across the LO's ideal EMF (Cguard) now gives the error bound the LO's own waveform, so the step
-follows the LO while it runs and grows while it is off: within 0.1% (forward), 4.4% (reverse) and 0.003 dB
-(conversion) of the reference (accuracy bench at tt). The chip, power-check and receive benches use trap
-this way. The mixer and noise benches (gear, reltol 1e-4, 1 ps) read within 0.6% and 1.3%, the detector
-bench (trap, reltol 1e-4, 1 ps) within 0.3%, and the reading bench's settings (gear, reltol 1e-4,
-chgtol 1e-11, 1 ps) 5.4% and 6.2% low, which moves the reading's ratio by about 0.04 dB.
+Trap on its own error bound came within 1% and 3%, but only with the default charge tolerance, and the
+whole chip then spent its LO-off time in short steps. With chgtol = 1e-11, which lets the LO-off time run
+in long steps, no device's charge bounds the error while the LO runs, the steps grew to 8.5 ps, and the
+detectors read 14% and 40% low. A capacitor across the LO's ideal EMF (Cguard, 10 nF in the chip and
+power-check benches) now gives the error bound the LO's own waveform, so the step follows the LO while it
+runs and grows to 100 ps while it is off. The probe must also run with trtol = 1, which the chip's XSPICE
+devices force: with the default of 7 the same settings read 11% and 16% low. The final settings, each
+against the fine reference (accuracy bench at tt, with the drawn mixer diodes and 24 follower units):
+
+| Benches | Settings | Forward | Reverse | Conversion |
+|---|---|---|---|---|
+| chip, powercheck | trap, chgtol 1e-11, Cguard, 100 ps at most | -0.5% | -0.9% | -0.004 dB |
+| receive | trap, chgtol 1e-11, 1.5 ps | -2.5% | -3.2% | -0.008 dB |
+| mixer, noise | gear, reltol 1e-4, 1 ps | -1.2% | -1.9% | -0.000 dB |
+| reading | trap, reltol 1e-4, chgtol 1e-11, 1 ps | -0.5% | -1.0% | -0.007 dB |
+| detector | trap, reltol 1e-4, 1 ps | -0.1% | -0.2% | -0.002 dB |
+
+The reading bench ran gear at 1 ps until this change, which put rl_error_db 0.06 dB higher at tt.
 
 **TAP lagged the decision with the old comparator.** With the first comparator's 300u/2.5u input pairs on
 TAP, FWD_REF - TAP read 0.70 mV at the firing against a tenth of the forward reading, 1.5 mV, 10 ns after
