@@ -6,10 +6,10 @@ Whole front end in receive operation: echo to BB_OUT, supply power
 .include models/board.spice
 
 * A short LO-on run gives BB's LO-on level. BB is then held there through the operating
-* point, which leaves Cext at its settled charge, and through the LO's first 4 ns. The
+* point, which leaves Cext at its settled charge, and through the LO's first 7 ns. The
 * echo starts when BB is let go, and the window is one IF period, opened once the
 * amplifier's 20 MHz response has settled for 30 ns.
-.param trelease=4n bb_level=0.6 bb_hold=0
+.param trelease=7n bb_level=0.6 bb_hold=0
 
 * tester: supply, reference, BIAS = 3, the self-test held in reset
 Vdd vdd 0 {vdd}
@@ -39,13 +39,13 @@ Rlo_en lo_en 0 1meg
 
 .control
 set num_threads=1
-set window_start = 34n
-set window_stop = 84n
+set window_start = 37n
+set window_stop = 87n
 save v(vdd) i(Vdd) v(bb_out) v(xchip.bb)
 
 * BB's LO-on level
-tran 1.5p 5n 0 1.5p
-meas tran bb_lo_on avg v(xchip.bb) from=4n to=5n
+tran 1.5p 8n 0 1.5p
+meas tran bb_lo_on avg v(xchip.bb) from=6n to=8n
 rusage trantime traniter tranpoints
 alterparam bb_level = $&bb_lo_on
 alterparam bb_hold = 1

@@ -186,7 +186,7 @@ plan.
      - high
      - A receive bench. BB is held at its LO-on level (measured by a short LO-on run of the same corner and
        sample) through the operating point, which leaves Cext at a settled Cext's charge, and for the LO's
-       first 4 ns; the echo then starts and the window opens 30 ns later. The top-plate hold of the plan was
+       first 7 ns; the echo then starts and the window opens 30 ns later. The top-plate hold of the plan was
        built first and failed (design notes). The noise bench uses a plain Cext.
      - receive bench (``cg_db``, rows ``bb_out_level`` and ``bb_out_residue``); noise bench
    * - 17

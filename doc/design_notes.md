@@ -339,10 +339,18 @@ transient for each load.
 35 mV/ns, so it had not settled when the second hold began, and a top plate that follows the inverting input
 makes the loop unity gain at DC with a zero near 0.027/tau, which settles in about 37 tau. Each phase was
 still moving when the hold let go, and the amplifier then railed (probe of bb_amp with the hold, tt). The
-bench now holds BB itself at its LO-on level, measured by a 5 ns LO-on run of the same corner and sample,
-through the operating point and the LO's first 4 ns. The operating point then charges Cext exactly to the
+bench now holds BB itself at its LO-on level, measured by a short LO-on run of the same corner and sample,
+through the operating point and the LO's first nanoseconds. The operating point then charges Cext exactly to the
 inverting input, with no current in Rg, and BB_OUT starts where it settles: 0.546 V, 19.4 dB and a residue
 of 0.95 mV at tt (receive bench, gear at 1 ps).
+
+**A residue of 3.8 mV at ff_hot.** With BB's level taken from 4 to 5 ns and let go at 4 ns, BB still moved by
+about 1 mV after the release, which the amplifier carries 36.7 times and then settles with its 8 ns time
+constant. The residue peaked at the window's start, 3.8 mV at ff_hot (receive bench at 1.25 ps; 0.5 mV at
+ss_cold and 1.1 mV at tt). The level is now taken from 6 to 8 ns and BB is let go at 7 ns, within 0.04 mV
+of where it then sits, but the residue at ff_hot is still 3.3 mV, again largest at the window's start and
+falling to -0.8 mV near its end (receive bench at ff_hot). So BB_OUT drifts by about 4 mV across the window
+from some slower settling that we have not found. The row stands open.
 
 **Gear damped the detectors, and a loose charge tolerance let trap run blind.** An accuracy probe (the
 reading circuit over 4 ns, against trap at reltol 1e-4 and 0.25 ps) read the detectors 17% (forward) and
