@@ -73,53 +73,78 @@ off, which removes the detectors' static offset.
 
 ## Results
 
-Every figure below is schematic-level, from one `signoff run signoff/fumix.toml` on a clean clone of
-commit 1ed56ed (the CI run), on the netlists that `make netlist` writes and with the bench models of
-`bench/models`. None is extracted or from a model yet. The reading error is the worst of the two load
-phases that put the coupler's directivity at its extremes, over -40, 27 and 125 C at each corner.
+Every figure below is from one `.ci/run` on a clean clone of commit 782aeed (the CI run), on the netlists
+that `make netlist` writes, with the mixer diodes extracted from their layout (`make extracted`) and every
+other block as a schematic, and with the bench models of `bench/models`. None is from a model yet. In that
+run det_pair's configuration ended OPEN, and fumix's ended FAIL on one item only: the pending row of
+`rl_reading_corrected`, which had been listed from a run on gear and passed on trap, so the row was removed
+afterwards. The mixer diodes' configuration was not reached in the CI run; its run on the same files the
+day before ended OPEN (DRC and LVS clean, the open-emitter fault caught, the insertion-loss row pending
+with a `tool:` reason). The reading error is the larger of the two load phases that put the coupler's
+directivity at its extremes, at -40, 27 and 125 C at each corner.
 
-| Row (the specification's) | Limit | tt | ss_cold | ff_hot | Bench |
+| Row (the specification's or the project's) | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| LO-to-antenna insertion loss | at most 4 dB | 1.26 dB | 1.22 dB | 1.37 dB | mixer |
-| Conversion loss, echo to BB node, 20 MHz | at most 15 dB | 8.4 dB | 9.4 dB | 7.0 dB | mixer |
+| LO-to-antenna insertion loss (diodes extracted) | at most 4 dB | 1.81 dB | 1.71 dB | 1.98 dB | mixer |
+| Conversion loss, echo to BB node (diodes extracted) | at most 15 dB | 10.3 dB | 10.9 dB | 9.0 dB | mixer |
 | Amplifier gain | 28.5 to 31.5 dB | 29.99 dB | 30.03 dB | 29.76 dB | amp |
 | Amplifier -3 dB bandwidth | at least 5 MHz | 23.5 MHz | 24.8 MHz | 20.2 MHz | amp |
-| Amplifier phase margin | at least 55 deg | 70.8 deg | 73.3 deg | 71.0 deg | amp |
-| Return-loss reading error, 10 dB load | within 2 dB | +1.55 dB | +1.59 dB | +1.54 dB | reading |
+| Amplifier phase margin | at least 55 deg | 70.8 deg | 73.4 deg | 71.0 deg | amp |
+| det_ref loop phase margins | at least 55 deg | 72.6, 84.9 deg | 70.8, 84.1 deg | 74.9, 87.4 deg | detector |
+| Follower gain | at least 0.85 | 0.892 | 0.901 | 0.876 | detector |
+| Reverse-detector offset, 3 sigma (30 samples) | within 10% | 406563% | 932% | 6164% | detector (out of reach) |
+| Return-loss reading error, 10 dB load | within 2 dB | 1.02 to 1.56 dB | 1.29 to 1.64 dB | -1.18 to 1.54 dB | reading |
+| Reading with the LO-off readings subtracted, 10 samples | within 2 dB | -1.19 to 1.93 dB | | | reading |
 | Self-test passes a 20 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test flags a 5 dB load | 1 | 1 | 1 | 1 | chip |
-| Self-test, 10 mismatch samples at tt | every sample | 20 dB: 8 of 10; 5 dB: 10 of 10 | | | chip |
-| Echo to BB_OUT (function) | at least 0 dB | +26.5 dB | +36.2 dB | +4.7 dB | chip |
-| Power at 1.2 V, 27 C, LO excluded | at most 8 mW | 1.23 mW | | | chip |
-| Reverse-detector offset, 3 sigma | within 10% | 9495% (out of reach) | | | detector |
-| DSB noise figure at 1 MHz (stretch, estimate) | at most 18 dB | 39.6 dB | | | noise |
+| Self-test, 10 mismatch samples at tt | every sample | 20 dB: 10 of 10; 5 dB: 10 of 10 | | | chip |
+| Power check rejects no LO, a 10 dB low LO, an LO on through the trim | 1 each | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | powercheck |
+| Echo to BB_OUT (function) | at least 0 dB | +18.4 dB | +17.8 dB | +18.0 dB | receive |
+| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.590 V | 0.691 V | 0.437 V | receive |
+| BB_OUT residue in the gain window | at most 3 mV | 0.74 mV | 0.51 mV | 3.34 mV (open) | receive |
+| Power at 1.2 V, 27 C, LO excluded | at most 8 mW | 3.05 mW | | | receive |
+| LO-on BB level, every load and code | 0.40 to 0.90 V | 0.56 to 0.65 V | 0.67 to 0.74 V | 0.405 to 0.505 V | mixer |
+| Comparator time constant | at most 1.5 ns | 1.28 ns | 1.33 ns | 1.38 ns | comparator |
+| Comparator preamplifier gain | at least 10 | 13.2 | 12.5 | 10.4 | comparator |
+| Trim step and range | step at most 0.3 mV, range at least 4.8 mV | 0.205, 6.57 mV | 0.168, 5.39 mV | 0.256, 8.20 mV | comparator |
+| Power threshold | 2.5 to 6.0 mV | 5.12 mV | 5.53 mV | 4.74 mV | comparator |
+| DSB noise figure at 1 MHz (stretch, estimate) | at most 18 dB | 37.7 dB | 35.9 dB | 39.4 dB | noise |
 
-BB_OUT's level during the gain window is 0.15, 0.88 and 0.03 V at tt, ss_cold and ff_hot: BB is still
-settling when Cext is switched in, so the gain is taken with the amplifier off its operating point, and its
-row (`bb_out_level`) stands open. At ff_hot the LO-on BB level is 0.39 V matched and 0.35 V at BIAS = 0,
-under the 0.40 V floor of its rows, although the amplifier still gives 29.8 dB with its input at 0.33 V
-there (amp bench with its input moved, run by hand). The noise figure at tt is from a `signoff sim` run; in
-the CI run the noise bench stalled at ss_cold, and it now runs at the mixer's reltol of 1e-4, which gave
-38.5 dB at ss_cold in 3.5 CPU minutes (`signoff sim`, after the CI run). The reading bench trades accuracy
-for time with a looser charge tolerance: a finer run at tt (11 CPU minutes against 3) read 0.12 dB lower.
+The comparator's alternating, clear and search rows, the decisions 0.5 mV either side of the trip point
+(trip point -0.07 to -0.12 mV) and the coupler's rows are met as well. In the chip bench at tt the 20 dB
+load is decided with 0.97 to 1.07 mV of margin at the comparator's inputs and the 5 dB load with 3.7 to
+4.0 mV; across the 10 samples the trim codes ran from 6 to 24. The power threshold sits 3.7 to 4.2 mV above
+a 10 dB low LO's reading and 6.2 to 9.3 mV below the nominal one over the three corners.
 
-CPU time of the runs in the CI run, one ngspice thread each on 8 cores:
+Longer runs, outside CI:
 
-| Bench | Runs | Time a run | All runs |
+| Run | Result |
+|---|---|
+| `make crossings` (ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | 14 of 15 rows met at every crossing. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. |
+| `make selftest-ff-hot` | Stopped after 3 of 10 samples to give the CI run the machine: samples 1 to 3 pass the 20 dB load (trim codes 16, 6 and 22), and sample 1 flags the 5 dB load. Samples 4 to 10 were not run. |
+| `make accuracy` | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: within 3.2% on the detectors and 0.01 dB on the conversion (design notes). |
+
+CPU time of the CI run on this machine's 8 cores, one ngspice thread a run. The chip, receive, power-check
+and reading decks print ngspice's own analysis time; the others are the wall time of each run from its
+files, which ran up to ten at a time and read about 1.5 times the CPU time.
+
+| Bench | Runs | A run | All runs |
 |---|---|---|---|
-| chip | 13 (3 corners, 10 mismatch samples) | 28 to 31 min | 386 min |
-| powercheck | 3 | 8.5 to 9 min | 26 min |
-| detector | 90 (30 mismatch samples at each corner) | 10 to 32 s | 24 min |
-| reading | 9 | 2.1 to 2.6 min | 21 min |
-| mixer | 3 | 6.5 to 7 min | 20 min |
-| noise | 3 | 3.5 min at reltol 1e-4 (one `signoff sim` run) | about 11 min |
-| comparator | 3 | 14 s | 0.7 min |
-| amp | 3 | 1 s | |
-| coupler | 1 | under 1 s | |
+| chip | 13 (3 corners, 10 samples) | 6.4 to 8.2 min (ngspice) | about 95 min |
+| receive | 3 | 17.4 to 24.5 min (ngspice) | about 62 min |
+| powercheck | 3 | 4.1 to 4.5 min (ngspice) | about 13 min |
+| reading | 19 (9 corner points, 10 samples) | 1.0 to 1.6 min (ngspice) | about 25 min |
+| detector | 93 | 0.4 to 0.8 min (wall) | 58 min |
+| mixer | 3 | 8.5 to 9.5 min (wall) | 27 min |
+| noise | 3 | 3.9 to 4.2 min (wall) | 12 min |
+| comparator | 3 | 0.6 to 0.7 min (wall) | 2 min |
+| amp, coupler | 4 | under 1 s | |
+| det_pair configuration, reading | 3 | 2.0 to 2.7 min (wall) | 7 min |
 
-The whole `signoff run` took 71 minutes. In the chip bench, the 20 dB transient at tt took 1,127 s for 75
-ns: 152,000 time points, 2.0 a picosecond while the LO runs, at 2.9 ms a Newton iteration and 7.4 ms a
-point. A chip run is well over the 8 CPU minutes that the plan budgeted; the design notes say what was cut.
+det_pair's and fumix's configurations took 60 minutes of wall time together. The receive run at ss_cold
+(24.5 min) is over its 20-minute budget and the power-check runs are near their 5 minutes; the chip runs
+are within 10. The sum is near the plan's 350 CPU minutes, which on a 2-core machine would not fit in CI's
+two hours.
 
 ## Running it
 

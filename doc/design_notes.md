@@ -372,7 +372,9 @@ against the fine reference (accuracy bench at tt, with the drawn mixer diodes an
 | reading | trap, reltol 1e-4, chgtol 1e-11, 1 ps | -0.5% | -1.0% | -0.007 dB |
 | detector | trap, reltol 1e-4, 1 ps | -0.1% | -0.2% | -0.002 dB |
 
-The reading bench ran gear at 1 ps until this change, which put rl_error_db 0.06 dB higher at tt.
+The reading bench ran gear at 1 ps until this change, which put rl_error_db 0.06 dB higher at tt. On trap
+the LO-off-corrected reading holds 2 dB in all 10 mismatch samples at tt (0.96 to 1.93 dB in magnitude, CI
+run), where on gear two samples read 2.00 and 2.25 dB.
 
 **TAP lagged the decision with the old comparator.** With the first comparator's 300u/2.5u input pairs on
 TAP, FWD_REF - TAP read 0.70 mV at the firing against a tenth of the forward reading, 1.5 mV, 10 ns after
