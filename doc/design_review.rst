@@ -271,7 +271,7 @@ plan.
        3.5 sigma there.
      - low
      - pwr_ref's resistor is now an rppd, nearly flat in temperature. In the chip and power-check benches
-       the threshold sits 4.2, 3.7 and 4.0 mV above a 10 dB low LO's reading and 7.6, 9.3 and 6.2 mV below
+       the threshold sits 4.2, 3.9 and 4.0 mV above a 10 dB low LO's reading and 7.6, 9.0 and 6.2 mV below
        the nominal one at ss_cold, tt and ff_hot, against an untrimmed sigma of about 1.1 mV (forward pair
        and power comparator, 10 to 30 samples at tt and ff_hot). With 24 follower units the trim spans
        8.2 mV at ff_hot against 4 sigma of 5.8 mV (detector pairs and comparator together).

@@ -111,10 +111,11 @@ directivity at its extremes, at -40, 27 and 125 C at each corner.
 | DSB noise figure at 1 MHz (stretch, estimate) | at most 18 dB | 37.7 dB | 35.9 dB | 39.4 dB | noise |
 
 The comparator's alternating, clear and search rows, the decisions 0.5 mV either side of the trip point
-(trip point -0.07 to -0.12 mV) and the coupler's rows are met as well. In the chip bench at tt the 20 dB
-load is decided with 0.97 to 1.07 mV of margin at the comparator's inputs and the 5 dB load with 3.7 to
-4.0 mV; across the 10 samples the trim codes ran from 6 to 24. The power threshold sits 3.7 to 4.2 mV above
-a 10 dB low LO's reading and 6.2 to 9.3 mV below the nominal one over the three corners.
+(trip point -0.07 to -0.12 mV) and the coupler's rows are met as well. In the chip bench the 20 dB load is
+decided with 0.78 to 1.05 mV of margin at the comparator's inputs over the three corners and the 5 dB load
+with 2.95 to 3.95 mV. Across the 10 samples at tt the 20 dB margin at the inputs ran from -0.27 to 1.98 mV
+and the trim codes from 6 to 24, and every sample passed. The power threshold sits 3.9 to 4.2 mV above a
+10 dB low LO's reading and 6.2 to 9.0 mV below the nominal one over the three corners.
 
 Longer runs, outside CI:
 
@@ -126,7 +127,7 @@ Longer runs, outside CI:
 
 CPU time of the CI run on this machine's 8 cores, one ngspice thread a run. The chip, receive, power-check
 and reading decks print ngspice's own analysis time; the others are the wall time of each run from its
-files, which ran up to ten at a time and read about 1.5 times the CPU time.
+files, which ran up to ten at a time and read about twice the CPU time.
 
 | Bench | Runs | A run | All runs |
 |---|---|---|---|
