@@ -78,9 +78,10 @@ that `make netlist` writes, with the mixer diodes extracted from their layout (`
 other block as a schematic, and with the bench models of `bench/models`. None is from a model yet. In that
 run det_pair's configuration ended OPEN, and fumix's ended FAIL on one item only: the pending row of
 `rl_reading_corrected`, which had been listed from a run on gear and passed on trap, so the row was removed
-afterwards. The mixer diodes' configuration was not reached in the CI run; its run on the same files the
-day before ended OPEN (DRC and LVS clean, the open-emitter fault caught, the insertion-loss row pending
-with a `tool:` reason). The reading error is the larger of the two load phases that put the coupler's
+afterwards. `make check` stops at the first configuration that fails, so the mixer diodes' configuration
+was not reached; it was run on the same clone after that fix (commit 9aa7290) and ended OPEN, with DRC and
+LVS clean, the open-emitter fault caught and the insertion-loss row pending with a `tool:` reason. The
+whole `.ci/run` was not repeated after the fix. The reading error is the larger of the two load phases that put the coupler's
 directivity at its extremes, at -40, 27 and 125 C at each corner.
 
 | Row (the specification's or the project's) | Limit | tt | ss_cold | ff_hot | Bench |
