@@ -379,7 +379,8 @@ run), where on gear two samples read 2.00 and 2.25 dB.
 **TAP lagged the decision with the old comparator.** With the first comparator's 300u/2.5u input pairs on
 TAP, FWD_REF - TAP read 0.70 mV at the firing against a tenth of the forward reading, 1.5 mV, 10 ns after
 LO_EN rose (chip bench at tt, first comparator). The new preamplifier's 0.96 pF a pin on the divider tap's
-1.8 kohm settles in about 2 ns, and the margin at the firing is 1.07 mV for the 20 dB load.
+1.8 kohm settles in about 2 ns (an estimate from the netlists, not simulated alone), and the margin at the
+firing is 1.02 mV for the 20 dB load at tt (chip bench, CI run, drawn diodes extracted).
 
 ## Drawn core
 
