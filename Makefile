@@ -57,14 +57,16 @@ demo: netlist rtl extracted
 	signoff sim $(CONFIG) chip receive --corner tt --samples 0
 
 # long runs outside CI, each into its own folder; the README records their results
+JOBS ?= 2
+
 crossings: netlist rtl extracted
-	signoff run tests/cases/crossings.toml
+	signoff run -j $(JOBS) tests/cases/crossings.toml
 
 accuracy: netlist extracted
-	signoff sim tests/cases/accuracy.toml accuracy --corner tt --out build/accuracy
+	signoff sim tests/cases/accuracy.toml accuracy --corner tt -j $(JOBS) --out build/accuracy
 
 selftest-ff-hot: netlist rtl extracted
-	signoff sim $(CONFIG) chip --corner ff_hot --samples 10 --out build/selftest-ff-hot
+	signoff sim $(CONFIG) chip --corner ff_hot --samples 10 -j $(JOBS) --out build/selftest-ff-hot
 
 # every configuration in signoff/, then what is still open
 check: netlist rtl layout extracted
