@@ -84,11 +84,11 @@ print chip_fwd_error_pct chip_rev_error_pct chip_if_error_db
 rusage trantime tranpoints
 
 * the remaining groups run without the LO guard
-* receive: trap, chgtol 1e-11, 1.5 ps
+* receive: trap, chgtol 1e-11, 2 ps
 alterparam lo_guard=1f
 reset
 option method=trap reltol=1e-3 chgtol=1e-11 trtol=1
-tran 1.5p 4n 0 1.5p
+tran 2p 4n 0 2p
 let wif = 2*pi*200e6
 let fwd = v(fwd_ref) - v(fwd_out)
 let rev = v(rev_ref) - v(rev_out)

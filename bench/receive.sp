@@ -7,8 +7,12 @@ Whole front end in receive operation: echo to BB_OUT, supply power
 
 * A short LO-on run gives BB's LO-on level. BB is then held there through the operating
 * point, which leaves Cext at its settled charge, and through the LO's first 7 ns. The
-* echo starts when BB is let go, and the window is one IF period, opened once the
-* amplifier's 20 MHz response has settled for 30 ns.
+* echo starts when BB is let go, and the window is one IF period, opened 25 ns later.
+*
+* The echo starts 55 degrees back in its wave, so that the 20 MHz tone at BB starts
+* about 130 degrees into its cycle. A tone started near its peak set off a transient in
+* bb_amp that was still 2.6 mV in the window at ff_hot, and at this phase a probe of
+* bb_amp alone left under 1.3 mV at the three corners 25 ns after the start.
 .param trelease=7n bb_level=0.6 bb_hold=0
 
 * tester: supply, reference, BIAS = 3, the self-test held in reset
@@ -26,7 +30,7 @@ Xlo lo 0 lo_source pdbm=3
 Xchip lo ant fwd_rf rev_rf fwd_out fwd_ref rev_out rev_ref bb_out bb_ac iref
 + bias0 bias1 bias2 clk rst_n start done pass lo_en vdd 0 fumix
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
-Xant load 0 antenna gamma=0 echo_dbm=-40 echo_on={trelease}
+Xant load 0 antenna gamma=0 echo_dbm=-40 echo_on={trelease} echo_phase=-55
 Xhold xchip.bb 0 bb_lo_on level={bb_level} hold={bb_hold} trelease={trelease}
 Xcext bb_ac 0 cext
 Xload bb_out 0 bbout_load
@@ -34,17 +38,17 @@ Rdone done 0 1meg
 Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
-* Trap at 1.5 ps converts within 0.01 dB of trap at reltol 1e-4 and 0.25 ps (accuracy bench, tt)
+* Trap at 2 ps converts within 0.03 dB of trap at reltol 1e-4 and 0.25 ps (accuracy bench, tt)
 .options method=trap chgtol=1e-11 klu
 
 .control
 set num_threads=1
-set window_start = 37n
-set window_stop = 87n
+set window_start = 32n
+set window_stop = 82n
 save v(vdd) i(Vdd) v(bb_out) v(xchip.bb)
 
 * BB's LO-on level
-tran 1.5p 8n 0 1.5p
+tran 2p 8n 0 2p
 meas tran bb_lo_on avg v(xchip.bb) from=6n to=8n
 rusage trantime traniter tranpoints
 alterparam bb_level = $&bb_lo_on
@@ -52,7 +56,7 @@ alterparam bb_hold = 1
 reset
 
 * receive operation
-tran 1.5p $window_stop 0 1.5p
+tran 2p $window_stop 0 2p
 rusage trantime traniter tranpoints
 
 * supply power, the LO's own power excluded

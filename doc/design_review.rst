@@ -186,7 +186,8 @@ plan.
      - high
      - A receive bench. BB is held at its LO-on level (measured by a short LO-on run of the same corner and
        sample) through the operating point, which leaves Cext at a settled Cext's charge, and for the LO's
-       first 7 ns; the echo then starts and the window opens 30 ns later. The top-plate hold of the plan was
+       first 7 ns (the last 4 ns through 100 ohm, so the LO ripple builds up while held); the echo then
+       starts and the window opens 25 ns later. The top-plate hold of the plan was
        built first and failed (design notes). The noise bench uses a plain Cext.
      - receive bench (``cg_db``, rows ``bb_out_level`` and ``bb_out_residue``); noise bench
    * - 17
@@ -258,8 +259,9 @@ plan.
      - One IF period opened as the echo starts reads low, a BB-held Cext puts BB_OUT off its level, and 10 mV
        of drift reads as a 0 dB tone.
      - medium
-     - The echo starts when BB is let go and the window opens 30 ns later; BB_OUT's mean and its residue
-       after the mean and the tone are taken out are printed and bounded.
+     - The echo starts when BB is let go, at a phase that keeps bb_amp's start-up transient small, and the
+       window opens 25 ns later; BB_OUT's mean and its residue after the mean and the tone are taken out
+       are printed and bounded (residue 0.83 to 1.71 mV at the three corners).
      - receive bench (rows ``bb_out_level``, ``bb_out_residue``)
    * - 29
      - The CPU table did not add up, and LO_EN stayed high for 30 ns a load.

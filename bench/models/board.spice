@@ -15,10 +15,18 @@ Cload pad vss 5p
 * nanoseconds, so that the operating point charges Cext to where a settled Cext sits
 * (the amplifier's inverting input, with no current in Rg). Settling on the board
 * takes 10 to 100 ms after the LO starts. The level comes from a short LO-on run of
-* the same corner and sample. The hold is 1 uohm and lets go at trelease.
-.subckt bb_lo_on node vss level=0.6 hold=1 trelease=4n
+* the same corner and sample.
+*
+* The hold is 1 uohm until tsoft and then rsoft until trelease. A hard hold also
+* shorts the LO ripple on BB, and when it let go, the ripple's build-up moved BB by
+* 3 mV for a nanosecond, which the amplifier carried into the window (ff_hot). Through
+* rsoft the ripple builds up while BB is still held near its level.
+.subckt bb_lo_on node vss level=0.6 hold=1 tsoft=3n trelease=7n rsoft=100
 Vlevel target vss {level}
-Vhold gate vss pwl(0 {hold} {trelease} {hold} {trelease + 10p} 0)
-Shold node target gate vss hold_closed
+Vhard hard vss pwl(0 {hold} {tsoft} {hold} {tsoft + 10p} 0)
+Vsoft soft vss pwl(0 {hold} {trelease} {hold} {trelease + 10p} 0)
+Shard node target hard vss hold_closed
+Ssoft node through soft vss hold_closed
+Rsoft through target {rsoft}
 .model hold_closed sw(vt=0.5 vh=0.1 ron=1u roff=1e12)
 .ends bb_lo_on

@@ -347,10 +347,33 @@ of 0.95 mV at tt (receive bench, gear at 1 ps).
 **A residue of 3.8 mV at ff_hot.** With BB's level taken from 4 to 5 ns and let go at 4 ns, BB still moved by
 about 1 mV after the release, which the amplifier carries 36.7 times and then settles with its 8 ns time
 constant. The residue peaked at the window's start, 3.8 mV at ff_hot (receive bench at 1.25 ps; 0.5 mV at
-ss_cold and 1.1 mV at tt). The level is now taken from 6 to 8 ns and BB is let go at 7 ns, within 0.04 mV
-of where it then sits, but the residue at ff_hot is still 3.3 mV, again largest at the window's start and
-falling to -0.8 mV near its end (receive bench at ff_hot). So BB_OUT drifts by about 4 mV across the window
-from some slower settling that we have not found. The row stands open.
+ss_cold and 1.1 mV at tt). Taking the level from 6 to 8 ns and letting go at 7 ns left 3.3 mV at ff_hot,
+again largest at the window's start (receive bench at 1.5 ps).
+
+A hand run of the same deck at ff_hot with BB_OUT, BB and the amplifier's nodes written out showed two
+causes, neither of them a slow drift. First, the hard hold shorted the LO ripple on BB (4.4 mV at 61 GHz),
+and when it let go the ripple built up over about a nanosecond and lifted BB's mean by 3.4 mV for that
+time. Second, and larger, the echo's 20 MHz tone started at BB near its negative peak. The amplifier's
+closed-loop bandwidth is 20 MHz at ff_hot, so a tone started at its peak sets off a transient that rose
+to 21 mV at BB_OUT 12 ns after the start and had decayed to 3.5 mV when the window opened. BB itself was
+flat to 0.05 mV from 12 ns on.
+
+The hold now switches from 1 uohm to 100 ohm at 3 ns, so the ripple builds up while BB is still held
+(`bb_lo_on` in the board models). That brought the residue to 2.6 mV at ff_hot (hand run at 1.5 ps). For
+the tone, a probe of bb_amp alone, driven by the measured BB level and tone started at different phases,
+gave the residue 25 to 30 ns after the start at each corner. Started 128 to 138 degrees into its cycle,
+the tone left at most 1.3 mV 25 ns later at all three corners, against 3.3 to 3.7 mV for the phase the
+bench had. The echo now starts 55 degrees back in its wave (`echo_phase` of the antenna model, built as a
+delay of 2.5 ps), which puts the tone at BB about 130 degrees into its cycle at the start, and the window
+opens 25 ns after the echo instead of 30. The receive bench then gave residues of 1.58, 0.83 and 1.71 mV
+at tt, ss_cold and ff_hot (signoff sim, 2 ps steps).
+
+**The receive bench ran 24.5 CPU minutes at ss_cold.** Its steps are held to the maximum step, about 4
+Newton iterations a point, and at ss_cold each point costs a third more than at tt. With the window 5 ns
+earlier and a 2 ps maximum step, a run takes 12.4, 16.5 and 12.4 minutes at tt, ss_cold and ff_hot
+(ngspice's analysis time, signoff sim with three runs at a time). At 2 ps the accuracy bench reads the
+conversion to BB 0.02 dB low against the fine reference (the detectors 8 and 10% low, which the receive
+bench does not use), and the LO-on BB level came out 3.5 to 4.3 mV higher than at 1.5 ps.
 
 **Gear damped the detectors, and a loose charge tolerance let trap run blind.** An accuracy probe (the
 reading circuit over 4 ns, against trap at reltol 1e-4 and 0.25 ps) read the detectors 17% (forward) and
@@ -367,7 +390,7 @@ against the fine reference (accuracy bench at tt, with the drawn mixer diodes an
 | Benches | Settings | Forward | Reverse | Conversion |
 |---|---|---|---|---|
 | chip, powercheck | trap, chgtol 1e-11, Cguard, 100 ps at most | -0.5% | -0.9% | -0.004 dB |
-| receive | trap, chgtol 1e-11, 1.5 ps | -2.5% | -3.2% | -0.008 dB |
+| receive | trap, chgtol 1e-11, 2 ps | -7.8% | -10.3% | -0.021 dB |
 | mixer, noise | gear, reltol 1e-4, 1 ps | -1.2% | -1.9% | -0.000 dB |
 | reading | trap, reltol 1e-4, chgtol 1e-11, 1 ps | -0.5% | -1.0% | -0.007 dB |
 | detector | trap, reltol 1e-4, 1 ps | -0.1% | -0.2% | -0.002 dB |
