@@ -371,9 +371,12 @@ at tt, ss_cold and ff_hot (signoff sim, 2 ps steps).
 **The receive bench ran 24.5 CPU minutes at ss_cold.** Its steps are held to the maximum step, about 4
 Newton iterations a point, and at ss_cold each point costs a third more than at tt. With the window 5 ns
 earlier and a 2 ps maximum step, a run takes 12.4, 16.5 and 12.4 minutes at tt, ss_cold and ff_hot
-(ngspice's analysis time, signoff sim with three runs at a time). At 2 ps the accuracy bench reads the
-conversion to BB 0.02 dB low against the fine reference (the detectors 8 and 10% low, which the receive
-bench does not use), and the LO-on BB level came out 3.5 to 4.3 mV higher than at 1.5 ps.
+(ngspice's analysis time, signoff sim with three runs at a time). The same bench at tt read cg_db 0.29 dB
+lower at 2 ps than at 1.5 ps (18.19 against 18.48 dB, hand runs of the signoff deck), and 1.5 ps is within
+0.01 dB of the fine reference, so we take the receive bench's error as -0.3 dB. The accuracy bench's short
+probe reads the conversion to BB only 0.02 dB low at 2 ps (the detectors 8 and 10% low, which the receive
+bench does not use), so the rest of the error comes with BB's LO-on level, which came out 4 mV higher. A
+1.75 ps step read 0.12 dB low at tt but ran 19.9 minutes at ss_cold, too close to the 20-minute budget.
 
 **Gear damped the detectors, and a loose charge tolerance let trap run blind.** An accuracy probe (the
 reading circuit over 4 ns, against trap at reltol 1e-4 and 0.25 ps) read the detectors 17% (forward) and
@@ -390,7 +393,7 @@ against the fine reference (accuracy bench at tt, with the drawn mixer diodes an
 | Benches | Settings | Forward | Reverse | Conversion |
 |---|---|---|---|---|
 | chip, powercheck | trap, chgtol 1e-11, Cguard, 100 ps at most | -0.5% | -0.9% | -0.004 dB |
-| receive | trap, chgtol 1e-11, 2 ps | -7.8% | -10.3% | -0.021 dB |
+| receive | trap, chgtol 1e-11, 2 ps | -7.8% | -10.3% | -0.021 dB (probe); -0.3 dB on cg_db |
 | mixer, noise | gear, reltol 1e-4, 1 ps | -1.2% | -1.9% | -0.000 dB |
 | reading | trap, reltol 1e-4, chgtol 1e-11, 1 ps | -0.5% | -1.0% | -0.007 dB |
 | detector | trap, reltol 1e-4, 1 ps | -0.1% | -0.2% | -0.002 dB |
