@@ -17,7 +17,11 @@ vrf src 0 dc 0 ac 0 sin(0 {vrev} 61g 0 0 0)
 rsrc src rfin 50
 
 xdet rfin rf vret 0 detector
-xpair rf dref vret ibias_pair rev_out rev_ref vdd 0 det_pair
+xpair rf dref vret ibias_pair rev_out rev_ref anode_s anode_r vdd 0 det_pair
+xtrap_s anode_s 0 det_trap
+xtrap_r anode_r 0 det_trap
+xroute_o rev_out 0 cparasitic C=10f
+xroute_r rev_ref 0 cparasitic C=10f
 xref dref dref_s vret vret_s ibias_ref vdd 0 det_ref
 
 * loop probes of det_ref, zero outside the ac runs
@@ -33,12 +37,12 @@ xpad1 rev_out 0 cparasitic c=100f
 xpad2 rev_ref 0 cparasitic c=100f
 
 .control
-save v(rev_out) v(rev_ref) v(xpair.anode_s) v(xpair.anode_r) v(dref) v(vret) v(rfin) v(dref_s) v(vret_s)
+save v(rev_out) v(rev_ref) v(anode_s) v(anode_r) v(dref) v(vret) v(rfin) v(dref_s) v(vret_s)
 
 * zero input
 op
 let offset = v(rev_out) - v(rev_ref)
-let swing = v(xpair.anode_r) - v(xpair.anode_s)
+let swing = v(anode_r) - v(anode_s)
 set offset = "$&offset"
 set swing0 = "$&swing"
 let offset_mv = 1000*offset
@@ -90,7 +94,7 @@ let vfwd = sqrt(8*50*1e-3*10^(-1.6))
 alter @vrf[sin] = [ 0 $&vfwd 61e9 0 0 0 ]
 tran 1p 3n
 let reading = v(rev_ref) - v(rev_out)
-let swing = v(xpair.anode_r) - v(xpair.anode_s)
+let swing = v(anode_r) - v(anode_s)
 meas tran r16 avg reading from=2.5n to=2.99180n
 meas tran a16 avg swing from=2.5n to=2.99180n
 

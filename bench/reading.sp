@@ -25,10 +25,18 @@ Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
 Xant load 0 antenna gamma={gamma} phase={phase} echo_dbm=-100
 
 Xdet_f fwd_rf rf_f ret_f 0 detector
-Xpair_f rf_f dref_f ret_f ipair_f fwd_out fwd_ref vdd 0 det_pair
+Xpair_f rf_f dref_f ret_f ipair_f fwd_out fwd_ref anode_fs anode_fr vdd 0 det_pair
+Xtrap_fs anode_fs 0 det_trap
+Xtrap_fr anode_fr 0 det_trap
+Xroute_fo fwd_out 0 cparasitic C=10f
+Xroute_fr fwd_ref 0 cparasitic C=10f
 Xref_f dref_f dref_f ret_f ret_f idref_f vdd 0 det_ref
 Xdet_r rev_rf rf_r ret_r 0 detector
-Xpair_r rf_r dref_r ret_r ipair_r rev_out rev_ref vdd 0 det_pair
+Xpair_r rf_r dref_r ret_r ipair_r rev_out rev_ref anode_rs anode_rr vdd 0 det_pair
+Xtrap_rs anode_rs 0 det_trap
+Xtrap_rr anode_rr 0 det_trap
+Xroute_ro rev_out 0 cparasitic C=10f
+Xroute_rr rev_ref 0 cparasitic C=10f
 Xref_r dref_r dref_r ret_r ret_r idref_r vdd 0 det_ref
 Xdiv_f fwd_ref tap fwd_out 0 divider
 Xdiv_r rev_ref tap_dummy rev_out 0 divider

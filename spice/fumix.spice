@@ -15,12 +15,20 @@ Xamp bb BB_AC BB_OUT iamp VDD VSS bb_amp
 
 * forward detector
 Xdet_f FWD_RF rf_f ret_f VSS detector
-Xpair_f rf_f dref_f ret_f ipair_f FWD_OUT FWD_REF VDD VSS det_pair
+Xpair_f rf_f dref_f ret_f ipair_f FWD_OUT FWD_REF anode_fs anode_fr VDD VSS det_pair
+Xtrap_fs anode_fs VSS det_trap
+Xtrap_fr anode_fr VSS det_trap
+Xroute_fo FWD_OUT VSS cparasitic C=10f
+Xroute_fr FWD_REF VSS cparasitic C=10f
 Xref_f dref_f dref_f ret_f ret_f idref_f VDD VSS det_ref
 
 * reverse detector
 Xdet_r REV_RF rf_r ret_r VSS detector
-Xpair_r rf_r dref_r ret_r ipair_r REV_OUT REV_REF VDD VSS det_pair
+Xpair_r rf_r dref_r ret_r ipair_r REV_OUT REV_REF anode_rs anode_rr VDD VSS det_pair
+Xtrap_rs anode_rs VSS det_trap
+Xtrap_rr anode_rr VSS det_trap
+Xroute_ro REV_OUT VSS cparasitic C=10f
+Xroute_rr REV_REF VSS cparasitic C=10f
 Xref_r dref_r dref_r ret_r ret_r idref_r VDD VSS det_ref
 
 * tap at a tenth of the forward reading, and its dummy on the reverse pair

@@ -10,6 +10,8 @@ C {devices/iopin.sym} -400 -310 0 0 {name=p3 lab=VRET}
 C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=IBIAS}
 C {devices/opin.sym} -400 -250 0 0 {name=p5 lab=OUT}
 C {devices/opin.sym} -400 -220 0 0 {name=p6 lab=REF}
+C {devices/iopin.sym} -400 -130 0 0 {name=p9 lab=ANODE_S}
+C {devices/iopin.sym} -400 -100 0 0 {name=p10 lab=ANODE_R}
 C {devices/iopin.sym} -400 -190 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 -160 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=QDS0 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
@@ -97,15 +99,6 @@ C {sg13g2_pr/rsil.sym} 0 -300 0 0 {name=RFS w=1u l=220u model=rsil body=VSS spic
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l65 lab=DREF}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l66 lab=ANODE_S}
 T {feed, set a little under 0.41 nkT/q to offset the follower compression} 40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CAS model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l67 lab=ANODE_S}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l68 lab=TRAP_S}
-T {series trap with the inductor below} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/inductor.sym} 0 300 0 0 {name=LAS w=3u s=2u d=28u nr_r=1 m=1 device=inductor2 spiceprefix=X}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l69 lab=TRAP_S}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l70 lab=VSS}
-C {devices/lab_pin.sym} 30 330 0 0 {name=l71 lab=VSS}
-T {resonates with the capacitor above at 61 GHz, so the anode is RF ground with little baseband load} 40 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 600 0 0 {name=QFS0 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l72 lab=VDD}
 C {devices/lab_pin.sym} 180 600 0 1 {name=l73 lab=ANODE_S}
@@ -233,13 +226,6 @@ C {devices/lab_pin.sym} 180 900 0 1 {name=l169 lab=IBIAS}
 C {devices/lab_pin.sym} 220 930 0 0 {name=l170 lab=VSS}
 C {devices/lab_pin.sym} 220 900 0 0 {name=l171 lab=VSS}
 T {sink, 32 uA, in 10 um fingers like the bias diode because a wide single finger does not scale} 240 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 0 0 0 {name=CWS1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -200 -30 0 0 {name=l172 lab=ANODE_S}
-C {devices/lab_pin.sym} -200 30 0 0 {name=l173 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -200 600 0 0 {name=CWS2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -200 570 0 0 {name=l174 lab=OUT}
-C {devices/lab_pin.sym} -200 630 0 0 {name=l175 lab=VSS}
-T {route to the pad} -160 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 1400 0 0 {name=QDR0 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {devices/lab_pin.sym} 220 1370 0 0 {name=l176 lab=ANODE_R}
 C {devices/lab_pin.sym} 180 1400 0 1 {name=l177 lab=ANODE_R}
@@ -325,15 +311,6 @@ C {sg13g2_pr/rsil.sym} 0 1100 0 0 {name=RFR w=1u l=220u model=rsil body=VSS spic
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l240 lab=DREF}
 C {devices/lab_pin.sym} 0 1130 0 0 {name=l241 lab=ANODE_R}
 T {feed, set a little under 0.41 nkT/q to offset the follower compression} 40 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CAR model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l242 lab=ANODE_R}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l243 lab=TRAP_R}
-T {series trap with the inductor below} 40 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/inductor.sym} 0 1700 0 0 {name=LAR w=3u s=2u d=28u nr_r=1 m=1 device=inductor2 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1670 0 0 {name=l244 lab=TRAP_R}
-C {devices/lab_pin.sym} 0 1730 0 0 {name=l245 lab=VSS}
-C {devices/lab_pin.sym} 30 1730 0 0 {name=l246 lab=VSS}
-T {resonates with the capacitor above at 61 GHz, so the anode is RF ground with little baseband load} 40 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 2000 0 0 {name=QFR0 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {devices/lab_pin.sym} 220 1970 0 0 {name=l247 lab=VDD}
 C {devices/lab_pin.sym} 180 2000 0 1 {name=l248 lab=ANODE_R}
@@ -461,13 +438,6 @@ C {devices/lab_pin.sym} 180 2300 0 1 {name=l344 lab=IBIAS}
 C {devices/lab_pin.sym} 220 2330 0 0 {name=l345 lab=VSS}
 C {devices/lab_pin.sym} 220 2300 0 0 {name=l346 lab=VSS}
 T {sink, 32 uA, in 10 um fingers like the bias diode because a wide single finger does not scale} 240 2250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 1400 0 0 {name=CWR1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} -200 1370 0 0 {name=l347 lab=ANODE_R}
-C {devices/lab_pin.sym} -200 1430 0 0 {name=l348 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -200 2000 0 0 {name=CWR2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -200 1970 0 0 {name=l349 lab=REF}
-C {devices/lab_pin.sym} -200 2030 0 0 {name=l350 lab=VSS}
-T {route to the pad} -160 1950 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 1100 0 0 {name=RT w=4u l=3.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 1070 0 0 {name=l351 lab=EMIT_R}
 C {devices/lab_pin.sym} -200 1130 0 0 {name=l352 lab=VRET}

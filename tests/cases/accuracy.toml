@@ -16,7 +16,7 @@ layout = "build/layout/mixer_diodes.gds"
 extracted = "build/layout/mixer_diodes.extracted.spice"
 
 [spice]
-include = ["spice/inductor2.spice", "spice/cm_ref.spice"]
+include = ["spice/inductor2.spice", "spice/cm_ref.spice", "spice/det_trap.spice"]
 
 [[corner]]
 name = "tt"
