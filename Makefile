@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 CELLS := mixer_diodes bias bb_amp detector det_pair det_ref divider comparator pwr_ref
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/fumix.toml
-DRAWN := mixer_diodes
+DRAWN := mixer_diodes det_pair
 BENCHES := mixer amp detector reading comparator coupler chip receive noise powercheck
 
 .PHONY: all netlist rtl layout extracted check demo crossings selftest-ff-hot accuracy $(BENCHES)
@@ -39,12 +39,13 @@ $(DRAWN:%=build/layout/%.gds) &: layout/draw.py
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $$PYTHON_EXE layout/draw.py build/layout
 
 # Magic's netlist drops selft=0, so it is put back on every HBT to simulate the same
-# devices as the schematic; the count check stops a netlist whose format has moved
+# devices as the schematic. Dummies, with every terminal on VSS, carry nothing and are
+# dropped to save solver time. The count check stops a netlist whose format has moved
 extracted: $(DRAWN:%=build/layout/%.extracted.spice)
 
 build/layout/%.extracted.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract -D extracted= --out build/layout/extract-$* --to build/layout/magic signoff/$*.toml $*
-	sed '/ npn13g2 /s/$$/ selft=0/' build/layout/magic/$*.spice > $@.tmp
+	sed -e '/^X[0-9]* VSS VSS VSS VSS npn13g2 /d' -e '/ npn13g2 /s/$$/ selft=0/' build/layout/magic/$*.spice > $@.tmp
 	@test "$$(grep -c ' npn13g2 ' $@.tmp)" -gt 0 && test "$$(grep -c ' npn13g2 ' $@.tmp)" = "$$(grep -c ' selft=0$$' $@.tmp)" \
 	  || { echo "no HBT of $* took selft=0" >&2; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@

@@ -1,4 +1,4 @@
-# Drawn core of Fumix: the mixer diodes, from the kit's PCells
+# Drawn core of Fumix: the mixer diodes and the detector pair, from the kit's PCells
 import os
 import sys
 
@@ -9,6 +9,7 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 METAL1, METAL2, VIA1 = (8, 0), (10, 0), (19, 0)
+POLY, CONT = (5, 0), (6, 0)
 LABEL = {METAL1: (8, 25), METAL2: (10, 25)}
 
 # mixer_diodes: Q3 (A to B) and Q4 (VCM), in common centroid with a dummy at each end
@@ -16,6 +17,20 @@ DIODE_NX = 10
 MIXER_ROW = "D 4 3 3 4 4 3 3 4 D"
 BUS_WIDTH = 1.0
 TAP_WIDTH = 1.0
+
+# det_pair: sense (S) and reference (R) paths, both arrays in common centroid
+PAIR_DIODE_NX = 1
+PAIR_DIODE_ROW = "D" + " S R R S" * 8 + " D"
+PAIR_FOLLOWER_NX = 8
+PAIR_FOLLOWER_UNITS = 12
+# follower rows of one path each, S R R S from the top, so both centroids meet in x and y
+PAIR_FOLLOWER_ROWS = "S R R S"
+PAIR_ROW_PITCH = 17.0
+PAIR_FEED = {"w": 1e-6, "l": 220e-6}
+PAIR_SINK = {"w": 80e-6, "l": 2e-6, "ng": 8}
+PAIR_BIAS = {"w": 20e-6, "l": 2e-6, "ng": 2}
+PAIR_TERMINATION = {"w": 4e-6, "l": 3.7e-6}
+PAIR_SINK_PITCH = 16.0
 
 
 class Sheet:
@@ -29,10 +44,11 @@ class Sheet:
     def layer(self, pair):
         return self.layout.layer(*pair)
 
-    def place(self, device, params, x, y):
+    def place(self, device, params, x, y, rotation=0):
         cell = self.layout.create_cell(device, "SG13_dev", params)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-        return cell.dbbox().moved(x, y)
+        trans = db.DTrans(rotation, False, x, y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return cell.dbbox().transformed(trans)
 
     def box(self, pair, x1, y1, x2, y2):
         self.top.shapes(self.layer(pair)).insert(
@@ -50,6 +66,15 @@ class Sheet:
             for j in range(rows):
                 cx, cy = x0 + i * 0.48, y0 + j * 0.48
                 self.box(VIA1, cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+
+    def hbar(self, pair, x1, x2, y, width=BUS_WIDTH):
+        self.box(pair, x1, y - width / 2, x2, y + width / 2)
+
+    def vbar(self, pair, x, y1, y2, width=BUS_WIDTH):
+        self.box(pair, x - width / 2, y1, x + width / 2, y2)
+
+    def via(self, x, y, size=1.0):
+        self.via1(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, pair, text, x, y):
         self.top.shapes(self.layer(LABEL[pair])).insert(db.DText(text, x, y))
@@ -122,6 +147,214 @@ def mixer_diodes(path):
     sheet.write(path)
 
 
+def tie_to_vss(sheet, left, right, y0, vss_y):
+    """A dummy unit: collector and base strapped, both and the emitter taken down to VSS."""
+    middle = (left + right) / 2
+    half = TAP_WIDTH / 2
+    sheet.box(METAL1, left, y0 - 1.26, left + 0.375, y0 + 1.46)
+    sheet.box(METAL1, right - 0.375, y0 - 1.26, right, y0 + 1.46)
+    sheet.box(METAL1, left, y0 + 1.02, right, y0 + 2.9)
+    sheet.via1(middle - half, y0 + 1.9, middle + half, y0 + 2.9)
+    sheet.box(METAL2, middle - half, y0 + 2.9, middle + half, vss_y - half)
+    sheet.via(middle, vss_y)
+
+
+def cut(sheet, x, y):
+    # one Via1 cut with Metal1 and Metal2 pads, for the 0.16 um source and drain strips
+    sheet.box(METAL1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    sheet.box(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    sheet.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def nmos_fingers(sheet, params, x, y, drain_y, gate_y, vss_y):
+    """An NMOS PCell with its gates strapped on Metal2 at gate_y, drains joined on
+    Metal2 at drain_y and sources taken down to a Metal1 bus at vss_y."""
+    sheet.place("nmos", params, x, y)
+    fingers = params["ng"]
+    width = params["w"] / fingers * 1e6
+    strips = [x + 0.15 + 2.38 * k for k in range(fingers + 1)]
+
+    # poly strap over the finger tops, one contact a finger
+    sheet.box(POLY, x + 0.34, y + width + 0.15, x + 0.34 + 2.38 * (fingers - 1) + 2.0, y + width + 0.9)
+    for k in range(fingers):
+        gx = x + 1.34 + 2.38 * k
+        sheet.box(CONT, gx - 0.08, y + width + 0.42, gx + 0.08, y + width + 0.58)
+        sheet.box(METAL1, gx - 0.25, gate_y - 0.25, gx + 0.25, gate_y + 0.25)
+        sheet.box(VIA1, gx - 0.095, gate_y - 0.095, gx + 0.095, gate_y + 0.095)
+
+    # even strips are sources, odd strips drains
+    for k, sx in enumerate(strips):
+        if k % 2:
+            cut(sheet, sx, drain_y)
+        else:
+            sheet.box(METAL1, sx - 0.08, vss_y, sx + 0.08, y)
+    return strips
+
+
+def det_pair(path):
+    sheet = Sheet("det_pair")
+    half = TAP_WIDTH / 2
+    taps = {}
+
+    def reach(net, x1, x2):
+        first, last = taps.get(net, (x1, x2))
+        taps[net] = (min(first, x1), max(last, x2))
+
+    # bus centres about a row's origin: one Metal1 and one Metal2 bus above the row,
+    # Metal1, Metal2 and the VSS bus with its substrate ties below it
+    up1, up2, down1, down2, vss = 5.0, 7.5, -5.0, -7.5, -9.5
+
+    # diode row: S from ANODE_S to RF, R from ANODE_R to EMIT_R
+    probe = sheet.layout.create_cell("npn13G2", "SG13_dev", {"Nx": PAIR_DIODE_NX}).dbbox()
+    pitch = probe.width()
+    row = PAIR_DIODE_ROW.split()
+    for k, kind in enumerate(row):
+        x = k * pitch - probe.left
+        sheet.place("npn13G2", {"Nx": PAIR_DIODE_NX}, x, 0)
+        left, right = x - 0.925, x + (PAIR_DIODE_NX - 1) * 1.85 + 0.925
+        middle = (left + right) / 2
+        sheet.place("ptap1", {"w": 1.0e-6, "l": 1.0e-6}, middle - 0.5, vss - 0.5)
+        reach("VSS", middle, middle)
+        if kind == "D":
+            tie_to_vss(sheet, left, right, 0, vss)
+            continue
+
+        # collector to base at both ends, anode on the left half, emitter on the right half
+        sheet.box(METAL1, left, -1.26, left + 0.375, 1.46)
+        sheet.box(METAL1, right - 0.375, -1.26, right, 1.46)
+        if kind == "S":
+            sheet.box(METAL1, left, 1.02, left + TAP_WIDTH / 2, up1 + half)
+            sheet.box(METAL2, right - TAP_WIDTH / 2, 0.0, right, up2 + half)
+            reach("ANODE_S", left, left + TAP_WIDTH / 2)
+            reach("RF", right - TAP_WIDTH / 2, right)
+        else:
+            sheet.box(METAL1, left, down1 - half, left + TAP_WIDTH / 2, -1.02)
+            sheet.box(METAL2, right - TAP_WIDTH / 2, down2 - half, right, 0.0)
+            reach("ANODE_R", left, left + TAP_WIDTH / 2)
+            reach("EMIT_R", right - TAP_WIDTH / 2, right)
+    diode_right = len(row) * pitch
+
+    sheet.hbar(METAL1, *taps["ANODE_S"], up1)
+    sheet.hbar(METAL2, *taps["RF"], up2)
+    sheet.hbar(METAL1, *taps["ANODE_R"], down1)
+    sheet.hbar(METAL2, *taps["EMIT_R"], down2)
+
+    # trunks on the left (anodes, VSS) and the right (outputs, VDD), all on Metal2;
+    # every bus reaches its trunk on Metal1
+    trunk = {"VSS": -3.0, "ANODE_R": -5.0, "ANODE_S": -7.0}
+    ends = {}
+
+    def join(net, x_from, y):
+        x = trunk[net]
+        sheet.hbar(METAL1, min(x, x_from) - half, max(x, x_from) + half, y)
+        sheet.via(x, y)
+        first, last = ends.get(net, (y, y))
+        ends[net] = (min(first, y), max(last, y))
+
+    join("ANODE_S", taps["ANODE_S"][0], up1)
+    join("ANODE_R", taps["ANODE_R"][0], down1)
+    join("VSS", taps["VSS"][1], vss)
+
+    # feed resistors, one straight strip each, turned to run along the rows
+    feed_x = 2.0
+    feed_length = PAIR_FEED["l"] * 1e6
+    feed_y = {"ANODE_S": 11.0, "ANODE_R": 14.0}
+    for net, y in feed_y.items():
+        sheet.place("rsil", PAIR_FEED, feed_x, y, rotation=3)
+        join(net, feed_x - 0.57, y - 0.5)
+        sheet.hbar(METAL1, feed_x + feed_length + 0.07, feed_x + feed_length + 2.5, y - 0.5)
+    dref_x = feed_x + feed_length + 2.0
+    sheet.vbar(METAL1, dref_x, feed_y["ANODE_S"] - 1.0, feed_y["ANODE_R"])
+
+    # replica termination from EMIT_R, right of the diode row
+    rt_x, rt_y = diode_right + 3.0, down2 + 0.28
+    sheet.place("rppd", PAIR_TERMINATION, rt_x, rt_y)
+    sheet.via(taps["EMIT_R"][1] - half, down2)
+    sheet.hbar(METAL1, taps["EMIT_R"][1] - 2 * half, rt_x + 2.0, down2)
+    top = rt_y + PAIR_TERMINATION["l"] * 1e6
+    sheet.box(METAL1, rt_x + 0.02, top + 0.13, rt_x + 3.98, top + 0.43)
+
+    # follower rows: collector to VDD above, base to the row's anode, two emitter taps
+    probe = sheet.layout.create_cell("npn13G2", "SG13_dev", {"Nx": PAIR_FOLLOWER_NX}).dbbox()
+    pitch = probe.width()
+    right_trunk = (PAIR_FOLLOWER_UNITS + 2) * pitch
+    trunk.update({"OUT": right_trunk + 3.5, "REF": right_trunk + 5.5, "VDD": right_trunk + 7.5})
+    for r, kind in enumerate(PAIR_FOLLOWER_ROWS.split()):
+        y0 = -PAIR_ROW_PITCH * (r + 1)
+        anode, emitter = ("ANODE_S", "OUT") if kind == "S" else ("ANODE_R", "REF")
+        span = {}
+        for k in range(PAIR_FOLLOWER_UNITS + 2):
+            x = k * pitch - probe.left
+            sheet.place("npn13G2", {"Nx": PAIR_FOLLOWER_NX}, x, y0)
+            left, right = x - 0.925, x + (PAIR_FOLLOWER_NX - 1) * 1.85 + 0.925
+            middle = (left + right) / 2
+            sheet.place("ptap1", {"w": 1.0e-6, "l": 1.0e-6}, middle - 0.5, y0 + vss - 0.5)
+            if k in (0, PAIR_FOLLOWER_UNITS + 1):
+                tie_to_vss(sheet, left, right, y0, y0 + vss)
+            else:
+                sheet.box(METAL1, middle - half, y0 + 1.02, middle + half, y0 + up1 + half)
+                sheet.box(METAL1, middle - half, y0 + down1 - half, middle + half, y0 - 1.02)
+                for first in (middle - 3.0, middle + 3.0 - TAP_WIDTH):
+                    sheet.box(METAL2, first, y0 + down2 - half, first + TAP_WIDTH, y0)
+                first, last = span.get("taps", (middle - 3.0, middle + 3.0))
+                span["taps"] = (min(first, middle - 3.0), max(last, middle + 3.0))
+            first, last = span.get("all", (middle, middle))
+            span["all"] = (min(first, middle), max(last, middle))
+        first, last = span["taps"]
+        sheet.hbar(METAL1, first, last, y0 + up1)
+        sheet.hbar(METAL1, first, last, y0 + down1)
+        sheet.hbar(METAL2, first, last, y0 + down2)
+        sheet.hbar(METAL1, *span["all"], y0 + vss)
+        join("VDD", last, y0 + up1)
+        join(anode, first, y0 + down1)
+        join("VSS", span["all"][1], y0 + vss)
+        sheet.via(last - half, y0 + down2)
+        join(emitter, last - 2 * half, y0 + down2)
+    bottom_vss = y0 + vss
+
+    # sinks and the bias diode right of the trunks, gates on IBIAS
+    sink_x = trunk["VDD"] + 3.5
+    sink_width = 2.38 * PAIR_SINK["ng"] + 0.3
+    ibias_x = sink_x + sink_width + 2.0
+    vss_x = ibias_x + 2.0
+    sinks = (("OUT", PAIR_SINK), ("REF", PAIR_SINK), ("IBIAS", PAIR_BIAS))
+    gate_ends, vss_ends = [], []
+    for j, (drain, params) in enumerate(sinks):
+        y = -PAIR_ROW_PITCH - 14.5 - PAIR_SINK_PITCH * j
+        height = params["w"] / params["ng"] * 1e6
+        gate_y, drain_y, source_y = y + height + 0.5, y + height / 2, y - 1.5
+        strips = nmos_fingers(sheet, params, sink_x, y, drain_y, gate_y, source_y)
+        sheet.hbar(METAL2, sink_x, ibias_x + half, gate_y, 0.5)
+        sheet.hbar(METAL1, sink_x - 0.5, vss_x + half, source_y)
+        for tx in range(0, int(sink_width), 4):
+            sheet.place("ptap1", {"w": 1.0e-6, "l": 1.0e-6}, sink_x + tx + 1.0, source_y - 0.5)
+        gate_ends.append(gate_y)
+        vss_ends.append(source_y)
+        if drain == "IBIAS":
+            sheet.hbar(METAL2, strips[1] - 0.2, ibias_x + half, drain_y, 0.5)
+            gate_ends.append(drain_y)
+        else:
+            sheet.hbar(METAL2, sink_x - 1.5, strips[-2] + 0.2, drain_y, 0.5)
+            sheet.via(sink_x - 1.0, drain_y)
+            join(drain, sink_x - 1.0, drain_y)
+    sheet.vbar(METAL2, ibias_x, min(gate_ends) - 0.25, max(gate_ends) + 0.25)
+    sheet.vbar(METAL1, vss_x, bottom_vss - half, max(vss_ends) + half)
+    sheet.hbar(METAL1, trunk["VSS"], vss_x, bottom_vss)
+
+    for net, (first, last) in ends.items():
+        sheet.vbar(METAL2, trunk[net], first - half, last + half)
+
+    # ports on metal in the top cell; VSS on a substrate tie of the diode row
+    sheet.label(METAL2, "RF", sum(taps["RF"]) / 2, up2)
+    sheet.label(METAL1, "DREF", dref_x, feed_y["ANODE_S"] + 1.0)
+    sheet.label(METAL1, "VRET", rt_x + 2.0, top + 0.28)
+    sheet.label(METAL2, "IBIAS", ibias_x, max(gate_ends))
+    for net in ("ANODE_S", "ANODE_R", "OUT", "REF", "VDD"):
+        sheet.label(METAL2, net, trunk[net], ends[net][0])
+    sheet.label(METAL1, "VSS", taps["VSS"][0], vss)
+    sheet.write(path)
+
+
 def render(gds, png, width):
     import klayout.lay as lay
 
@@ -138,8 +371,9 @@ def render(gds, png, width):
 if __name__ == "__main__":
     # draw.py OUT, or draw.py --png OUT DOC to render the drawn cells for the documents
     if sys.argv[1] == "--png":
-        for name in ("mixer_diodes",):
+        for name in ("mixer_diodes", "det_pair"):
             render(os.path.join(sys.argv[2], name + ".gds"), os.path.join(sys.argv[3], name + ".png"), 900)
     else:
         os.makedirs(sys.argv[1], exist_ok=True)
         mixer_diodes(os.path.join(sys.argv[1], "mixer_diodes.gds"))
+        det_pair(os.path.join(sys.argv[1], "det_pair.gds"))

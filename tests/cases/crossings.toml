@@ -16,6 +16,11 @@ name = "mixer_diodes"
 layout = "build/layout/mixer_diodes.gds"
 extracted = "build/layout/mixer_diodes.extracted.spice"
 
+[[cell]]
+name = "det_pair"
+layout = "build/layout/det_pair.gds"
+extracted = "build/layout/det_pair.extracted.spice"
+
 [spice]
 include = ["spice/inductor2.spice", "spice/cm_ref.spice", "spice/det_trap.spice"]
 
