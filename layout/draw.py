@@ -200,11 +200,13 @@ def det_pair(path):
         first, last = taps.get(net, (x1, x2))
         taps[net] = (min(first, x1), max(last, x2))
 
-    # bus centres about a row's origin: one Metal1 and one Metal2 bus above the row,
-    # Metal1, Metal2 and the VSS bus with its substrate ties below it
-    up1, up2, down1, down2, vss = 5.0, 7.5, -5.0, -7.5, -9.5
+    # bus centres about a row's origin: a Metal1 bus above the row, and Metal1, Metal2
+    # and the VSS bus with its substrate ties below it
+    up1, down1, down2, vss = 5.0, -5.0, -7.5, -9.5
 
-    # diode row: S from ANODE_S to RF, R from ANODE_R to EMIT_R
+    # diode row: S from ANODE_S to RF, R from ANODE_R to EMIT_R. The RF bus is narrow and
+    # hugs the row, since every fF on it detunes the detector's match.
+    rf_bus = 2.5
     probe = sheet.layout.create_cell("npn13G2", "SG13_dev", {"Nx": PAIR_DIODE_NX}).dbbox()
     pitch = probe.width()
     row = PAIR_DIODE_ROW.split()
@@ -219,23 +221,25 @@ def det_pair(path):
             tie_to_vss(sheet, left, right, 0, vss)
             continue
 
-        # collector to base at both ends, anode on the left half, emitter on the right half
-        sheet.box(METAL1, left, -1.26, left + 0.375, 1.46)
-        sheet.box(METAL1, right - 0.375, -1.26, right, 1.46)
+        # Collector to base by one strap left of the unit, with the anode tap rising from it.
+        # Straps beside the emitter strip added 9 fF from ANODE_S to RF, all of it on the RF node.
+        strap = left - 0.7
+        sheet.box(METAL1, strap, -1.26, strap + 0.5, 1.25)
+        sheet.box(METAL1, strap, 1.01, left, 1.25)
+        sheet.box(METAL1, strap, -1.26, left, -1.02)
+        reach("ANODE_" + kind, strap, strap + 0.5)
         if kind == "S":
-            sheet.box(METAL1, left, 1.02, left + TAP_WIDTH / 2, up1 + half)
-            sheet.box(METAL2, right - TAP_WIDTH / 2, 0.0, right, up2 + half)
-            reach("ANODE_S", left, left + TAP_WIDTH / 2)
-            reach("RF", right - TAP_WIDTH / 2, right)
+            sheet.box(METAL1, strap, 1.02, strap + 0.5, up1 + half)
+            sheet.box(METAL2, right - 0.5, 0.0, right, rf_bus + 0.15)
+            reach("RF", right - 0.5, right)
         else:
-            sheet.box(METAL1, left, down1 - half, left + TAP_WIDTH / 2, -1.02)
-            sheet.box(METAL2, right - TAP_WIDTH / 2, down2 - half, right, 0.0)
-            reach("ANODE_R", left, left + TAP_WIDTH / 2)
-            reach("EMIT_R", right - TAP_WIDTH / 2, right)
+            sheet.box(METAL1, strap, down1 - half, strap + 0.5, -1.02)
+            sheet.box(METAL2, right - 0.5, down2 - half, right, 0.0)
+            reach("EMIT_R", right - 0.5, right)
     diode_right = len(row) * pitch
 
     sheet.hbar(METAL1, *taps["ANODE_S"], up1)
-    sheet.hbar(METAL2, *taps["RF"], up2)
+    sheet.hbar(METAL2, *taps["RF"], rf_bus, 0.3)
     sheet.hbar(METAL1, *taps["ANODE_R"], down1)
     sheet.hbar(METAL2, *taps["EMIT_R"], down2)
 
@@ -345,7 +349,7 @@ def det_pair(path):
         sheet.vbar(METAL2, trunk[net], first - half, last + half)
 
     # ports on metal in the top cell; VSS on a substrate tie of the diode row
-    sheet.label(METAL2, "RF", sum(taps["RF"]) / 2, up2)
+    sheet.label(METAL2, "RF", sum(taps["RF"]) / 2, rf_bus)
     sheet.label(METAL1, "DREF", dref_x, feed_y["ANODE_S"] + 1.0)
     sheet.label(METAL1, "VRET", rt_x + 2.0, top + 0.28)
     sheet.label(METAL2, "IBIAS", ibias_x, max(gate_ends))
