@@ -278,7 +278,9 @@ def det_pair(path):
     top = rt_y + PAIR_TERMINATION["l"] * 1e6
     sheet.box(METAL1, rt_x + 0.02, top + 0.13, rt_x + 3.98, top + 0.43)
 
-    # follower rows: collector to VDD above, base to the row's anode, two emitter taps
+    # Follower rows. Neighbouring units are chained pin to pin (collector and base on Metal1,
+    # emitter plates on Metal2), and each row reaches its trunks by one tap a net. Buses along
+    # the rows put 90 fF on OUT and 120 fF on each anode, and that slowed the detector's settling.
     probe = sheet.layout.create_cell("npn13G2", "SG13_dev", {"Nx": PAIR_FOLLOWER_NX}).dbbox()
     pitch = probe.width()
     right_trunk = (PAIR_FOLLOWER_UNITS + 2) * pitch
@@ -286,34 +288,33 @@ def det_pair(path):
     for r, kind in enumerate(PAIR_FOLLOWER_ROWS.split()):
         y0 = -PAIR_ROW_PITCH * (r + 1)
         anode, emitter = ("ANODE_S", "OUT") if kind == "S" else ("ANODE_R", "REF")
-        span = {}
+        ties = []
         for k in range(PAIR_FOLLOWER_UNITS + 2):
             x = k * pitch - probe.left
             sheet.place("npn13G2", {"Nx": PAIR_FOLLOWER_NX}, x, y0)
             left, right = x - 0.925, x + (PAIR_FOLLOWER_NX - 1) * 1.85 + 0.925
             middle = (left + right) / 2
             sheet.place("ptap1", {"w": 1.0e-6, "l": 1.0e-6}, middle - 0.5, y0 + vss - 0.5)
+            ties.append(middle)
             if k in (0, PAIR_FOLLOWER_UNITS + 1):
                 tie_to_vss(sheet, left, right, y0, y0 + vss)
-            else:
-                sheet.box(METAL1, middle - half, y0 + 1.02, middle + half, y0 + up1 + half)
+                continue
+            if k < PAIR_FOLLOWER_UNITS:
+                gap = pitch - (right - left)
+                sheet.box(METAL1, right, y0 + 1.02, right + gap, y0 + 1.46)
+                sheet.box(METAL1, right, y0 - 1.26, right + gap, y0 - 1.02)
+                sheet.box(METAL2, right, y0 - 0.785, right + gap, y0 + 0.77)
+            if k == 1:
                 sheet.box(METAL1, middle - half, y0 + down1 - half, middle + half, y0 - 1.02)
-                for first in (middle - 3.0, middle + 3.0 - TAP_WIDTH):
-                    sheet.box(METAL2, first, y0 + down2 - half, first + TAP_WIDTH, y0)
-                first, last = span.get("taps", (middle - 3.0, middle + 3.0))
-                span["taps"] = (min(first, middle - 3.0), max(last, middle + 3.0))
-            first, last = span.get("all", (middle, middle))
-            span["all"] = (min(first, middle), max(last, middle))
-        first, last = span["taps"]
-        sheet.hbar(METAL1, first, last, y0 + up1)
-        sheet.hbar(METAL1, first, last, y0 + down1)
-        sheet.hbar(METAL2, first, last, y0 + down2)
-        sheet.hbar(METAL1, *span["all"], y0 + vss)
-        join("VDD", last, y0 + up1)
-        join(anode, first, y0 + down1)
-        join("VSS", span["all"][1], y0 + vss)
-        sheet.via(last - half, y0 + down2)
-        join(emitter, last - 2 * half, y0 + down2)
+                join(anode, middle, y0 + down1)
+            if k == PAIR_FOLLOWER_UNITS:
+                sheet.box(METAL1, middle - half, y0 + 1.02, middle + half, y0 + up1 + half)
+                join("VDD", middle, y0 + up1)
+                sheet.box(METAL2, middle - half, y0 + down2 - half, middle + half, y0)
+                sheet.via(middle, y0 + down2)
+                join(emitter, middle, y0 + down2)
+        sheet.hbar(METAL1, ties[0], ties[-1], y0 + vss)
+        join("VSS", ties[-1], y0 + vss)
     bottom_vss = y0 + vss
 
     # sinks and the bias diode right of the trunks, gates on IBIAS
