@@ -440,12 +440,6 @@ to produce. The path is a `[vars]` entry, and the make rule runs the extraction 
 judges the row "met on the schematic" because bias, bb_amp and the mixer's chokes and capacitors have no
 layout, although the locked limits ask for exactly that mix. The extracted figures are below.
 
-**det_pair is not drawn yet.** Its schematic holds the RF traps (CAS with the inductor2 LAS, and CAR with
-LAR) and four `cparasitic` wire loads. LVS refuses ideal elements, and the kit's Magic setup extracts an
-inductor only with information from its own device generator, which a KLayout PCell does not carry, so
-the spiral would probably extract as a wire from TRAP to VSS (not tried). We would move the traps and
-wire loads out of det_pair, into the detector or a cell of their own, before drawing it.
-
 ### Figures
 
 From `signoff run -j 2 signoff/mixer_diodes.toml` on the committed layout. Schematic figures are from
@@ -477,3 +471,146 @@ Other benches of fumix.toml that run the drawn diodes, each by `signoff sim` at 
 for the 10 dB load is 1.13, 1.41 and 1.60 dB at -40, 27 and 125 C (reading bench, 210 to 387 s a run), and
 the noise estimate is 41.6 dB (noise bench, 258 s). The chip and powercheck benches were not run with the
 drawn diodes.
+
+### det_pair
+
+det_pair holds both paths of one detector: 16 diode units a path (npn13G2, Nx = 1, collector tied to
+base), 24 follower units a path (Nx = 8), the two rsil feeds, the two sinks, the bias diode MB and the
+replica termination RT. The RF traps are not in the cell, because LVS refuses the inductor2 spiral and the
+kit's Magic setup would not extract it from a KLayout PCell. Each trap (cap_cmim in series with inductor2)
+is now the hand-written `det_trap ANODE VSS` in `spice/det_trap.spice`, placed beside every det_pair, and
+det_pair brings out ANODE_S and ANODE_R for it. The wire loads moved out with the traps: 5 fF from each
+anode to its trap sits in det_trap, and 10 fF from OUT and REF to the pads sits beside each instance. The
+move changed no figure of the detector and reading benches (table below).
+
+The diode units sit in one row of 34 at 6.7 um pitch (pSD edges touching): a dummy, eight groups of S R R
+S, and a dummy, so both paths have their centroid at the middle of the row. The follower units fill four
+rows of 14 at 19.65 um pitch, each a dummy, twelve units of one path and a dummy. From the top the rows are
+S, R, R and S, so the centroids also meet across the rows. Every dummy has all its terminals on VSS. Each
+feed is one straight rsil strip of 220 um, turned to run above the diode row, so LVS compares the drawn
+w = 1u l = 220u with the schematic's exactly. RT sits at the right end of the diode row, and the sinks and
+MB right of the follower block, with their gates strapped by poly over the finger ends.
+
+| Net | Wiring |
+|---|---|
+| ANODE_S, ANODE_R | Metal1 bus above (S) or below (R) the diode row, fed by a strap left of each unit; in the follower rows of that path, the chained base pins and one tap from the first unit; a Metal2 trunk on the left joins them and climbs to the feed |
+| RF | Metal2 bus 0.3 um wide, 2.5 um above the diode row's centre, with one Metal2 tap from each S emitter |
+| EMIT_R | Metal2 bus below the diode row, then Metal1 to RT |
+| DREF | Metal1 strap joining the far ends of the two feeds |
+| VRET | RT's other end |
+| OUT, REF | the chained emitter plates of the follower rows (Metal2), one tap from the last unit of each row, then Metal1 to a Metal2 trunk on the right, which runs down to the sink's drains |
+| VDD | the chained collector pins of every follower row, one tap from the last unit to a Metal2 trunk on the right |
+| IBIAS | gates of both sinks and MB, and MB's drain, on Metal2 bars joined by a Metal2 riser right of the sinks |
+| VSS | Metal1 bus over a ptap1 at every unit below each row and under each sink, joined by a Metal2 trunk on the left and a Metal1 riser on the right; the dummies reach it on Metal2 |
+
+Neighbouring follower units are chained pin to pin: a Metal1 bridge joins the collector pins, another the
+base pins, and a Metal2 bridge the emitter plates. The ports are labelled on their buses and trunks, VSS on
+the first substrate tie of the diode row. The cell is drawn by `det_pair()` in `layout/draw.py`, and `make
+layout` writes `build/layout/det_pair.gds`.
+
+![det_pair](det_pair.png)
+
+**The first drawing cut the forward reading by more than half.** Its diode units had the mixer's straps,
+collector to base at both ends of the unit, right beside the emitter strip, and their emitters climbed past
+the ANODE_S bus to an RF bus 1 um wide. Magic found 23 fF from RF to VSS and 21 fF from RF to ANODE_S,
+which the trap holds at RF ground, so 44 fF loaded the RF node, a susceptance of 2.5 times the 150 ohm
+termination's conductance at 61 GHz. The forward reading at tt fell from 12.72 mV (schematic) to 5.69 mV,
+and rl_error_db rose from 1.35 to 1.64 dB (reading bench, `signoff sim signoff/det_pair.toml reading
+--corner tt`). Each unit now has a single strap outside the emitter, its anode tap rises from that strap,
+and the RF bus is 0.3 um wide and hugs the row, so the emitter taps are 2.6 um long. That leaves 17 fF to
+VSS and 9 fF to ANODE_S, and the forward reading at tt is 8.65 mV extracted. Narrowing the bus alone saved
+1.6 fF, so most of what remains is the units' own emitter metal.
+
+**The detector's match is detuned by the drawn pair.** The L-match was sized with 5 fF of wiring on RF,
+and the extracted pair adds about 26 fF. The detector bench's port return loss at 61 GHz reads 4.98, 4.30
+and 6.77 dB at tt, ss_cold and ff_hot with det_pair extracted, against 15.2 dB at tt on the schematic, and
+the -26 dBm reading at tt falls from 0.965 to 0.628 mV. No row bounds the port match, and the coupler's
+two sections absorb the reflection well enough that the reading error stays inside 2 dB (below). In a
+probe with the detector's shunt inductor L1 shrunk from d = 40u to 33u (a scratch netlist, not committed),
+the port match at tt came back to 11.2 dB and the -26 dBm reading to 0.779 mV. Retuning the detector for the
+drawn pair, the series capacitor C1 as well, is left open, because it moves every bench that holds a
+detector.
+
+**The follower gain missed 0.85 at ff_hot with the pair extracted.** With buses along the follower rows,
+each anode had 119 fF to VSS and each output 94 fF, and the detector bench read a follower gain of 0.846 at
+ff_hot (0.870 at tt). The bench averages from 2.5 to 3 ns, once the follower has settled within about 1%,
+and the extracted capacitance slowed that settling: a copy of the bench run to 6 ns and averaged from 5.5
+ns read 0.891 at ff_hot, and 0.892 with the schematic pair. Taking the output capacitance out of the
+netlist raised the 3 ns figure to 0.862 and taking the anode's out raised it to 0.852, so the layout had to
+shed both. The follower units are now chained pin to pin and reach their trunks by one tap a row, which
+leaves 77 fF on each anode and 59 fF on each output, and the follower gain reads 0.876, 0.888 and 0.854 at
+tt, ss_cold and ff_hot (detector bench, extracted). Note that the schematic is not settled in that window
+at ff_hot either (0.876 at 3 ns against 0.892 at 6 ns), so the row's margin there is smaller than the
+follower's.
+
+**DRC found two faults in the first drawing.** The mixer's dummy tie-off left 0.05 um notches (M1.b)
+between its tap and its straps on a unit of Nx = 1, so a dummy's tap now spans the whole unit. MSS0's drain
+via landed on the OUT trunk over the via of the first follower row and the cuts merged (V1.a), so the sinks
+moved down by 1.5 um.
+
+**Magic splits every dummy of Nx = 8 into eight devices.** The extracted netlist held 66 dummy HBTs with
+every terminal on VSS. They carry no current and join no node, so `make extracted` drops them as it puts
+`selft=0` back on the others, which also takes the two dummies out of mixer_diodes' netlist. The schematic
+has no dummies, and netgen drops shorted dummies, so LVS matches 86 devices. Magic also writes each sink as
+eight transistors of 10 um, which netgen merges, so an extracted pair simulates 18 MOS against 3. Merging
+them back in a probe moved the follower gain at ff_hot by 0.001.
+
+**The self-test margins shrink with the forward reading.** With the pair extracted the chip bench at tt
+still passes the 20 dB load and flags the 5 dB load, but against the same bench with the schematic pair
+the 20 dB margin at the comparator's inputs falls from 1.02 to 0.69 mV, the 5 dB margin from 3.95 to 2.45
+mV, and the power comparator's margin for the 20 dB load from 8.98 to 4.39 mV. At ff_hot, where the 20 dB
+margin is thinnest, the extracted run reads 0.62 mV for the 20 dB load and 2.22 mV for the 5 dB load. The
+chip bench was not run extracted at ss_cold or with mismatch samples.
+
+### Figures of det_pair
+
+The move of the traps, from `signoff sim -j 1 --samples 0 signoff/fumix.toml BENCH --corner tt` once
+before and once after, det_pair on its schematic:
+
+| Figure | Before | After |
+|---|---|---|
+| detector, read_26dbm_mv | 0.96536 | 0.96541 |
+| detector, read_16dbm_mv | 9.5508 | 9.5508 |
+| detector, law_error_db | -0.0930 | -0.0935 |
+| detector, rl_port_db | 15.217 | 15.217 |
+| detector, follower_gain | 0.89203 | 0.89203 |
+| reading, rl_error_db at -40, 27 and 125 C | 1.0230, 1.3533, 1.5647 | 1.0230, 1.3533, 1.5647 |
+
+The drawn pair, extracted, from `signoff run -j 1 signoff/det_pair.toml` on the committed layout. The
+schematic figures come from the same bench with det_pair on its schematic and mixer_diodes extracted (a
+copy of det_pair.toml without det_pair's layout key, `signoff sim -j 1`):
+
+| Corner | rl_error_db, schematic | rl_error_db, extracted | fwd_read_mv, schematic | fwd_read_mv, extracted | Extracted run |
+|---|---|---|---|---|---|
+| tt | 1.353 dB | 1.540 dB | 12.72 | 8.65 | 304 s |
+| ss_cold | 1.293 dB | 1.499 dB | 12.50 | 8.23 | 159 s |
+| ff_hot | 1.538 dB | 1.631 dB | 9.35 | 7.70 | 302 s |
+
+The limit is 2 dB either way. The run times are the wall time of each one-thread ngspice run beside other
+runs; the bench prints only its last analysis's time (68 to 72 s). The row reads "met on the schematic"
+because bias, detector, det_ref and divider have no layout, as with mixer_diodes. With every cell on its
+schematic (`--schematic`) the bench reads 1.247, 1.179 and 1.473 dB.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation, 24 s alone and 322 s beside other runs (density and antenna rules are not run on this cell) |
+| LVS, Magic and netgen | 86 devices and 10 ports match, 4 s |
+| Planted fault `open_sense_emitter` | caught: LVS reports the first S unit's emitter as an unmatched net |
+| Area | 29271 um2 (317 um by 92 um) |
+| Wiring capacitance | 702 fF in all; RF 17 fF to VSS and 9 fF to ANODE_S, each anode about 76 fF to VSS and 31 fF to its output, each output about 57 fF to VSS |
+
+Other benches of fumix.toml with the drawn pair extracted, each by `signoff sim -j 1 --samples 0` at the
+corners named:
+
+| Bench | Figures | Run |
+|---|---|---|
+| detector | follower gain 0.876, 0.888 and 0.854 at tt, ss_cold and ff_hot; rl_port_db 4.98, 4.30 and 6.77 dB | last analysis 31 to 39 s |
+| reading, tt | rl_error_db 1.308, 1.540 and 1.676 dB at -40, 27 and 125 C (1.023, 1.353 and 1.565 with the schematic pair); fwd_read_mv 10.38, 8.65 and 6.84 | last analysis 82 to 86 s |
+| chip, tt | pass_20db 1, flag_5db 1; margins 0.69 mV (20 dB) and 2.45 mV (5 dB), power margins 4.39 and 5.09 mV | transients 353 s and 450 s, 453 s in the last analysis |
+| chip, ff_hot | pass_20db 1, flag_5db 1; margins 0.62 mV (20 dB) and 2.22 mV (5 dB), power margins 4.18 and 5.10 mV | transients 423 s and 476 s, 488 s in the last analysis |
+The chip bench's two transients took 353 and 450 CPU seconds, against 328 and 369 s for the same bench with
+the schematic pair run 20 minutes earlier, with time points and iterations equal within 0.5%. The
+extracted pair adds 41 capacitors and 15 transistors (the split sinks) to each detector. By the known cost
+of a PSP transistor a Newton iteration, the transistors account for about 4%, and the rest is probably the
+machine's load, which varied during these runs. The last analysis, the figure that the budget of 10
+minutes a chip run has been held to, took 7.6 minutes against 6.3.
