@@ -477,7 +477,7 @@ drawn diodes.
 det_pair holds both paths of one detector: 16 diode units a path (npn13G2, Nx = 1, collector tied to
 base), 24 follower units a path (Nx = 8), the two rsil feeds, the two sinks, the bias diode MB and the
 replica termination RT. The RF traps are not in the cell, because LVS refuses the inductor2 spiral and the
-kit's Magic setup would not extract it from a KLayout PCell. Each trap (cap_cmim in series with inductor2)
+kit's Magic setup would not extract it from a KLayout PCell (not tried). Each trap (cap_cmim in series with inductor2)
 is now the hand-written `det_trap ANODE VSS` in `spice/det_trap.spice`, placed beside every det_pair, and
 det_pair brings out ANODE_S and ANODE_R for it. The wire loads moved out with the traps: 5 fF from each
 anode to its trap sits in det_trap, and 10 fF from OUT and REF to the pads sits beside each instance. The
