@@ -562,6 +562,13 @@ mV, and the power comparator's margin for the 20 dB load from 8.98 to 4.39 mV. A
 margin is thinnest, the extracted run reads 0.62 mV for the 20 dB load and 2.22 mV for the 5 dB load. The
 chip bench was not run extracted at ss_cold or with mismatch samples.
 
+**The corrected reading fails under mismatch with the pair extracted.** The tester's reading, each pair's
+LO-off reading subtracted, read 1.01 to 2.34 dB over the 10 mismatch samples at tt, and two samples (2.20
+and 2.34 dB) fall outside the 2 dB limit (reading bench, `signoff sim -j 1 --samples 10 signoff/fumix.toml
+reading --corner tt`). With the schematic pair it held 0.96 to 1.93 dB (CI run). The reverse reading is
+now about 0.6 mV against 0.93 mV, so the same mismatch weighs more, and the whole reading sits 0.19 dB
+higher. This row stays failing until the detector's match is retuned for the drawn pair (above).
+
 ### Figures of det_pair
 
 The move of the traps, from `signoff sim -j 1 --samples 0 signoff/fumix.toml BENCH --corner tt` once
