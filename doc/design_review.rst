@@ -111,7 +111,8 @@ First review
      - 16 diode units at a few uA load the 150 ohm tap by 27 to 36%.
      - medium
      - 0.31 uA a unit, a series DC block at the input, and the feed scaled up; the termination is the
-       only DC return.
+       only DC return. The drawn pair added about 26 fF on RF and took the port match to 4 to 7 dB, so the
+       L-match was retuned on the extracted pair (17.1 to 26.5 dB at the three corners).
      - detector bench (``rl_port_db``, ``read_16dbm_mv``, ``law_error_db``)
 
 Cases worked after the first review
@@ -131,9 +132,10 @@ Cases worked after the first review
        reading, and about a third of chips would miss 2 dB.
      - high
      - The reading bench prints the tester's reading, each pair's LO-on difference less its LO-off
-       difference, and a row holds it in every one of 10 mismatch samples at tt (worst 1.93 dB in the CI
-       run, on trap at 1 ps; on gear two samples read 2.00 and 2.25 dB).
-     - reading bench (row ``rl_reading_corrected``)
+       difference, and a row holds it in every one of 10 mismatch samples at tt. It held with the
+       schematic pair (worst 1.93 dB), but with the drawn pair extracted two samples read 2.02 and 2.10 dB,
+       so the row is open (design notes, Drawn core).
+     - reading bench (row ``rl_reading_corrected``); pending
    * - 2
      - The reading bench used one load phase, and directivity moves the reading by +0.94 or -0.85 dB with
        the phase.

@@ -10,9 +10,9 @@ preamplified StrongARM comparator, run by a small sequencer, decides whether the
 better than 10 dB.
 
 This is the second landing. Every block is a schematic at transistor level, the mixer diodes (Q3 and Q4)
-are drawn and simulated extracted, and the front end has been run at the three corners and in the mismatch
-runs. The return-loss comparator is trimmed with the LO off at every self-test. The detector pair's layout,
-the real-number model, the logic's own bench and flow, and the datasheet are still to come (see
+and the detector pair are drawn and simulated extracted, and the front end has been run at the three
+corners and in the mismatch runs. The return-loss comparator is trimmed with the LO off at every self-test.
+The real-number model, the logic's own bench and flow, and the datasheet are still to come (see
 `signoff/pending`).
 
 ## Block diagram
@@ -32,7 +32,8 @@ the real-number model, the logic's own bench and flow, and the datasheet are sti
  IREF, BIAS[2:0] ---> bias ---> every branch current
 ```
 
-Q3 and Q4 are one drawn cell, `mixer_diodes`, under the hand-written `mixer`. Both comparators are fired
+Q3 and Q4 are one drawn cell, `mixer_diodes`, under the hand-written `mixer`. Each detector's sense and
+reference paths are the drawn cell `det_pair`, with its two RF traps (`det_trap`) beside it. Both comparators are fired
 through kit clock gates in the low half of the clock, and the sequencer clears both latches to a fail before
 each decision.
 
@@ -164,8 +165,8 @@ make check    # netlists, sequencer, layout and extraction from source, signoff 
 
 `make check` is what `.ci/run` calls. `make BENCH` (mixer, amp, detector, reading, comparator, coupler,
 chip, receive, noise, powercheck) runs one bench at tt while designing. `make layout` draws the mixer
-diodes into build/layout, and `make extracted` writes their extracted netlist with `selft=0` put back on
-every HBT. Three longer runs are make targets outside CI, each into its own folder: `make crossings` (each
+diodes and det_pair into build/layout, and `make extracted` writes their extracted netlists with `selft=0`
+put back on every HBT and the dummies left out. Three longer runs are make targets outside CI, each into its own folder: `make crossings` (each
 block's shortest bench at the crossed corners), `make selftest-ff-hot` (the chip bench's 10 mismatch
 samples at ff_hot) and `make accuracy` (each 61 GHz bench's integration settings against a fine
 reference).
@@ -175,11 +176,11 @@ reference).
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, and the xschemrc |
-| spice/ | the hand-written top `fumix`, `mixer` and `cm_ref`, the sequencer's d_cosim wrapper, the project's inductor model |
-| layout/ | draw.py, which draws the mixer diodes from the kit's PCells |
+| spice/ | the hand-written top `fumix`, `mixer`, `cm_ref` and `det_trap`, the sequencer's d_cosim wrapper, the project's inductor model |
+| layout/ | draw.py, which draws the mixer diodes and det_pair from the kit's PCells |
 | bench/ | one ngspice deck for each bench; bench/models/ holds the LO, antenna, coupler and board models |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | signoff/ | fumix.toml, mixer_diodes.toml, det_pair.toml, the locked limits, and the list of open items |
 | tests/cases/ | the configurations of the crossed-corner and accuracy runs |
 | tests/faults/ | planted faults that signoff must catch |
-| doc/ | design_review.rst, design_notes.md and the layout plot mixer_diodes.png |
+| doc/ | design_review.rst, design_notes.md and the layout plots mixer_diodes.png and det_pair.png |

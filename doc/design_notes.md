@@ -547,15 +547,15 @@ and the RF bus is 0.3 um wide and hugs the row, so the emitter taps are 2.6 um l
 VSS and 9 fF to ANODE_S, and the forward reading at tt is 8.65 mV extracted. Narrowing the bus alone saved
 1.6 fF, so most of what remains is the units' own emitter metal.
 
-**The detector's match is detuned by the drawn pair.** The L-match was sized with 5 fF of wiring on RF,
-and the extracted pair adds about 26 fF. The detector bench's port return loss at 61 GHz reads 4.98, 4.30
+**The detector's match was detuned by the drawn pair.** The L-match was sized with 5 fF of wiring on RF,
+and the extracted pair adds about 26 fF. The detector bench's port return loss at 61 GHz read 4.98, 4.30
 and 6.77 dB at tt, ss_cold and ff_hot with det_pair extracted, against 15.2 dB at tt on the schematic, and
-the -26 dBm reading at tt falls from 0.965 to 0.628 mV. No row bounds the port match, and the coupler's
-two sections absorb the reflection well enough that the reading error stays inside 2 dB (below). In a
-probe with the detector's shunt inductor L1 shrunk from d = 40u to 33u (a scratch netlist, not committed),
-the port match at tt came back to 11.2 dB and the -26 dBm reading to 0.779 mV. Retuning the detector for the
-drawn pair, the series capacitor C1 as well, is left open, because it moves every bench that holds a
-detector.
+the -26 dBm reading at tt fell from 0.965 to 0.628 mV. A sweep of the shunt inductor L1 (d = 26 to 40 um)
+against the series capacitor C1 (3.6 to 7.6 um square), by the detector bench's AC analysis at 61 GHz with
+the extracted pair at each corner, put the best worst-corner match at d = 31 um with C1 at 7 um. The
+detector now uses those, and the detector bench reads a port return loss of 26.5, 17.4 and 17.1 dB and a
+-26 dBm reading of 0.833, 0.880 and 0.608 mV at tt, ss_cold and ff_hot (`signoff sim signoff/fumix.toml
+detector --samples 0`, extracted pair).
 
 **The follower gain missed 0.85 at ff_hot with the pair extracted.** With buses along the follower rows,
 each anode had 119 fF to VSS and each output 94 fF, and the detector bench read a follower gain of 0.846 at
@@ -590,10 +590,14 @@ chip bench was not run extracted at ss_cold or with mismatch samples.
 
 **The corrected reading fails under mismatch with the pair extracted.** The tester's reading, each pair's
 LO-off reading subtracted, read 1.01 to 2.34 dB over the 10 mismatch samples at tt, and two samples (2.20
-and 2.34 dB) fall outside the 2 dB limit (reading bench, `signoff sim -j 1 --samples 10 signoff/fumix.toml
-reading --corner tt`). With the schematic pair it held 0.96 to 1.93 dB (CI run). The reverse reading is
-now about 0.6 mV against 0.93 mV, so the same mismatch weighs more, and the whole reading sits 0.19 dB
-higher. This row stays failing until the detector's match is retuned for the drawn pair (above).
+and 2.34 dB) fell outside the 2 dB limit (reading bench, `signoff sim -j 1 --samples 10 signoff/fumix.toml
+reading --corner tt`). With the schematic pair it held 0.96 to 1.93 dB (CI run). The reverse reading was
+then about 0.6 mV against 0.93 mV, so the same mismatch weighed more. With the detector retuned (above) the
+forward reading is back at 11.5 mV and the reverse at 0.84 mV at tt, and the same run reads -1.03 to 2.10
+dB, still with two samples out (2.02 and 2.10 dB, samples 4 and 7). The error of the load phase that reads
+high is +1.40 dB at tt without mismatch and -0.62 dB for the other phase, so the reading carries a bias of
+about +0.4 dB on top of the coupler's directivity, and the samples spread it by 0.4 dB (one sigma). The
+row stays open; the bias is where we would look next.
 
 ### Figures of det_pair
 
@@ -609,9 +613,11 @@ before and once after, det_pair on its schematic:
 | detector, follower_gain | 0.89203 | 0.89203 |
 | reading, rl_error_db at -40, 27 and 125 C | 1.0230, 1.3533, 1.5647 | 1.0230, 1.3533, 1.5647 |
 
-The drawn pair, extracted, from `signoff run -j 1 signoff/det_pair.toml` on the committed layout. The
-schematic figures come from the same bench with det_pair on its schematic and mixer_diodes extracted (a
-copy of det_pair.toml without det_pair's layout key, `signoff sim -j 1`):
+The drawn pair, extracted, from `signoff run -j 1 signoff/det_pair.toml` on the committed layout, before
+the detector was retuned. The schematic figures come from the same bench with det_pair on its schematic and
+mixer_diodes extracted (a copy of det_pair.toml without det_pair's layout key, `signoff sim -j 1`). With the
+retuned detector the extracted bench reads 1.403, 1.333 and 1.556 dB with a forward reading of 11.54, 11.55
+and 8.82 mV (`signoff sim -j 2 signoff/det_pair.toml reading`):
 
 | Corner | rl_error_db, schematic | rl_error_db, extracted | fwd_read_mv, schematic | fwd_read_mv, extracted | Extracted run |
 |---|---|---|---|---|---|
@@ -633,7 +639,7 @@ schematic (`--schematic`) the bench reads 1.247, 1.179 and 1.473 dB.
 | Wiring capacitance | 702 fF in all; RF 17 fF to VSS and 9 fF to ANODE_S, each anode about 76 fF to VSS and 31 fF to its output, each output about 57 fF to VSS |
 
 Other benches of fumix.toml with the drawn pair extracted, each by `signoff sim -j 1 --samples 0` at the
-corners named:
+corners named, before the detector was retuned (the CI run in the README has the figures after it):
 
 | Bench | Figures | Run |
 |---|---|---|
@@ -641,6 +647,7 @@ corners named:
 | reading, tt | rl_error_db 1.308, 1.540 and 1.676 dB at -40, 27 and 125 C (1.023, 1.353 and 1.565 with the schematic pair); fwd_read_mv 10.38, 8.65 and 6.84 | last analysis 82 to 86 s |
 | chip, tt | pass_20db 1, flag_5db 1; margins 0.69 mV (20 dB) and 2.45 mV (5 dB), power margins 4.39 and 5.09 mV | transients 353 s and 450 s, 453 s in the last analysis |
 | chip, ff_hot | pass_20db 1, flag_5db 1; margins 0.62 mV (20 dB) and 2.22 mV (5 dB), power margins 4.18 and 5.10 mV | transients 423 s and 476 s, 488 s in the last analysis |
+
 The chip bench's two transients took 353 and 450 CPU seconds, against 328 and 369 s for the same bench with
 the schematic pair run 20 minutes earlier, with time points and iterations equal within 0.5%. The
 extracted pair adds 41 capacitors and 15 transistors (the split sinks) to each detector. By the known cost
