@@ -39,7 +39,7 @@ Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
 * Trap at 2 ps reads cg_db 0.29 dB lower than at 1.5 ps, which is within 0.01 dB of trap at
-* reltol 1e-4 and 0.25 ps (receive and accuracy benches, tt); 1.5 ps ran 24.5 minutes at ss_cold
+* reltol 1e-4 and 0.25 ps (receive and accuracy benches, tt); 1.5 ps ran 26.5 minutes at ss_cold
 .options method=trap chgtol=1e-11 klu
 
 .control

@@ -71,9 +71,10 @@ First review
      - About 320 detector HBTs make a chip run 12 to 18 CPU minutes.
      - high
      - LO-on start, selft = 0 on the detector units, one sequence for each load. The LO now follows
-       LO_EN for 15 ns a load (finding 22), and a chip run takes about 7 CPU minutes; the closing figures
-       are in the README.
-     - the chip bench's own CPU time (``rusage`` in its log)
+       LO_EN for 15 ns a load (finding 22). A chip run takes 12.9 to 15.6 CPU minutes in the CI run, over
+       its 10, and stands in the pending list (``chip_run_time``); an earlier figure of about 7 minutes
+       counted only one of its two transients.
+     - CPU table of the README, from the CI run; pending
    * - 9
      - BIAS = 0 gives the mixer no current, and BB falls below the amplifier's input range.
      - medium
@@ -226,8 +227,9 @@ plan.
      - A chip run took 28 to 31 CPU minutes, and signoff run 71 minutes on 8 cores.
      - high
      - The LO follows LO_EN (15 ns a load), the transient steps up to 100 ps with the LO off, the antenna
-       line sets no breakpoints, and the gain window moved to the receive bench.
-     - CPU table of the README, from the CI run
+       line sets no breakpoints, and the gain window moved to the receive bench. A chip run still takes
+       12.9 to 15.6 CPU minutes, and fumix's signoff run 409, against budgets of 10 and 350 (pending).
+     - CPU table of the README, from the CI run; pending (``chip_run_time``, ``signoff_run_time``)
    * - 23
      - Gear at 1 ps read the detectors 10 to 21% low.
      - medium
@@ -268,7 +270,9 @@ plan.
    * - 29
      - The CPU table did not add up, and LO_EN stayed high for 30 ns a load.
      - medium
-     - LO_EN is high from the falling edge of cycle 7 to the rising edge of cycle 9, 15 ns a load.
+     - LO_EN is high from the falling edge of cycle 7 to the rising edge of cycle 9, 15 ns a load. The
+       CPU table now takes each run's wall time, which matched ``time .ci/run``, because ngspice's total
+       analysis time restarts at every ``reset`` of a deck and read the chip and power-check runs low.
      - CPU table of the README, from the CI run
    * - 30
      - The power threshold sat one offset sigma above a weak LO's reading at ff_hot, and the trim spanned

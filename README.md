@@ -74,37 +74,35 @@ off, which removes the detectors' static offset.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 782aeed (the CI run), on the netlists
-that `make netlist` writes, with the mixer diodes extracted from their layout (`make extracted`) and every
-other block as a schematic, and with the bench models of `bench/models`. None is from a model yet. In that
-run det_pair's configuration ended OPEN, and fumix's ended FAIL on one item only: the pending row of
-`rl_reading_corrected`, which had been listed from a run on gear and passed on trap, so the row was removed
-afterwards. `make check` stops at the first configuration that fails, so the mixer diodes' configuration
-was not reached; it was run on the same clone after that fix (commit 9aa7290) and ended OPEN, with DRC and
-LVS clean, the open-emitter fault caught and the insertion-loss row pending with a `tool:` reason. The
-whole `.ci/run` was not repeated after the fix. The reading error is the larger of the two load phases that put the coupler's
-directivity at its extremes, at -40, 27 and 125 C at each corner.
+Every figure below is from one `.ci/run` on a clean clone of commit a72ba4f (the CI run), on the netlists
+that `make netlist` writes, with the mixer diodes and both detector pairs extracted from their layouts
+(`make extracted`) and every other block as a schematic, and with the bench models of `bench/models`. None
+is from a model yet. All three configurations ended SIGNOFF OPEN, with every item that is not met listed in
+`signoff/pending`: det_pair and mixer_diodes pass DRC, LVS, extraction and their planted layout faults, and
+their rows stand as `tool:` rows. The reading error is the larger of the two load phases that put the
+coupler's directivity at its extremes, at -40, 27 and 125 C at each corner.
 
 | Row (the specification's or the project's) | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | LO-to-antenna insertion loss (diodes extracted) | at most 4 dB | 1.81 dB | 1.71 dB | 1.98 dB | mixer |
-| Conversion loss, echo to BB node (diodes extracted) | at most 15 dB | 10.3 dB | 10.9 dB | 9.0 dB | mixer |
+| Conversion loss, echo to BB node (diodes extracted) | at most 15 dB | 10.3 dB | 10.9 dB | 9.1 dB | mixer |
 | Amplifier gain | 28.5 to 31.5 dB | 29.99 dB | 30.03 dB | 29.76 dB | amp |
 | Amplifier -3 dB bandwidth | at least 5 MHz | 23.5 MHz | 24.8 MHz | 20.2 MHz | amp |
-| Amplifier phase margin | at least 55 deg | 70.8 deg | 73.4 deg | 71.0 deg | amp |
-| det_ref loop phase margins | at least 55 deg | 72.6, 84.9 deg | 70.8, 84.1 deg | 74.9, 87.4 deg | detector |
-| Follower gain | at least 0.85 | 0.892 | 0.901 | 0.876 | detector |
-| Reverse-detector offset, 3 sigma (30 samples) | within 10% | 406563% | 932% | 6164% | detector (out of reach) |
-| Return-loss reading error, 10 dB load | within 2 dB | 1.02 to 1.56 dB | 1.29 to 1.64 dB | -1.18 to 1.54 dB | reading |
-| Reading with the LO-off readings subtracted, 10 samples | within 2 dB | -1.19 to 1.93 dB | | | reading |
+| Amplifier phase margin | at least 55 deg | 70.8 deg | 73.3 deg | 71.0 deg | amp |
+| det_ref loop phase margins | at least 55 deg | 72.1, 84.8 deg | 70.4, 83.9 deg | 74.4, 87.3 deg | detector |
+| Follower gain (pair extracted) | at least 0.85 | 0.877 | 0.890 | 0.855 | detector |
+| Reverse-detector offset, 3 sigma (30 samples) | within 10% | 4738% | 913% | 2225% | detector (out of reach) |
+| Return-loss reading error, 10 dB load (pairs extracted) | within 2 dB | 1.10 to 1.59 dB | 1.33 to 1.65 dB | -1.08 to 1.56 dB | reading |
+| Reading with the LO-off readings subtracted, 10 samples | within 2 dB | -1.03 to 2.10 dB, 2 samples out (open) | | | reading |
+| Reading, det_pair's own configuration (pairs extracted) | within 2 dB | 1.40 dB | 1.33 dB | 1.56 dB | reading |
 | Self-test passes a 20 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test flags a 5 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test, 10 mismatch samples at tt | every sample | 20 dB: 10 of 10; 5 dB: 10 of 10 | | | chip |
 | Power check rejects no LO, a 10 dB low LO, an LO on through the trim | 1 each | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | powercheck |
-| Echo to BB_OUT (function) | at least 0 dB | +18.4 dB | +17.8 dB | +18.0 dB | receive |
-| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.590 V | 0.691 V | 0.437 V | receive |
-| BB_OUT residue in the gain window | at most 3 mV | 0.74 mV | 0.51 mV | 3.34 mV (open) | receive |
-| Power at 1.2 V, 27 C, LO excluded | at most 8 mW | 3.05 mW | | | receive |
+| Echo to BB_OUT (function) | at least 0 dB | +18.3 dB | +17.6 dB | +17.7 dB | receive |
+| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.593 V | 0.695 V | 0.441 V | receive |
+| BB_OUT residue in the gain window | at most 3 mV | 1.69 mV | 0.75 mV | 1.69 mV | receive |
+| Power at 1.2 V, 27 C, LO excluded | at most 8 mW | 3.04 mW | | | receive |
 | LO-on BB level, every load and code | 0.40 to 0.90 V | 0.56 to 0.65 V | 0.67 to 0.74 V | 0.405 to 0.505 V | mixer |
 | Comparator time constant | at most 1.5 ns | 1.28 ns | 1.33 ns | 1.38 ns | comparator |
 | Comparator preamplifier gain | at least 10 | 13.2 | 12.5 | 10.4 | comparator |
@@ -112,12 +110,13 @@ directivity at its extremes, at -40, 27 and 125 C at each corner.
 | Power threshold | 2.5 to 6.0 mV | 5.12 mV | 5.53 mV | 4.74 mV | comparator |
 | DSB noise figure at 1 MHz (stretch, estimate) | at most 18 dB | 37.7 dB | 35.9 dB | 39.4 dB | noise |
 
-The comparator's alternating, clear and search rows, the decisions 0.5 mV either side of the trip point
-(trip point -0.07 to -0.12 mV) and the coupler's rows are met as well. In the chip bench the 20 dB load is
-decided with 0.78 to 1.05 mV of margin at the comparator's inputs over the three corners and the 5 dB load
-with 2.95 to 3.95 mV. Across the 10 samples at tt the 20 dB margin at the inputs ran from -0.27 to 1.98 mV
-and the trim codes from 6 to 24, and every sample passed. The power threshold sits 3.9 to 4.2 mV above a
-10 dB low LO's reading and 6.2 to 9.0 mV below the nominal one over the three corners.
+The comparator's alternating, clear and search rows, the decisions 0.5 mV either side of the trip
+point (trip point -0.07 to -0.12 mV) and the coupler's rows are met as well. The detector's port return loss
+is 26.5, 17.4 and 17.1 dB at the three corners with the pair extracted. In the chip bench the 20 dB load is
+decided with 0.73 to 0.98 mV of margin at the comparator's inputs over the three corners and the 5 dB load
+with 2.69 to 3.48 mV. Across the 10 samples at tt the 20 dB margin at the inputs ran from -0.46 to 1.87 mV
+and the trim codes from 3 to 25, and every sample passed. The power threshold sits 4.1 to 4.2 mV above a 10
+dB low LO's reading and 5.6 to 7.7 mV below the nominal one over the three corners.
 
 Longer runs, outside CI:
 
@@ -127,27 +126,31 @@ Longer runs, outside CI:
 | `make selftest-ff-hot` (commit fef25bb, det_pair as a schematic) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ff_hot. The margin at the comparator inputs ran from -0.91 to 1.95 mV for the 20 dB load, with trim codes from 6 to 24, and from 1.93 to 4.49 mV for the 5 dB load. A run took 5.9 to 7.6 CPU minutes. |
 | `make accuracy` (commit 5598617) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.021 dB for every bench, and the detectors within 1.9% for every bench that reads them. The receive bench's 2 ps steps read the detectors 8 and 10% low, which it does not use, and its own cg_db 0.29 dB lower than 1.5 ps at tt (design notes). Both of the case's rows are met. |
 
-CPU time of the CI run on this machine's 8 cores, one ngspice thread a run. The chip, receive, power-check
-and reading decks print ngspice's own analysis time; the others are the wall time of each run from its
-files, which ran up to ten at a time and read about twice the CPU time.
+CPU time of the CI run on this machine's 8 cores, one ngspice thread a run. Each figure is a run's wall
+time from its files. `time .ci/run` gave 436 user minutes over 66 minutes of wall time, the same as the sum
+of the runs' wall times (439 minutes), so a run's wall time is its CPU time here. ngspice's "Total analysis
+time" counts only the analyses after the deck's last `reset`, and the chip, power-check, receive and
+reading decks reset between their transients, so it reads low. The previous CPU table of this README was
+taken from it and was too low by that much (chip 6.4 to 8.2 minutes a run, power check 4.1 to 4.5).
 
 | Bench | Runs | A run | All runs |
 |---|---|---|---|
-| chip | 13 (3 corners, 10 samples) | 6.4 to 8.2 min (ngspice) | about 95 min |
-| receive | 3 | 17.4 to 24.5 min (ngspice) | about 62 min |
-| powercheck | 3 | 4.1 to 4.5 min (ngspice) | about 13 min |
-| reading | 19 (9 corner points, 10 samples) | 1.0 to 1.6 min (ngspice) | about 25 min |
-| detector | 93 | 0.4 to 0.8 min (wall) | 58 min |
-| mixer | 3 | 8.5 to 9.5 min (wall) | 27 min |
-| noise | 3 | 3.9 to 4.2 min (wall) | 12 min |
-| comparator | 3 | 0.6 to 0.7 min (wall) | 2 min |
+| chip | 13 (3 corners, 10 samples) | 12.9 to 15.6 min | 182 min |
+| receive | 3 | 14.5 to 18.9 min | 48 min |
+| powercheck | 3 | 11.2 to 12.6 min | 36 min |
+| reading | 19 (9 corner points, 10 samples) | 2.0 to 3.0 min | 48 min |
+| detector | 93 | 0.5 to 0.8 min | 59 min |
+| mixer | 3 | 7.1 to 7.7 min | 22 min |
+| noise | 3 | 3.8 to 4.2 min | 12 min |
+| comparator | 3 | 0.6 to 0.7 min | 2 min |
 | amp, coupler | 4 | under 1 s | |
-| det_pair configuration, reading | 3 | 2.0 to 2.7 min (wall) | 7 min |
+| det_pair configuration, reading | 3 | 2.4 to 3.1 min | 8 min |
+| mixer_diodes configuration, mixer | 3 | 7.3 to 7.8 min | 23 min |
 
-det_pair's and fumix's configurations took 60 minutes of wall time together. The receive run at ss_cold
-(24.5 min) is over its 20-minute budget and the power-check runs are near their 5 minutes; the chip runs
-are within 10. The sum is near the plan's 350 CPU minutes, which on a 2-core machine would not fit in CI's
-two hours.
+fumix's `signoff run` summed 409 CPU minutes against the plan's 350, a chip run takes 13 to 16 minutes
+against its 10, and a power-check run 11 to 13 against its 5, so those three budgets are not met and stand
+in `signoff/pending`. The receive runs are within their 20 minutes. The whole `.ci/run` took 66 minutes on 8
+cores, which on a 2-core machine would not fit in CI's two hours.
 
 ## Running it
 

@@ -368,15 +368,25 @@ delay of 2.5 ps), which puts the tone at BB about 130 degrees into its cycle at 
 opens 25 ns after the echo instead of 30. The receive bench then gave residues of 1.58, 0.83 and 1.71 mV
 at tt, ss_cold and ff_hot (signoff sim, 2 ps steps).
 
-**The receive bench ran 24.5 CPU minutes at ss_cold.** Its steps are held to the maximum step, about 4
+**The receive bench ran 26.5 CPU minutes at ss_cold.** Its steps are held to the maximum step, about 4
 Newton iterations a point, and at ss_cold each point costs a third more than at tt. With the window 5 ns
-earlier and a 2 ps maximum step, a run takes 12.4, 16.5 and 12.4 minutes at tt, ss_cold and ff_hot
-(ngspice's analysis time, signoff sim with three runs at a time). The same bench at tt read cg_db 0.29 dB
+earlier and a 2 ps maximum step, a run takes 13.6, 18.0 and 13.6 minutes at tt, ss_cold and ff_hot
+(ngspice's transient times of both runs of the deck, signoff sim with three runs at a time), and 14.5 to
+18.9 minutes in the CI run. The same bench at tt read cg_db 0.29 dB
 lower at 2 ps than at 1.5 ps (18.19 against 18.48 dB, hand runs of the signoff deck), and 1.5 ps is within
 0.01 dB of the fine reference, so we take the receive bench's error as -0.3 dB. The accuracy bench's short
 probe reads the conversion to BB only 0.02 dB low at 2 ps (the detectors 8 and 10% low, which the receive
 bench does not use), so the rest of the error comes with BB's LO-on level, which came out 4 mV higher. A
-1.75 ps step read 0.12 dB low at tt but ran 19.9 minutes at ss_cold, too close to the 20-minute budget.
+1.75 ps step read 0.12 dB low at tt but ran about 21.5 minutes at ss_cold, over the 20-minute budget.
+
+**ngspice's total analysis time hid half of the chip bench's CPU.** The chip, power-check, receive and
+reading decks `reset` between their transients, and ngspice's "Total analysis time" restarts at each reset,
+so it gave only the last transient. The previous landing's CPU table took it as a run's CPU time (chip 6.4
+to 8.2 minutes, power check 4.1 to 4.5). In this CI run `time .ci/run` gave 436 user minutes against a sum
+of 439 minutes of the runs' wall times, so a run's wall time is its CPU time on this machine, and a chip run
+takes 12.9 to 15.6 minutes, a power-check run 11.2 to 12.6 and fumix's whole signoff run 409 minutes. The
+chip and power-check budgets (10 and 5 minutes) and the 350 minutes of the signoff run are not met and
+stand in the pending list. We have not yet profiled where the chip deck spends its time.
 
 **Gear damped the detectors, and a loose charge tolerance let trap run blind.** An accuracy probe (the
 reading circuit over 4 ns, against trap at reltol 1e-4 and 0.25 ps) read the detectors 17% (forward) and
@@ -597,7 +607,14 @@ forward reading is back at 11.5 mV and the reverse at 0.84 mV at tt, and the sam
 dB, still with two samples out (2.02 and 2.10 dB, samples 4 and 7). The error of the load phase that reads
 high is +1.40 dB at tt without mismatch and -0.62 dB for the other phase, so the reading carries a bias of
 about +0.4 dB on top of the coupler's directivity, and the samples spread it by 0.4 dB (one sigma). The
-row stays open; the bias is where we would look next.
+row stays open, after two attempts with the drawn pair (2.34 dB, then 2.10 dB with the match retuned).
+
+The samples move both load phases together, so mismatch changes the ratio of the two pairs' sensitivities
+rather than adding an offset. The LO-off-corrected forward reading spreads by -7.5 to +7.9% and the reverse
+by -10 to +10% over the 10 samples. At the operating point the feed drop (DREF less the anode) of a pair is
+9.68 mV nominal and runs from 8.1 to 11.3 mV over samples 1 and 7, so det_ref's level was the first
+suspect. A probe with 0.5 mV added to the reverse pair's DREF, either way, moved the nominal reverse reading
+by only 0.8% (0.036 dB), so det_ref's level accounts for a small part, and the rest has not been found.
 
 ### Figures of det_pair
 
