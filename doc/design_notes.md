@@ -607,14 +607,25 @@ forward reading is back at 11.5 mV and the reverse at 0.84 mV at tt, and the sam
 dB, still with two samples out (2.02 and 2.10 dB, samples 4 and 7). The error of the load phase that reads
 high is +1.40 dB at tt without mismatch and -0.62 dB for the other phase, so the reading carries a bias of
 about +0.4 dB on top of the coupler's directivity, and the samples spread it by 0.4 dB (one sigma). The
-row stays open, after two attempts with the drawn pair (2.34 dB, then 2.10 dB with the match retuned).
+row stays open, after three attempts with the drawn pair (below).
 
 The samples move both load phases together, so mismatch changes the ratio of the two pairs' sensitivities
 rather than adding an offset. The LO-off-corrected forward reading spreads by -7.5 to +7.9% and the reverse
 by -10 to +10% over the 10 samples. At the operating point the feed drop (DREF less the anode) of a pair is
 9.68 mV nominal and runs from 8.1 to 11.3 mV over samples 1 and 7, so det_ref's level was the first
 suspect. A probe with 0.5 mV added to the reverse pair's DREF, either way, moved the nominal reverse reading
-by only 0.8% (0.036 dB), so det_ref's level accounts for a small part, and the rest has not been found.
+by only 0.8% (0.036 dB), so det_ref's level accounts for a small part.
+
+Runs of samples 1, 4 and 7 with mismatch on one class of device at a time (the kit's mismatch sections for
+HBTs, for MOS, or for resistors and capacitors, the others typical) moved the reading by up to 0.41 dB with
+HBT mismatch alone, up to 0.34 dB with MOS mismatch alone, and by 0.01 dB with resistors and capacitors.
+A probe with 5 mV added to the reverse det_ref's VRET loop, either way, moved the nominal reverse reading
+by 8.2% (0.37 dB), so the VRET loop's input pair (PMOS, 4u/1u) is a strong suspect: its offset moves the
+pairs' return level against the replica's. As a third attempt we made that pair 16u/4u and its mirror
+8u/8u in a scratch netlist (not committed, stability not checked) and ran the 10 samples again: the
+corrected reading spanned 1.06 to 2.03 dB, with one sample (7) still out, against 2.10 dB and two samples.
+The best figure is 2.03 dB. The HBT part of the spread, in the diode and follower units and det_ref's own
+pair, is still to be taken apart.
 
 ### Figures of det_pair
 
