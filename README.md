@@ -122,7 +122,7 @@ Longer runs, outside CI:
 
 | Run | Result |
 |---|---|
-| `make crossings` (ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | 14 of 15 rows met at every crossing. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. |
+| `make crossings` (previous landing, det_pair as a schematic and the detector before its retune; ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | 14 of 15 rows met at every crossing. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. |
 | `make selftest-ff-hot` (commit fef25bb, det_pair as a schematic) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ff_hot. The margin at the comparator inputs ran from -0.91 to 1.95 mV for the 20 dB load, with trim codes from 6 to 24, and from 1.93 to 4.49 mV for the 5 dB load. A run took 5.9 to 7.6 CPU minutes. |
 | `make accuracy` (commit 5598617) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.021 dB for every bench, and the detectors within 1.9% for every bench that reads them. The receive bench's 2 ps steps read the detectors 8 and 10% low, which it does not use, and its own cg_db 0.29 dB lower than 1.5 ps at tt (design notes). Both of the case's rows are met. |
 
