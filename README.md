@@ -94,6 +94,7 @@ coupler's directivity at its extremes, at -40, 27 and 125 C at each corner.
 | Reverse-detector offset, 3 sigma (30 samples) | within 10% | 4738% | 913% | 2225% | detector (out of reach) |
 | Return-loss reading error, 10 dB load (pairs extracted) | within 2 dB | 1.10 to 1.59 dB | 1.33 to 1.65 dB | -1.08 to 1.56 dB | reading |
 | Reading with the LO-off readings subtracted, 10 samples | within 2 dB | -1.03 to 2.10 dB, 2 samples out (open) | | | reading |
+| Reading error, stretch goal (pairs extracted) | within 1 dB | 1.10 to 1.59 dB | 1.33 to 1.65 dB | -1.08 to 1.56 dB | reading (missed, stretch) |
 | Reading, det_pair's own configuration (pairs extracted) | within 2 dB | 1.40 dB | 1.33 dB | 1.56 dB | reading |
 | Self-test passes a 20 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test flags a 5 dB load | 1 | 1 | 1 | 1 | chip |
@@ -122,9 +123,9 @@ Longer runs, outside CI:
 
 | Run | Result |
 |---|---|
-| `make crossings` (previous landing, det_pair as a schematic and the detector before its retune; ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | 14 of 15 rows met at every crossing. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. |
-| `make selftest-ff-hot` (commit fef25bb, det_pair as a schematic) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ff_hot. The margin at the comparator inputs ran from -0.91 to 1.95 mV for the 20 dB load, with trim codes from 6 to 24, and from 1.93 to 4.49 mV for the 5 dB load. A run took 5.9 to 7.6 CPU minutes. |
-| `make accuracy` (commit 5598617) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.021 dB for every bench, and the detectors within 1.9% for every bench that reads them. The receive bench's 2 ps steps read the detectors 8 and 10% low, which it does not use, and its own cg_db 0.29 dB lower than 1.5 ps at tt (design notes). Both of the case's rows are met. |
+| `make crossings` (previous landing; mixer diodes extracted, det_pair and the rest as schematics, the detector before its retune; ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | 14 of 15 rows met at every crossing. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. |
+| `make selftest-ff-hot` (commit fef25bb; mixer diodes extracted, det_pair and the rest as schematics, before the detector's retune) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ff_hot. The margin at the comparator inputs ran from -0.91 to 1.95 mV for the 20 dB load, with trim codes from 6 to 24, and from 1.93 to 4.49 mV for the 5 dB load. A run took 5.9 to 7.6 CPU minutes. |
+| `make accuracy` (commit 5598617; mixer diodes extracted, the rest as schematics) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.021 dB for every bench, and the detectors within 1.9% for every bench that reads them. The receive bench's 2 ps steps read the detectors 8 and 10% low, which it does not use, and its own cg_db 0.29 dB lower than 1.5 ps at tt (design notes). Both of the case's rows are met. |
 
 CPU time of the CI run on this machine's 8 cores, one ngspice thread a run. Each figure is a run's wall
 time from its files. `time .ci/run` gave 436 user minutes over 66 minutes of wall time, the same as the sum
