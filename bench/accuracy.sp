@@ -1,5 +1,6 @@
 Integration error at 61 GHz: each bench's settings against a fine reference
 .include ../spice/mixer.spice
+.include ../spice/det_core.spice
 .include models/lo.spice
 .include models/antenna.spice
 .include models/coupler.spice
@@ -8,8 +9,8 @@ Integration error at 61 GHz: each bench's settings against a fine reference
 * that one short run carries the detectors' rectification, the mixer's conversion
 * and the LO at the antenna. Each settings group below is run again over 4 ns, and
 * its figures are printed against the fine reference (trap, reltol 1e-4, 0.25 ps).
-* The whole-chip benches carry XSPICE devices, which lower trtol to 1, so their
-* groups set it too.
+* The whole-chip benches carry XSPICE devices, which lower trtol to 1 unless xtrtol
+* is set, so their groups set trtol as those decks run it.
 
 .param lo_guard=10n
 
@@ -28,19 +29,14 @@ Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
 Xant load 0 antenna gamma=0.31623 phase=67.5 echo_dbm=-40 echo_freq=61.2e9
 Rbb_load bb 0 1meg
 
-Xdet_f fwd_rf rf_f ret_f 0 detector
-Xpair_f rf_f dref_f ret_f ipair_f fwd_out fwd_ref anode_fs anode_fr vdd 0 det_pair
-Xtrap_fs anode_fs 0 det_trap
-Xtrap_fr anode_fr 0 det_trap
-Xroute_fo fwd_out 0 cparasitic C=10f
-Xroute_fr fwd_ref 0 cparasitic C=10f
+* 4 ohm pad: the forward reading gives up the coupler's through loss, so the reading is
+* centred (0.25, 0.32 and 0.42 dB off the forward reading at -40, 27 and 125 C, tt)
+XRpad_f fwd_rf fwd_pad 0 rsil w=10u l=4.5u m=1 b=0
+Xdet_f fwd_pad rf_f ret_f 0 detector
+Xcore_f rf_f dref_f ret_f ipair_f fwd_out fwd_ref vdd 0 det_core
 Xref_f dref_f dref_f ret_f ret_f idref_f vdd 0 det_ref
 Xdet_r rev_rf rf_r ret_r 0 detector
-Xpair_r rf_r dref_r ret_r ipair_r rev_out rev_ref anode_rs anode_rr vdd 0 det_pair
-Xtrap_rs anode_rs 0 det_trap
-Xtrap_rr anode_rr 0 det_trap
-Xroute_ro rev_out 0 cparasitic C=10f
-Xroute_rr rev_ref 0 cparasitic C=10f
+Xcore_r rf_r dref_r ret_r ipair_r rev_out rev_ref vdd 0 det_core
 Xref_r dref_r dref_r ret_r ret_r idref_r vdd 0 det_ref
 Xdiv_f fwd_ref tap fwd_out 0 divider
 Xdiv_r rev_ref tap_dummy rev_out 0 divider
@@ -72,9 +68,10 @@ set rev_fine = "$&rev_fine"
 set if_fine = "$&if_fine"
 rusage trantime tranpoints
 
-* chip and power check: trap, chgtol 1e-11, steps by the LO guard's error bound, 100 ps at most
+* chip and power check: trap, chgtol 1e-11, xtrtol 2, steps by the LO guard's error bound,
+* 100 ps at most
 reset
-option method=trap reltol=1e-3 chgtol=1e-11 trtol=1
+option method=trap reltol=1e-3 chgtol=1e-11 trtol=2
 tran 100p 4n
 let wif = 2*pi*200e6
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -131,7 +128,7 @@ let mixer_if_error_db = 20*log10(sqrt(bbc_mixer^2 + bbs_mixer^2)/$if_fine)
 print mixer_fwd_error_pct mixer_rev_error_pct mixer_if_error_db
 rusage trantime tranpoints
 
-* reading: trap, reltol 1e-4, chgtol 1e-11, 1 ps
+* reading and detector: trap, reltol 1e-4, chgtol 1e-11, 1 ps
 reset
 option method=trap reltol=1e-4 chgtol=1e-11 trtol=7
 tran 1p 4n 0 1p
@@ -150,23 +147,5 @@ let reading_if_error_db = 20*log10(sqrt(bbc_reading^2 + bbs_reading^2)/$if_fine)
 print reading_fwd_error_pct reading_rev_error_pct reading_if_error_db
 rusage trantime tranpoints
 
-* detector: trap, reltol 1e-4, 1 ps
-reset
-option method=trap reltol=1e-4 chgtol=1e-14 trtol=7
-tran 1p 4n
-let wif = 2*pi*200e6
-let fwd = v(fwd_ref) - v(fwd_out)
-let rev = v(rev_ref) - v(rev_out)
-let bbc = v(bb)*cos(wif*time)
-let bbs = v(bb)*sin(wif*time)
-meas tran fwd_detector avg fwd from=3n to=4n
-meas tran rev_detector avg rev from=3n to=4n
-meas tran bbc_detector integ bbc from=3n to=4n
-meas tran bbs_detector integ bbs from=3n to=4n
-let detector_fwd_error_pct = 100*(fwd_detector/$fwd_fine - 1)
-let detector_rev_error_pct = 100*(rev_detector/$rev_fine - 1)
-let detector_if_error_db = 20*log10(sqrt(bbc_detector^2 + bbs_detector^2)/$if_fine)
-print detector_fwd_error_pct detector_rev_error_pct detector_if_error_db
-rusage trantime tranpoints
 .endc
 .end

@@ -35,13 +35,18 @@ Rdone done 0 1meg
 Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
-* Trap on the LO guard's error bound, 100 ps at most: the detectors read 0.5% (forward) and
-* 0.9% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench, tt). Gear at
-* 1 ps read them 17% and 26% low.
+* Trap on the LO guard's error bound, 100 ps at most. The sequencer's XSPICE devices make
+* ngspice lower trtol to 1 unless xtrtol is set; at xtrtol = 2 the detectors read 3.3%
+* (forward) and 3.5% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench,
+* tt), in 27% fewer points than at 1. Gear at 1 ps read them 17% and
+* 26% low. Each sequence stops 1.25 ns after the clock edge that raises DONE (112.05 ns);
+* DONE crosses mid-supply 0.37, 0.45 and 0.55 ns after that edge at ff_hot, tt and ss_cold,
+* and reaches 90% by 0.92 ns (LO-off runs of the power check).
 .options method=trap chgtol=1e-11 klu
 
 .control
 set num_threads=1
+set xtrtol=2
 save v(vdd) v(done) v(pass) v(lo_en) v(fwd_ref) v(fwd_out) v(rev_ref) v(rev_out)
 + v(xchip.tap) v(xchip.vth_p) v(xchip.vth_n) v(xchip.xcmp_rl.x) v(xchip.xcmp_rl.y)
 + v(xchip.xcmp_pwr.x) v(xchip.xcmp_pwr.y)
@@ -49,10 +54,10 @@ save v(vdd) v(done) v(pass) v(lo_en) v(fwd_ref) v(fwd_out) v(rev_ref) v(rev_out)
 
 * the comparators fire at 107 ns; DONE rises at 112 ns, 11 cycles after START
 set fire = 106.9n
-set settled = 113.5n
+set settled = 113.2n
 
 * 20 dB load
-tran 100p 114n
+tran 100p 113.3n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -83,7 +88,7 @@ print pass_20db rl_margin_20db_mv pwr_margin_20db_mv trim_code_20db preamp_rl_20
 * 5 dB load
 alterparam gamma=0.562
 reset
-tran 100p 114n
+tran 100p 113.3n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)

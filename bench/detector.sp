@@ -1,9 +1,11 @@
 Fumix detector bench: reverse detector path, offset, square law and port match
+.include ../spice/det_core.spice
 
 * Against trap at reltol 1e-4 with a 0.25 ps maximum step (tt), these settings read the -26 dBm output
-* 1.8% high, so offset_pct reads 1.8% low, and the law 0.11 dB low. The follower gain agrees within
-* 0.001. A 2 ps step gave the same figures in the same time.
-.options method=trap reltol=1e-4
+* 1.2% high, so offset_pct reads 1.2% low, the -16 dBm output 0.6% low and the law 0.15 dB low. The
+* follower gain agrees within 0.0001. With chgtol at its default of 1e-14 the run took 60% longer
+* and read the -26 dBm output 2.3% high.
+.options method=trap reltol=1e-4 chgtol=1e-11
 * source EMF amplitudes for -26 and -16 dBm available from 50 ohm
 .param vrev={sqrt(8*50*1e-3*pwr(10, -2.6))}
 
@@ -17,11 +19,7 @@ vrf src 0 dc 0 ac 0 sin(0 {vrev} 61g 0 0 0)
 rsrc src rfin 50
 
 xdet rfin rf vret 0 detector
-xpair rf dref vret ibias_pair rev_out rev_ref anode_s anode_r vdd 0 det_pair
-xtrap_s anode_s 0 det_trap
-xtrap_r anode_r 0 det_trap
-xroute_o rev_out 0 cparasitic C=10f
-xroute_r rev_ref 0 cparasitic C=10f
+xcore rf dref vret ibias_pair rev_out rev_ref vdd 0 det_core
 xref dref dref_s vret vret_s ibias_ref vdd 0 det_ref
 
 * loop probes of det_ref, zero outside the ac runs
@@ -37,12 +35,12 @@ xpad1 rev_out 0 cparasitic c=100f
 xpad2 rev_ref 0 cparasitic c=100f
 
 .control
-save v(rev_out) v(rev_ref) v(anode_s) v(anode_r) v(dref) v(vret) v(rfin) v(dref_s) v(vret_s)
+save v(rev_out) v(rev_ref) v(xcore.anode_s) v(xcore.anode_r) v(dref) v(vret) v(rfin) v(dref_s) v(vret_s)
 
 * zero input
 op
 let offset = v(rev_out) - v(rev_ref)
-let swing = v(anode_r) - v(anode_s)
+let swing = v(xcore.anode_r) - v(xcore.anode_s)
 set offset = "$&offset"
 set swing0 = "$&swing"
 let offset_mv = 1000*offset
@@ -94,7 +92,7 @@ let vfwd = sqrt(8*50*1e-3*10^(-1.6))
 alter @vrf[sin] = [ 0 $&vfwd 61e9 0 0 0 ]
 tran 1p 3n
 let reading = v(rev_ref) - v(rev_out)
-let swing = v(anode_r) - v(anode_s)
+let swing = v(xcore.anode_r) - v(xcore.anode_s)
 meas tran r16 avg reading from=2.5n to=2.99180n
 meas tran a16 avg swing from=2.5n to=2.99180n
 

@@ -8,7 +8,8 @@ Power check: the self-test with the LO absent, 10 dB low, and left on through th
 * The LO chain runs while LO_EN or the radar controller asks for it. Each case runs its
 * own sequence from reset into a matched antenna and must end with PASS low: with no LO
 * and with a weak one through the final decision at 107 ns, and with the controller's
-* LO left on through the power check at 37 ns (29 to 39 ns), which ends the sequence at 42 ns.
+* LO left on through the power check at 37 ns (33 to 39 ns: a detector reading settles
+* within about 1% in 2.5 ns, detector bench), which ends the sequence at 42 ns.
 .param lo_dbm=-200 ctrl_on=1 ctrl_off=1
 
 Vdd vdd 0 {vdd}
@@ -39,20 +40,25 @@ Rdone done 0 1meg
 Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
-* Trap on the LO guard's error bound, 100 ps at most: the detectors read 0.5% (forward) and
-* 0.9% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench, tt). Gear at
-* 1 ps read them 17% and 26% low.
+* Trap on the LO guard's error bound, 100 ps at most. The sequencer's XSPICE devices make
+* ngspice lower trtol to 1 unless xtrtol is set; at xtrtol = 2 the detectors read 3.3%
+* (forward) and 3.5% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench,
+* tt), in 27% fewer points than at 1. Gear at 1 ps read them 17% and
+* 26% low. Each sequence stops 1.25 ns after the clock edge that raises DONE (112.05 ns);
+* DONE crosses mid-supply 0.37, 0.45 and 0.55 ns after that edge at ff_hot, tt and ss_cold,
+* and reaches 90% by 0.92 ns (LO-off runs of the power check).
 .options method=trap chgtol=1e-11 klu
 
 .control
 set num_threads=1
+set xtrtol=2
 save v(vdd) v(done) v(pass) v(fwd_ref) v(fwd_out) v(xchip.vth_p) v(xchip.vth_n) v(xchip.pwr_ok)
 + v(xchip.xcmp_pwr.x) v(xchip.xcmp_pwr.y)
 set fire = 106.9n
-set settled = 113.5n
+set settled = 113.2n
 
 * no LO
-tran 100p 114n
+tran 100p 113.3n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -71,7 +77,7 @@ print rejects_no_lo no_lo_margin_mv preamp_no_lo_mv
 * LO 10 dB low
 alterparam lo_dbm=-7
 reset
-tran 100p 114n
+tran 100p 113.3n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -91,10 +97,10 @@ print rejects_low_lo low_lo_read_mv low_lo_threshold_mv low_lo_margin_mv preamp_
 
 * LO left on by the controller through the power check
 alterparam lo_dbm=3
-alterparam ctrl_on=29n
+alterparam ctrl_on=33n
 alterparam ctrl_off=39n
 reset
-tran 100p 45n
+tran 100p 43.3n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
@@ -103,8 +109,8 @@ let pre = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
 meas tran fwd_on find fwd at=36.9n
 meas tran thr_on find thr at=36.9n
 meas tran pre_on find pre at=36.9n
-meas tran done_on find v(done) at=44.5n
-meas tran pass_on find v(pass) at=44.5n
+meas tran done_on find v(done) at=43.2n
+meas tran pass_on find v(pass) at=43.2n
 let lo_on_margin_mv = 1e3*(fwd_on - thr_on)
 let preamp_lo_on_mv = 1e3*pre_on
 let rejects_lo_in_trim = (done_on gt half) and (pass_on lt half)

@@ -3,6 +3,7 @@ Return-loss reading of a 10 dB load through the self-test coupler
 .include models/antenna.spice
 .include models/coupler.spice
 .include ../spice/mixer.spice
+.include ../spice/det_core.spice
 
 * Load phases, one way at 61 GHz, that turn the reflected wave into line with the
 * coupler's directivity leakage and against it (found by an ac sweep of the coupler
@@ -24,19 +25,14 @@ Xcm bb vcm 0 cm_ref
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
 Xant load 0 antenna gamma={gamma} phase={phase} echo_dbm=-100
 
-Xdet_f fwd_rf rf_f ret_f 0 detector
-Xpair_f rf_f dref_f ret_f ipair_f fwd_out fwd_ref anode_fs anode_fr vdd 0 det_pair
-Xtrap_fs anode_fs 0 det_trap
-Xtrap_fr anode_fr 0 det_trap
-Xroute_fo fwd_out 0 cparasitic C=10f
-Xroute_fr fwd_ref 0 cparasitic C=10f
+* 4 ohm pad: the forward reading gives up the coupler's through loss, so the reading is
+* centred (0.25, 0.32 and 0.42 dB off the forward reading at -40, 27 and 125 C, tt)
+XRpad_f fwd_rf fwd_pad 0 rsil w=10u l=4.5u m=1 b=0
+Xdet_f fwd_pad rf_f ret_f 0 detector
+Xcore_f rf_f dref_f ret_f ipair_f fwd_out fwd_ref vdd 0 det_core
 Xref_f dref_f dref_f ret_f ret_f idref_f vdd 0 det_ref
 Xdet_r rev_rf rf_r ret_r 0 detector
-Xpair_r rf_r dref_r ret_r ipair_r rev_out rev_ref anode_rs anode_rr vdd 0 det_pair
-Xtrap_rs anode_rs 0 det_trap
-Xtrap_rr anode_rr 0 det_trap
-Xroute_ro rev_out 0 cparasitic C=10f
-Xroute_rr rev_ref 0 cparasitic C=10f
+Xcore_r rf_r dref_r ret_r ipair_r rev_out rev_ref vdd 0 det_core
 Xref_r dref_r dref_r ret_r ret_r idref_r vdd 0 det_ref
 Xdiv_f fwd_ref tap fwd_out 0 divider
 Xdiv_r rev_ref tap_dummy rev_out 0 divider
@@ -47,7 +43,7 @@ Xload_fr fwd_ref 0 cparasitic C=130f
 Xload_ro rev_out 0 cparasitic C=130f
 Xload_rr rev_ref 0 cparasitic C=130f
 
-* Trap at 1 ps reads the forward output 0.5% and the reverse one 1.0% low against trap at reltol 1e-4
+* Trap at 1 ps reads the forward output 1.0% and the reverse one 1.5% low against trap at reltol 1e-4
 * and 0.25 ps (accuracy bench, tt). Gear at 1 ps read them 9% and 12% low.
 .options method=trap reltol=1e-4 chgtol=1e-11 klu
 

@@ -134,9 +134,10 @@ Cases worked after the first review
      - high
      - The reading bench prints the tester's reading, each pair's LO-on difference less its LO-off
        difference, and a row holds it in every one of 10 mismatch samples at tt. It held with the
-       schematic pair (worst 1.93 dB), but with the drawn pair extracted two samples read 2.02 and 2.10 dB,
-       so the row is open (design notes, Drawn core).
-     - reading bench (row ``rl_reading_corrected``); pending
+       schematic pair (worst 1.93 dB), but with the drawn pair extracted two samples read 2.02 and 2.10 dB.
+       A 4 ohm pad before the forward detector now takes the coupler's through loss off the forward
+       reading, which centres the reading, and every sample holds (design notes, Drawn core).
+     - reading bench (row ``rl_reading_corrected``)
    * - 2
      - The reading bench used one load phase, and directivity moves the reading by +0.94 or -0.85 dB with
        the phase.
@@ -222,7 +223,7 @@ plan.
      - high
      - A 5-bit trim of the return-loss comparator, searched with the LO off at every self-test, and the
        tester's LO-off subtraction for the reading.
-     - chip bench mismatch rows; reading bench (row ``rl_corrected_mismatch``); ``make selftest-ff-hot``
+     - chip bench mismatch rows; reading bench (row ``rl_reading_corrected``); ``make selftest-ff-hot``
    * - 22
      - A chip run took 28 to 31 CPU minutes, and signoff run 71 minutes on 8 cores.
      - high

@@ -22,7 +22,7 @@ The real-number model, the logic's own bench and flow, and the datasheet are sti
              |   Q3  |                  |                  |
             La      Lb                FWD_RF             REV_RF
              |       |                  |                  |
- VCM-[Rbias]-BB     VSS          detector + det_pair   detector + det_pair
+ VCM-[Rbias]-BB     VSS        pad, detector, det_core  detector, det_core
   |          |                   (det_ref, divider)    (det_ref, dummy divider)
  Q4       bb_amp --> BB_OUT       FWD_OUT, FWD_REF      REV_OUT, REV_REF
              |                          |                  |
@@ -33,7 +33,9 @@ The real-number model, the logic's own bench and flow, and the datasheet are sti
 ```
 
 Q3 and Q4 are one drawn cell, `mixer_diodes`, under the hand-written `mixer`. Each detector's sense and
-reference paths are the drawn cell `det_pair`, with its two RF traps (`det_trap`) beside it. Both comparators are fired
+reference paths are the drawn cell `det_pair`, held with its two RF traps (`det_trap`) and output routes in
+the hand-written `det_core`. The forward detector sits behind a 4 ohm pad that takes the coupler's through
+loss off its reading, so the return-loss reading is centred. Both comparators are fired
 through kit clock gates in the low half of the clock, and the sequencer clears both latches to a fail before
 each decision.
 
@@ -180,7 +182,7 @@ reference).
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, and the xschemrc |
-| spice/ | the hand-written top `fumix`, `mixer`, `cm_ref` and `det_trap`, the sequencer's d_cosim wrapper, the project's inductor model |
+| spice/ | the hand-written top `fumix`, `mixer`, `cm_ref`, `det_core` and `det_trap`, the sequencer's d_cosim wrapper, the project's inductor model |
 | layout/ | draw.py, which draws the mixer diodes and det_pair from the kit's PCells |
 | bench/ | one ngspice deck for each bench; bench/models/ holds the LO, antenna, coupler and board models |
 | rtl/ | the sequencer and its d_cosim wrapper |

@@ -388,6 +388,27 @@ takes 12.9 to 15.6 minutes, a power-check run 11.2 to 12.6 and fumix's whole sig
 chip and power-check budgets (10 and 5 minutes) and the 350 minutes of the signoff run are not met and
 stand in the pending list. We have not yet profiled where the chip deck spends its time.
 
+**Where the chip deck spends its time, and xtrtol.** A profile of the chip deck's first 99 ns at tt, the
+last 1.5 ns with the LO on (`perf record` on ngspice), put 43% of the time in the PSP model's code and about 15% in the maths
+library that it calls; the ngspice binary itself, with VBIC, the solver and XSPICE, took 33%. The digital
+glue alone (two clock gates, 13 pin buffers, 4 inverters) holds about 100 of the deck's 310 MOS
+transistors. The steps follow the LO guard's error bound: 0.74 to 1.8 ps over each LO period, 16 points a
+period, because the sequencer's XSPICE devices make ngspice lower trtol from 7 to 1 (its log says so). The
+earlier note that this could not be undone was wrong: the control variable xtrtol sets it. On the accuracy
+bench's circuit, trtol 1, 2, 3, 4 and 7 took 5148, 3750, 3417, 2978 and 2604 points over 4 ns and read the
+reverse detector 0.9, 3.1, 4.4, 7.2 and 16.5% low against the fine reference. A guard driven at a lower
+frequency of its own (45 GHz: 5.7% low, 3793 points), or a quadrature pair of guards (40 GHz: 4.5% low,
+3239 points), did worse than trtol 2; a fixed 1.5 ps step without a guard read 3.2% low in 2675 points, but
+would hold 1.5 ps through the 100 LO-off nanoseconds as well. The chip and power-check decks now set
+xtrtol = 2: 3.3% (forward) and 3.5% (reverse) low with the forward pad (accuracy bench, tt), against
+decision margins of 0.66 mV and more on readings of 1 mV and more at the comparator. Each sequence also stops
+1.25 ns after the clock edge that raises DONE instead of 1.95 ns (DONE is at 90% 0.92 ns after that edge
+at ss_cold), and the power check's third case starts the LO 4 ns before the check instead of 8. A chip run at tt that stopped 0.6 ns earlier still took 15512 and 19014 points in its two transients
+against 20856 and 23751, and 12.3 minutes of wall time beside six other runs (12.9 in the last CI run);
+at ff_hot, beside three, 9.6 minutes. The detector bench's transients took chgtol 1e-11 as well (its run at tt from 32 to 20
+s, and the -26 dBm reading 1.2% high of the fine reference instead of 2.3%). The reading bench already ran
+with it; its default of 1e-14 was slower there (hand run at tt).
+
 **Gear damped the detectors, and a loose charge tolerance let trap run blind.** An accuracy probe (the
 reading circuit over 4 ns, against trap at reltol 1e-4 and 0.25 ps) read the detectors 17% (forward) and
 26% (reverse) low with gear at 1 ps, and 28% and 41% low with gear stepping on its own error bound.
@@ -626,6 +647,24 @@ pairs' return level against the replica's. As a third attempt we made that pair 
 corrected reading spanned 1.06 to 2.03 dB, with one sample (7) still out, against 2.10 dB and two samples.
 The best figure is 2.03 dB. The HBT part of the spread, in the diode and follower units and det_ref's own
 pair, is still to be taken apart.
+
+**The reading centred by a pad before the forward detector (fourth attempt, kept).** Without mismatch the
+two load phases read +1.40 and -0.56 dB at tt, so the reading sat about 0.4 dB high of the directivity's
+own spread: the coupler's through loss (0.57 dB, architecture, Error budget of the reading) less the square
+law's deviation. Mismatch then spread it by about 0.4 dB (one sigma) on that bias. The architecture's cure
+for a through loss is a forward path that steps up less than the reverse one. A 4 ohm rsil pad (10 um by
+4.5 um) in series with the forward detector's input does it without detuning the match: the forward
+reading falls by 0.25, 0.32 and 0.42 dB at -40, 27 and 125 C (rsil's temperature coefficient raises it
+where the reading drifts high), and the forward port's return loss goes from 26.5 to 21.4 dB at tt
+(detector bench with the pad added by hand). Without mismatch the reading bench at tt now reads 0.85 and
+-1.15 dB at -40 C, 1.09 and -0.87 dB at 27 C and 1.17 and -0.73 dB at 125 C (hand runs and
+`signoff sim -j 4 signoff/fumix.toml reading --corner tt`). In the 10 mismatch samples of the same run the
+corrected reading spans -1.65 to +1.33 dB, every sample within 2 dB. The pad is a new device, so the kit
+draws the samples' mismatch in a new order: sample k is not the draw it was before, and the centre of the
+10 samples moved by -0.54 dB against -0.32 dB for the nominal circuit. The bigger VRET-loop pair of the
+third attempt was not kept, since its stability was never run. The pad is a device of the hand-written
+top (and of the reading and accuracy benches, which build the same detector paths), outside the drawn
+cells.
 
 ### Figures of det_pair
 
