@@ -45,8 +45,8 @@ Rlo_en lo_en 0 1meg
 * (forward) and 3.5% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench,
 * tt), in 27% fewer points than at 1. Gear at 1 ps read them 17% and 26% low. Each
 * sequence stops 1.25 ns after the clock edge that raises DONE (112.05 ns, and 42.05 ns
-* in the third case); DONE crosses mid-supply 0.37, 0.45 and 0.55 ns after that edge at ff_hot, tt and ss_cold,
-* and reaches 90% by 0.92 ns (LO-off runs of the power check).
+* in the third case); DONE crosses mid-supply 0.37, 0.45 and 0.55 ns after that edge at
+* ff_hot, tt and ss_cold, and reaches 90% by 0.92 ns (LO-off runs of this bench).
 .options method=trap chgtol=1e-11 klu
 
 .control
