@@ -1,10 +1,10 @@
 Fumix detector bench: reverse detector path, offset, square law and port match
 .include ../spice/det_core.spice
 
-* Against trap at reltol 1e-4 with a 0.25 ps maximum step (tt), these settings read the -26 dBm output
-* 1.2% high, so offset_pct reads 1.2% low, the -16 dBm output 0.6% low and the law 0.15 dB low. The
-* follower gain agrees within 0.0001. With chgtol at its default of 1e-14 the run took 60% longer
-* and read the -26 dBm output 2.3% high.
+* Against trap at reltol 1e-4 with a 0.25 ps maximum step (tt, on 3 ns transients), these settings
+* read the -26 dBm output 1.2% high, so offset_pct reads 1.2% low, the -16 dBm output 0.6% low and the
+* law 0.15 dB low. The follower gain agrees within 0.0001. With chgtol at its default of 1e-14 the
+* run took 60% longer and read the -26 dBm output 2.3% high.
 .options method=trap reltol=1e-4 chgtol=1e-11
 * source EMF amplitudes for -26 and -16 dBm available from 50 ohm
 .param vrev={sqrt(8*50*1e-3*pwr(10, -2.6))}
@@ -81,20 +81,22 @@ ac lin 1 1k 1k
 let dref_rout_ohm = mag(v(dref))
 print dref_rout_ohm
 
-* -26 dBm, averaged over 30 whole periods once the follower has settled within about 1%
-tran 1p 3n
+* -26 dBm, averaged over 30 whole periods from 4 ns. The output settles with a time constant of
+* about 0.5 ns at the locked corners but about 1.3 ns at ss, 125 C and 1.08 V, where a window
+* from 2.5 ns read the follower gain 0.835 against 0.897 from 5.5 ns (make crossings and hand runs)
+tran 1p 4.5n
 let reading = v(rev_ref) - v(rev_out)
-meas tran r26 avg reading from=2.5n to=2.99180n
+meas tran r26 avg reading from=4n to=4.49180n
 set r26 = "$&r26"
 
 * -16 dBm
 let vfwd = sqrt(8*50*1e-3*10^(-1.6))
 alter @vrf[sin] = [ 0 $&vfwd 61e9 0 0 0 ]
-tran 1p 3n
+tran 1p 4.5n
 let reading = v(rev_ref) - v(rev_out)
 let swing = v(xcore.anode_r) - v(xcore.anode_s)
-meas tran r16 avg reading from=2.5n to=2.99180n
-meas tran a16 avg swing from=2.5n to=2.99180n
+meas tran r16 avg reading from=4n to=4.49180n
+meas tran a16 avg swing from=4n to=4.49180n
 
 * the square law and the follower gain are taken net of the zero-input offset, so a mismatch sample cannot flip their sign
 let read_26dbm_mv = 1000*$r26

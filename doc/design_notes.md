@@ -600,6 +600,15 @@ tt, ss_cold and ff_hot (detector bench, extracted). Note that the schematic is n
 at ff_hot either (0.876 at 3 ns against 0.892 at 6 ns), so the row's margin there is smaller than the
 follower's.
 
+**The follower gain missed 0.85 at the ss, 125 C, 1.08 V crossing, in the bench's window.** `make
+crossings` on the drawn pair read 0.835 there. The same deck read 0.869, 0.887 and 0.897 with its
+transients run to 4, 5 and 6 ns and averaged over the last 30 periods: the output settles with a time
+constant of about 1.3 ns at that crossing against about 0.5 ns at the locked corners, and the 2.5 to 3 ns
+window read it unsettled. The self-test gives the detectors 9.5 ns of LO before the comparators fire. The
+detector bench's transients now run 4.5 ns and average from 4 ns: the follower gain reads 0.900, 0.904 and
+0.886 at tt, ss_cold and ff_hot (0.877, 0.890 and 0.855 before) and 0.879 to 0.907 over the crossings
+(`signoff sim tests/cases/crossings.toml detector`), and a run costs about half as much again.
+
 **DRC found two faults in the first drawing.** The mixer's dummy tie-off left 0.05 um notches (M1.b)
 between its tap and its straps on a unit of Nx = 1, so a dummy's tap now spans the whole unit. MSS0's drain
 via landed on the OUT trunk over the via of the first follower row and the cuts merged (V1.a), so the sinks
