@@ -71,9 +71,9 @@ First review
      - About 320 detector HBTs make a chip run 12 to 18 CPU minutes.
      - high
      - LO-on start, selft = 0 on the detector units, one sequence for each load. The LO now follows
-       LO_EN for 15 ns a load (finding 22). A chip run takes 12.9 to 15.6 CPU minutes in the CI run, over
-       its 10, and stands in the pending list (``chip_run_time``); an earlier figure of about 7 minutes
-       counted only one of its two transients.
+       LO_EN for 15 ns a load (finding 22), the chip decks set xtrtol to 2, and each sequence stops 1.25 ns
+       after DONE's clock edge. A chip run takes 10.0 to 12.0 CPU minutes in the CI run, over its 10, and
+       stands in the pending list with three recorded attempts (``chip_run_time``).
      - CPU table of the README, from the CI run; pending
    * - 9
      - BIAS = 0 gives the mixer no current, and BB falls below the amplifier's input range.
@@ -215,8 +215,10 @@ plan.
      - medium
      - Follower units of Nx = 8 rest 70 mV higher, so OUT sits at 0.18 to 0.20 V, about 31 mV above the
        sink's saturation at ff_hot; the sink is built of 10 um fingers so that it carries the 32 uA meant.
-       The follower gain is 0.90, 0.89 and 0.88 at ss_cold, tt and ff_hot.
-     - detector bench (row ``follower_gain`` at each corner)
+       With the pair extracted and the bench's transients run to 4.5 ns, so that the output has settled, the
+       follower gain is 0.904, 0.900 and 0.886 at ss_cold, tt and ff_hot (CI run) and 0.879 or more at the
+       crossed corners.
+     - detector bench (row ``follower_gain`` at each corner); ``make crossings``
    * - 21
      - Untrimmed, the offset at the return-loss comparator had a sigma near 1 mV against a 20 dB margin of
        1.0 to 1.3 mV.
@@ -228,14 +230,17 @@ plan.
      - A chip run took 28 to 31 CPU minutes, and signoff run 71 minutes on 8 cores.
      - high
      - The LO follows LO_EN (15 ns a load), the transient steps up to 100 ps with the LO off, the antenna
-       line sets no breakpoints, and the gain window moved to the receive bench. A chip run still takes
-       12.9 to 15.6 CPU minutes, and fumix's signoff run 409, against budgets of 10 and 350 (pending).
-     - CPU table of the README, from the CI run; pending (``chip_run_time``, ``signoff_run_time``)
+       line sets no breakpoints, and the gain window moved to the receive bench. The chip and power-check
+       decks now set xtrtol to 2 (ngspice lowers trtol to 1 for the sequencer's XSPICE devices otherwise),
+       and the detector bench runs with chgtol 1e-11. fumix's signoff run takes 326 CPU minutes, within
+       its 350; a chip run 10.0 to 12.0 against 10 and a power-check run 6.5 to 7.3 against 5 (pending).
+     - CPU table of the README, from the CI run; pending (``chip_run_time``, ``powercheck_run_time``)
    * - 23
      - Gear at 1 ps read the detectors 10 to 21% low.
      - medium
      - Each 61 GHz bench's settings are compared with a fine reference (trap, reltol 1e-4, 0.25 ps), and the
-       chip, power-check and receive benches moved to trap.
+       chip, power-check and receive benches moved to trap. At xtrtol 2 the chip and power-check settings
+       read the detectors 3.3% and 3.5% low, against decision margins of 0.66 mV and more.
      - accuracy bench (``make accuracy``); design notes
    * - 24
      - The offset figure divides by each sample's own reading.
@@ -266,7 +271,7 @@ plan.
      - medium
      - The echo starts when BB is let go, at a phase that keeps bb_amp's start-up transient small, and the
        window opens 25 ns later; BB_OUT's mean and its residue after the mean and the tone are taken out
-       are printed and bounded (residue 0.83 to 1.71 mV at the three corners).
+       are printed and bounded (residue 0.94 to 1.85 mV at the three corners, CI run).
      - receive bench (rows ``bb_out_level``, ``bb_out_residue``)
    * - 29
      - The CPU table did not add up, and LO_EN stayed high for 30 ns a load.
@@ -280,8 +285,8 @@ plan.
        3.5 sigma there.
      - low
      - pwr_ref's resistor is now an rppd, nearly flat in temperature. In the chip and power-check benches
-       the threshold sits 4.2, 3.9 and 4.0 mV above a 10 dB low LO's reading and 7.6, 9.0 and 6.2 mV below
-       the nominal one at ss_cold, tt and ff_hot, against an untrimmed sigma of about 1.1 mV (forward pair
+       the threshold sits 4.2, 4.2 and 4.1 mV above a 10 dB low LO's reading and 6.3, 6.3 and 4.8 mV below
+       the nominal one at ss_cold, tt and ff_hot (CI run, with the forward pad), against an untrimmed sigma of about 1.1 mV (forward pair
        and power comparator, 10 to 30 samples at tt and ff_hot). With 24 follower units the trim spans
        8.2 mV at ff_hot against 4 sigma of 5.8 mV (detector pairs and comparator together).
      - powercheck bench (``low_lo_margin_mv``); chip bench (``pwr_margin_*``); comparator bench

@@ -76,7 +76,7 @@ off, which removes the detectors' static offset.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit a72ba4f (the CI run), on the netlists
+Every figure below is from one `.ci/run` on a clean clone of commit 6ac6143 (the CI run), on the netlists
 that `make netlist` writes, with the mixer diodes and both detector pairs extracted from their layouts
 (`make extracted`) and every other block as a schematic, and with the bench models of `bench/models`. None
 is from a model yet. All three configurations ended SIGNOFF OPEN, with every item that is not met listed in
@@ -92,19 +92,19 @@ coupler's directivity at its extremes, at -40, 27 and 125 C at each corner.
 | Amplifier -3 dB bandwidth | at least 5 MHz | 23.5 MHz | 24.8 MHz | 20.2 MHz | amp |
 | Amplifier phase margin | at least 55 deg | 70.8 deg | 73.3 deg | 71.0 deg | amp |
 | det_ref loop phase margins | at least 55 deg | 72.1, 84.8 deg | 70.4, 83.9 deg | 74.4, 87.3 deg | detector |
-| Follower gain (pair extracted) | at least 0.85 | 0.877 | 0.890 | 0.855 | detector |
-| Reverse-detector offset, 3 sigma (30 samples) | within 10% | 4738% | 913% | 2225% | detector (out of reach) |
-| Return-loss reading error, 10 dB load (pairs extracted) | within 2 dB | 1.10 to 1.59 dB | 1.33 to 1.65 dB | -1.08 to 1.56 dB | reading |
-| Reading with the LO-off readings subtracted, 10 samples | within 2 dB | -1.03 to 2.10 dB, 2 samples out (open) | | | reading |
-| Reading error, stretch goal (pairs extracted) | within 1 dB | 1.10 to 1.59 dB | 1.33 to 1.65 dB | -1.08 to 1.56 dB | reading (missed, stretch) |
-| Reading, det_pair's own configuration (pairs extracted) | within 2 dB | 1.40 dB | 1.33 dB | 1.56 dB | reading |
+| Follower gain (pair extracted) | at least 0.85 | 0.900 | 0.904 | 0.886 | detector |
+| Reverse-detector offset, mean and 3 sigma (30 samples a corner) | within 10% | -3528 to 2988% over the three corners, worst at tt | | | detector (out of reach) |
+| Return-loss reading error, 10 dB load (pairs extracted) | within 2 dB | -1.15 to 1.17 dB | 1.02 to 1.16 dB | -1.29 to 1.16 dB | reading |
+| Reading with the LO-off readings subtracted, 10 samples | within 2 dB | -1.65 to 1.33 dB, every sample | | | reading |
+| Reading error, stretch goal (pairs extracted) | within 1 dB | -1.15 to 1.17 dB | 1.02 to 1.16 dB | -1.29 to 1.16 dB | reading (missed, stretch) |
+| Reading, det_pair's own configuration (pairs extracted) | within 2 dB | 1.09 dB | 1.02 dB | 1.16 dB | reading |
 | Self-test passes a 20 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test flags a 5 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test, 10 mismatch samples at tt | every sample | 20 dB: 10 of 10; 5 dB: 10 of 10 | | | chip |
 | Power check rejects no LO, a 10 dB low LO, an LO on through the trim | 1 each | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | powercheck |
-| Echo to BB_OUT (function) | at least 0 dB | +18.3 dB | +17.6 dB | +17.7 dB | receive |
+| Echo to BB_OUT (function) | at least 0 dB | +18.2 dB | +17.6 dB | +17.7 dB | receive |
 | BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.593 V | 0.695 V | 0.441 V | receive |
-| BB_OUT residue in the gain window | at most 3 mV | 1.69 mV | 0.75 mV | 1.69 mV | receive |
+| BB_OUT residue in the gain window | at most 3 mV | 1.85 mV | 0.94 mV | 1.68 mV | receive |
 | Power at 1.2 V, 27 C, LO excluded | at most 8 mW | 3.04 mW | | | receive |
 | LO-on BB level, every load and code | 0.40 to 0.90 V | 0.56 to 0.65 V | 0.67 to 0.74 V | 0.405 to 0.505 V | mixer |
 | Comparator time constant | at most 1.5 ns | 1.28 ns | 1.33 ns | 1.38 ns | comparator |
@@ -114,46 +114,49 @@ coupler's directivity at its extremes, at -40, 27 and 125 C at each corner.
 | DSB noise figure at 1 MHz (stretch, estimate) | at most 18 dB | 37.7 dB | 35.9 dB | 39.4 dB | noise |
 
 The comparator's alternating, clear and search rows, the decisions 0.5 mV either side of the trip
-point (trip point -0.07 to -0.12 mV) and the coupler's rows are met as well. The detector's port return loss
-is 26.5, 17.4 and 17.1 dB at the three corners with the pair extracted. In the chip bench the 20 dB load is
-decided with 0.73 to 0.98 mV of margin at the comparator's inputs over the three corners and the 5 dB load
-with 2.69 to 3.48 mV. Across the 10 samples at tt the 20 dB margin at the inputs ran from -0.46 to 1.87 mV
-and the trim codes from 3 to 25, and every sample passed. The power threshold sits 4.1 to 4.2 mV above a 10
-dB low LO's reading and 5.6 to 7.7 mV below the nominal one over the three corners.
+point (trip point -0.07 to -0.12 mV) and the coupler's rows are met as well. The reverse detector's port
+return loss is 26.5, 17.4 and 17.1 dB at the three corners with the pair extracted; the forward one, behind
+its pad, read 21.4 dB at tt in a hand run. In the chip bench the 20 dB load is decided with 0.66 to 0.86 mV
+of margin at the comparator's inputs over the three corners and the 5 dB load with 2.69 to 3.34 mV. Across
+the 10 samples at tt the 20 dB margin at the inputs ran from -0.40 to 2.47 mV, the 5 dB margin from 1.96 to
+4.60 mV and the trim codes from 7 to 26, and every sample passed. The power threshold sits 4.1 to 4.2 mV
+above a 10 dB low LO's reading and 4.8 to 6.3 mV below the nominal one over the three corners; with the LO
+left on through the power check it reads 3.3 to 5.5 mV below the forward reading, 4 ns after the LO
+starts.
 
 Longer runs, outside CI:
 
 | Run | Result |
 |---|---|
-| `make crossings` (previous landing; mixer diodes extracted, det_pair and the rest as schematics, the detector before its retune; ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | 14 of 15 rows met at every crossing. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. |
-| `make selftest-ff-hot` (commit fef25bb; mixer diodes extracted, det_pair and the rest as schematics, before the detector's retune) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ff_hot. The margin at the comparator inputs ran from -0.91 to 1.95 mV for the 20 dB load, with trim codes from 6 to 24, and from 1.93 to 4.49 mV for the 5 dB load. A run took 5.9 to 7.6 CPU minutes. |
-| `make accuracy` (commit 5598617; mixer diodes extracted, the rest as schematics) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.021 dB for every bench, and the detectors within 1.9% for every bench that reads them. The receive bench's 2 ps steps read the detectors 8 and 10% low, which it does not use, and its own cg_db 0.29 dB lower than 1.5 ps at tt (design notes). Both of the case's rows are met. |
+| `make crossings` (commit 72fd32f, and its detector bench again at 6ac6143 with `signoff sim tests/cases/crossings.toml detector`; mixer diodes and det_pair extracted, the rest as schematics; ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | With the detector bench of 6ac6143, 14 of 15 rows are met at every crossing. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. At 72fd32f the follower gain read 0.835 at ss, 125 C, 1.08 V, where the detector settles with a 1.3 ns time constant and the bench's 3 ns transients read it unsettled; with 4.5 ns transients it reads 0.879 to 0.907 over the crossings (design notes, Drawn core). |
+| `make selftest-ff-hot` (commit 72fd32f; mixer diodes and det_pair extracted, the rest as schematics) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ff_hot. The margin at the comparator inputs ran from -0.90 to 2.82 mV for the 20 dB load and from 0.64 to 4.29 mV for the 5 dB load, with trim codes from 6 to 25. A run took 10.4 to 11.4 minutes of wall time, five runs at a time. |
+| `make accuracy` (commit 72fd32f; mixer diodes and det_pair extracted, the rest as schematics) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.02 dB for every bench; the detectors 3.3% (forward) and 3.5% (reverse) low at the chip and power-check settings (xtrtol 2), 1.5% and 2.2% at the mixer's, 1.0% and 1.5% at the reading's and the detector's. The receive bench's 2 ps steps read the detectors 11 and 13% low, which it does not use, and its own cg_db 0.29 dB lower than 1.5 ps at tt (design notes). Both of the case's rows are met. |
 
 CPU time of the CI run on this machine's 8 cores, one ngspice thread a run. Each figure is a run's wall
-time from its files. `time .ci/run` gave 436 user minutes over 66 minutes of wall time, the same as the sum
-of the runs' wall times (439 minutes), so a run's wall time is its CPU time here. ngspice's "Total analysis
+time from its files. `time .ci/run` gave 348 user minutes over 51 minutes of wall time, the same as the sum
+of the runs' wall times (349 minutes), so a run's wall time is its CPU time here. ngspice's "Total analysis
 time" counts only the analyses after the deck's last `reset`, and the chip, power-check, receive and
-reading decks reset between their transients, so it reads low. The previous CPU table of this README was
-taken from it and was too low by that much (chip 6.4 to 8.2 minutes a run, power check 4.1 to 4.5).
+reading decks reset between their transients, so it reads low and is not used.
 
 | Bench | Runs | A run | All runs |
 |---|---|---|---|
-| chip | 13 (3 corners, 10 samples) | 12.9 to 15.6 min | 182 min |
-| receive | 3 | 14.5 to 18.9 min | 48 min |
-| powercheck | 3 | 11.2 to 12.6 min | 36 min |
-| reading | 19 (9 corner points, 10 samples) | 2.0 to 3.0 min | 48 min |
-| detector | 93 | 0.5 to 0.8 min | 59 min |
-| mixer | 3 | 7.1 to 7.7 min | 22 min |
-| noise | 3 | 3.8 to 4.2 min | 12 min |
-| comparator | 3 | 0.6 to 0.7 min | 2 min |
+| chip | 13 (3 corners, 10 samples) | 10.0 to 12.0 min | 137 min |
+| receive | 3 | 13.4 to 17.4 min | 45 min |
+| powercheck | 3 | 6.5 to 7.3 min | 21 min |
+| reading | 19 (9 corner points, 10 samples) | 1.9 to 2.9 min | 45 min |
+| detector | 93 | 0.4 to 0.6 min | 47 min |
+| mixer | 3 | 6.0 to 6.5 min | 19 min |
+| noise | 3 | 3.5 to 3.6 min | 11 min |
+| comparator | 3 | 0.5 to 0.7 min | 2 min |
 | amp, coupler | 4 | under 1 s | |
-| det_pair configuration, reading | 3 | 2.4 to 3.1 min | 8 min |
-| mixer_diodes configuration, mixer | 3 | 7.3 to 7.8 min | 23 min |
+| det_pair configuration, reading | 3 | 2.6 to 3.4 min | 9 min |
+| mixer_diodes configuration, mixer | 3 | 4.6 to 4.9 min | 14 min |
 
-fumix's `signoff run` summed 409 CPU minutes against the plan's 350, a chip run takes 13 to 16 minutes
-against its 10, and a power-check run 11 to 13 against its 5, so those three budgets are not met and stand
-in `signoff/pending`. The receive runs are within their 20 minutes. The whole `.ci/run` took 66 minutes on 8
-cores, which on a 2-core machine would not fit in CI's two hours.
+fumix's `signoff run` summed 326 CPU minutes against the plan's 350 (409 in the previous CI run). A chip run
+takes 10.0 to 12.0 minutes against its 10 and a power-check run 6.5 to 7.3 against its 5, so those two
+budgets are not met and stand in `signoff/pending` with their three attempts; the power check's 10 dB low
+case alone is a whole self-test sequence. The receive runs are within their 20 minutes. The whole
+`.ci/run` took 51 minutes on 8 cores, which on a 2-core machine would be about three hours, past CI's two.
 
 ## Running it
 

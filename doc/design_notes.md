@@ -409,6 +409,14 @@ at ff_hot, beside three, 9.6 minutes. The detector bench's transients took chgto
 s, and the -26 dBm reading 1.2% high of the fine reference instead of 2.3%). The reading bench already ran
 with it; its default of 1e-14 was slower there (hand run at tt).
 
+In the CI run of 6ac6143, which also carries the detector bench's longer transients (Drawn core), a chip
+run took 10.0 to 12.0 CPU minutes (12.9 to 15.6 before), a power-check run 6.5 to 7.3 (11.2 to 12.6), a
+detector run 0.4 to 0.6 (0.5 to 0.8), and fumix's whole signoff run 326 minutes against its 350 (409). The
+chip's budget of 10 minutes a run and the power check's 5 are still missed and stay listed with these three
+attempts; the power check's 10 dB low case alone is a whole sequence with 15 LO-on nanoseconds. With its LO
+started 4 ns before the check, the third power-check case reads the forward detector 3.3 mV above the
+threshold at ff_hot, against 4.8 mV for a settled reading in the chip bench, and still ends with PASS = 0.
+
 **Gear damped the detectors, and a loose charge tolerance let trap run blind.** An accuracy probe (the
 reading circuit over 4 ns, against trap at reltol 1e-4 and 0.25 ps) read the detectors 17% (forward) and
 26% (reverse) low with gear at 1 ps, and 28% and 41% low with gear stepping on its own error bound.
@@ -668,7 +676,10 @@ where the reading drifts high), and the forward port's return loss goes from 26.
 (detector bench with the pad added by hand). Without mismatch the reading bench at tt now reads 0.85 and
 -1.15 dB at -40 C, 1.09 and -0.87 dB at 27 C and 1.17 and -0.73 dB at 125 C (hand runs and
 `signoff sim -j 4 signoff/fumix.toml reading --corner tt`). In the 10 mismatch samples of the same run the
-corrected reading spans -1.65 to +1.33 dB, every sample within 2 dB. The pad is a new device, so the kit
+corrected reading spans -1.65 to +1.33 dB, every sample within 2 dB. The CI run of 6ac6143 gives the same samples and
+-1.15 to 1.17, 1.02 to 1.16 and -1.29 to 1.16 dB without mismatch at tt, ss_cold and ff_hot over -40 to
+125 C (1.10 to 1.59, 1.33 to 1.65 and -1.08 to 1.56 before); det_pair's own configuration reads 1.09, 1.02
+and 1.16 dB. The stretch row (1 dB) is still missed, by 0.29 dB at ff_hot and -40 C. The pad is a new device, so the kit
 draws the samples' mismatch in a new order: sample k is not the draw it was before, and the centre of the
 10 samples moved by -0.54 dB against -0.32 dB for the nominal circuit. The bigger VRET-loop pair of the
 third attempt was not kept, since its stability was never run. The pad is a device of the hand-written
