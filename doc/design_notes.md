@@ -666,25 +666,24 @@ The best figure is 2.03 dB. The HBT part of the spread, in the diode and followe
 pair, is still to be taken apart.
 
 **The reading centred by a pad before the forward detector (fourth attempt, kept).** Without mismatch the
-two load phases read +1.40 and -0.56 dB at tt, so the reading sat about 0.4 dB high of the directivity's
-own spread: the coupler's through loss (0.57 dB, architecture, Error budget of the reading) less the square
+two load phases read +1.40 and -0.56 dB at tt, so the reading sat about 0.4 dB high of the directivity's own
+spread: the coupler's through loss (0.57 dB, architecture, Error budget of the reading) less the square
 law's deviation. Mismatch then spread it by about 0.4 dB (one sigma) on that bias. The architecture's cure
-for a through loss is a forward path that steps up less than the reverse one. A 4 ohm rsil pad (10 um by
-4.5 um) in series with the forward detector's input does it without detuning the match: the forward
-reading falls by 0.25, 0.32 and 0.42 dB at -40, 27 and 125 C (rsil's temperature coefficient raises it
-where the reading drifts high), and the forward port's return loss goes from 26.5 to 21.4 dB at tt
-(detector bench with the pad added by hand). Without mismatch the reading bench at tt now reads 0.85 and
--1.15 dB at -40 C, 1.09 and -0.87 dB at 27 C and 1.17 and -0.73 dB at 125 C (hand runs and
-`signoff sim -j 4 signoff/fumix.toml reading --corner tt`). In the 10 mismatch samples of the same run the
-corrected reading spans -1.65 to +1.33 dB, every sample within 2 dB. The CI run of 6ac6143 gives the same samples and
--1.15 to 1.17, 1.02 to 1.16 and -1.29 to 1.16 dB without mismatch at tt, ss_cold and ff_hot over -40 to
-125 C (1.10 to 1.59, 1.33 to 1.65 and -1.08 to 1.56 before); det_pair's own configuration reads 1.09, 1.02
-and 1.16 dB. The stretch row (1 dB) is still missed, by 0.29 dB at ff_hot and -40 C. The pad is a new device, so the kit
-draws the samples' mismatch in a new order: sample k is not the draw it was before, and the centre of the
-10 samples moved by -0.54 dB against -0.32 dB for the nominal circuit. The bigger VRET-loop pair of the
-third attempt was not kept, since its stability was never run. The pad is a device of the hand-written
-top (and of the reading and accuracy benches, which build the same detector paths), outside the drawn
-cells.
+for a through loss is a forward path that steps up less than the reverse one. A 4 ohm rsil pad (10 um by 4.5
+um) in series with the forward detector's input does it without detuning the match: the forward reading
+falls by 0.25, 0.32 and 0.42 dB at -40, 27 and 125 C (rsil's temperature coefficient raises it where the
+reading drifts high), and the forward port's return loss goes from 26.5 to 21.4 dB at tt (detector bench
+with the pad added by hand). Without mismatch the reading bench at tt now reads 0.85 and -1.15 dB at -40 C,
+1.09 and -0.87 dB at 27 C and 1.17 and -0.73 dB at 125 C (hand runs and `signoff sim -j 4 signoff/fumix.toml
+reading --corner tt`). In the 10 mismatch samples of the same run the corrected reading spans -1.65 to +1.33
+dB, every sample within 2 dB. The CI run of 6ac6143 gives the same samples and -1.15 to 1.17, 1.02 to 1.16
+and -1.29 to 1.16 dB without mismatch at tt, ss_cold and ff_hot over -40 to 125 C (1.10 to 1.59, 1.33 to
+1.65 and -1.08 to 1.56 before); det_pair's own configuration reads 1.09, 1.02 and 1.16 dB. The stretch row
+(1 dB) is still missed, by 0.29 dB at ff_hot and -40 C. The pad is a new device, so the kit draws the
+samples' mismatch in a new order: sample k is not the draw it was before, and the centre of the 10 samples
+moved by -0.54 dB against -0.32 dB for the nominal circuit. The bigger VRET-loop pair of the third attempt
+was not kept, since its stability was never run. The pad is a device of the hand-written top (and of the
+reading and accuracy benches, which build the same detector paths), outside the drawn cells.
 
 ### Figures of det_pair
 
