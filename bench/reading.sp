@@ -25,8 +25,7 @@ Xcm bb vcm 0 cm_ref
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
 Xant load 0 antenna gamma={gamma} phase={phase} echo_dbm=-100
 
-* 4 ohm pad: the forward reading gives up the coupler's through loss, so the reading is
-* centred (0.25, 0.32 and 0.42 dB off the forward reading at -40, 27 and 125 C, tt)
+* the forward detector's 4 ohm pad, as in the hand-written top (spice/fumix.spice)
 XRpad_f fwd_rf fwd_pad 0 rsil w=10u l=4.5u m=1 b=0
 Xdet_f fwd_pad rf_f ret_f 0 detector
 Xcore_f rf_f dref_f ret_f ipair_f fwd_out fwd_ref vdd 0 det_core

@@ -116,7 +116,7 @@ coupler's directivity at its extremes, at -40, 27 and 125 C at each corner.
 The comparator's alternating, clear and search rows, the decisions 0.5 mV either side of the trip
 point (trip point -0.07 to -0.12 mV) and the coupler's rows are met as well. The reverse detector's port
 return loss is 26.5, 17.4 and 17.1 dB at the three corners with the pair extracted; the forward one, behind
-its pad, read 21.4 dB at tt in a hand run. In the chip bench the 20 dB load is decided with 0.66 to 0.86 mV
+its pad, read 21.4 dB at tt in a hand run of the detector bench (pair extracted). In the chip bench the 20 dB load is decided with 0.66 to 0.86 mV
 of margin at the comparator's inputs over the three corners and the 5 dB load with 2.69 to 3.34 mV. Across
 the 10 samples at tt the 20 dB margin at the inputs ran from -0.40 to 2.47 mV, the 5 dB margin from 1.96 to
 4.60 mV and the trim codes from 7 to 26, and every sample passed. The power threshold sits 4.1 to 4.2 mV
