@@ -404,7 +404,9 @@ xtrtol = 2: 3.3% (forward) and 3.5% (reverse) low with the forward pad (accuracy
 decision margins of 0.66 mV and more on readings of 1 mV and more at the comparator. Each sequence also stops
 1.25 ns after the clock edge that raises DONE instead of 1.95 ns (DONE is at 90% 0.92 ns after that edge
 at ss_cold). A first cut read DONE 0.55 ns after the edge, where it crosses mid-supply at ss_cold; LO-off
-runs of the power check at the three corners found it before it landed, and the power check's third case starts the LO 4 ns before the check instead of 8. A chip run at tt that stopped 0.6 ns earlier still took 15512 and 19014 points in its two transients
+runs of the power check at the three corners found it before it landed. The power check's third case now
+starts the LO 4 ns before the check instead of 8. A chip run at tt with that first cut, 0.6 ns shorter,
+took 15512 and 19014 points in its two transients
 against 20856 and 23751, and 12.3 minutes of wall time beside six other runs (12.9 in the last CI run);
 at ff_hot, beside three, 9.6 minutes. The detector bench's transients took chgtol 1e-11 as well (its run at tt from 32 to 20
 s, and the -26 dBm reading 1.2% high of the fine reference instead of 2.3%). The reading bench already ran
