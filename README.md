@@ -156,7 +156,10 @@ fumix's `signoff run` summed 326 CPU minutes against the plan's 350 (409 in the 
 takes 10.0 to 12.0 minutes against its 10 and a power-check run 6.5 to 7.3 against its 5, so those two
 budgets are not met and stand in `signoff/pending` with their three attempts; the power check's 10 dB low
 case alone is a whole self-test sequence. The receive runs are within their 20 minutes. The whole
-`.ci/run` took 51 minutes on 8 cores, which on a 2-core machine would be about three hours, past CI's two.
+`.ci/run` took 51 minutes on 8 cores, which on a 2-core machine would be about three hours, past CI's two. A
+second `.ci/run` on a clean clone of a671f8b, which changed only comments and documents, gave the same
+figures in 47 minutes (328 user minutes): a chip run 9.3 to 12.2 minutes, a power-check run 5.8 to 6.4,
+and fumix's signoff run 309 minutes.
 
 ## Running it
 
