@@ -5,6 +5,7 @@ export PDK := ihp-sg13g2
 
 CELLS := mixer_diodes bias bb_amp detector det_pair det_ref divider comparator pwr_ref
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SUBCIRCUITS := $(CELLS:%=build/subckt/%.spice)
 CONFIG := signoff/fumix.toml
 DRAWN := mixer_diodes det_pair
 BENCHES := mixer amp detector reading comparator coupler chip receive noise powercheck
@@ -13,13 +14,22 @@ BENCHES := mixer amp detector reading comparator coupler chip receive noise powe
 
 all: netlist rtl
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(SUBCIRCUITS)
 
 # xschem can exit 0 without writing a netlist, so the file itself is checked
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem "$${HOME}/.xschem"
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "netlist of $* was not written" >&2; rm -f $@; exit 1; }
+
+# The analog configurations list their drawn cells alone and take the other cells as
+# plain subcircuits, so xschem's commented-out .subckt and .ends lines are restored
+build/subckt/%.spice: build/xschem/%.spice
+	@mkdir -p build/subckt
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $< > $@.tmp
+	@test "$$(grep -c '^\.subckt $* ' $@.tmp)" = 1 && test "$$(grep -c '^\.ends$$' $@.tmp)" = 1 \
+	  || { echo "subcircuit of $* was not restored" >&2; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
 
 rtl: build/rtl/sequencer.so
 
