@@ -15,6 +15,9 @@ LABEL = {METAL1: (8, 25), METAL2: (10, 25)}
 # mixer_diodes: Q3 (A to B) and Q4 (VCM), in common centroid with a dummy at each end
 DIODE_NX = 10
 MIXER_ROW = "D 4 3 3 4 4 3 3 4 D"
+# A and B carry the LO and the echo along the row. At 1.5 um their resistance and their
+# capacitance to VSS cost least insertion loss together (design notes, Drawn core).
+MIXER_RF_WIDTH = 1.5
 BUS_WIDTH = 1.0
 TAP_WIDTH = 1.0
 
@@ -92,7 +95,8 @@ def mixer_diodes(path):
     pitch = probe.width()
 
     # A and B above the row (B on Metal2, furthest out), VCM and VSS below it
-    bus = {"A": 4.5, "B": 7.0, "VCM": -4.5 - BUS_WIDTH, "VSS": -7.0 - BUS_WIDTH}
+    width = {"A": MIXER_RF_WIDTH, "B": MIXER_RF_WIDTH, "VCM": BUS_WIDTH, "VSS": BUS_WIDTH}
+    bus = {"A": 4.5, "B": 5.5 + MIXER_RF_WIDTH, "VCM": -4.5 - BUS_WIDTH, "VSS": -7.0 - BUS_WIDTH}
     metal = {"A": METAL1, "B": METAL2, "VCM": METAL1, "VSS": METAL1}
     ends = {}
 
@@ -109,7 +113,7 @@ def mixer_diodes(path):
 
         # anode: Q3 up to A, Q4 down to VCM, a dummy over the unit to VSS
         if kind == "3":
-            sheet.box(METAL1, middle - half, 1.02, middle + half, bus["A"] + BUS_WIDTH)
+            sheet.box(METAL1, middle - half, 1.02, middle + half, bus["A"] + width["A"])
         elif kind == "4":
             sheet.box(METAL1, middle - half, -1.26, middle + half, bus["VCM"])
         else:
@@ -122,7 +126,7 @@ def mixer_diodes(path):
         emitter = "B" if kind == "3" else "VSS"
         for first in (middle - 3.0, middle + 3.0 - TAP_WIDTH):
             if emitter == "B":
-                sheet.box(METAL2, first, 0.0, first + TAP_WIDTH, bus["B"] + BUS_WIDTH)
+                sheet.box(METAL2, first, 0.0, first + TAP_WIDTH, bus["B"] + width["B"])
             else:
                 sheet.box(METAL2, first, 0.0, first + TAP_WIDTH, bus["VSS"])
                 sheet.via1(first, bus["VSS"], first + TAP_WIDTH, bus["VSS"] + BUS_WIDTH)
@@ -136,12 +140,12 @@ def mixer_diodes(path):
         sheet.place("ptap1", {"w": 1.0e-6, "l": 1.0e-6}, middle - 0.5, bus["VSS"] + BUS_WIDTH / 2 - 0.5)
 
     for net, (first, last) in ends.items():
-        sheet.box(metal[net], first, bus[net], last, bus[net] + BUS_WIDTH)
+        sheet.box(metal[net], first, bus[net], last, bus[net] + width[net])
 
     # ports at the centre of the row, where the mixer's wiring meets it
     centre = len(row) / 2 * pitch
     for net in ("A", "B", "VCM"):
-        sheet.label(metal[net], net, centre, bus[net] + BUS_WIDTH / 2)
+        sheet.label(metal[net], net, centre, bus[net] + width[net] / 2)
     tap = (len(row) // 2) * pitch - probe.left + (DIODE_NX - 1) * 0.925
     sheet.label(METAL1, "VSS", tap, bus["VSS"] + BUS_WIDTH / 2)
     sheet.write(path)

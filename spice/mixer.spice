@@ -2,7 +2,15 @@
 
 .subckt mixer LO ANT BB VCM VSS
 * Q3 (A to B) and its replica Q4 (VCM), drawn together for matching
-Xdiodes A B VCM VSS mixer_diodes
+Xdiodes diode_a diode_b VCM VSS mixer_diodes
+
+* Drawn A and B buses from the ports at the row's centre to the Q3 taps. The extraction
+* carries their capacitance only, so resistance and inductance are estimates from the
+* drawn geometry (design notes, Drawn core).
+Rroute_a A route_a 1.64
+Lroute_a route_a diode_a 17p
+Rroute_b B route_b 1.29
+Lroute_b route_b diode_b 17p
 
 * DC blocks, 9 ohm at 61 GHz
 XCdc1 LO A cap_cmim w=14e-6 l=14e-6 m=1
