@@ -37,9 +37,11 @@ Xant ant 0 antenna gamma={gamma} phase={phase} echo_dbm=-40
 .control
 save v(ant) v(bb)
 
-* code 3, matched antenna: 50 ns is 3050 LO periods and one 20 MHz period
-tran 1p 70n 0 1p
-meas tran bb_dc avg v(bb) from=20n to=70n
+* Code 3, matched antenna: 50 ns is 3050 LO periods and one 20 MHz period. The window
+* opens at 30 ns, since one from 20 ns read cl_db 1.3 dB high while BB still settled after
+* the LO's start; windows from 30, 40, 50 and 60 ns agree within 0.1 dB (tt).
+tran 1p 80n 0 1p
+meas tran bb_dc avg v(bb) from=30n to=80n
 linearize v(ant) v(bb)
 let wlo = 2*pi*61e9
 let wif = 2*pi*20e6
@@ -47,10 +49,10 @@ let antc = v(ant)*cos(wlo*time)
 let ants = v(ant)*sin(wlo*time)
 let bbc = v(bb)*cos(wif*time)
 let bbs = v(bb)*sin(wif*time)
-meas tran antc_int integ antc from=20n to=70n
-meas tran ants_int integ ants from=20n to=70n
-meas tran bbc_int integ bbc from=20n to=70n
-meas tran bbs_int integ bbs from=20n to=70n
+meas tran antc_int integ antc from=30n to=80n
+meas tran ants_int integ ants from=30n to=80n
+meas tran bbc_int integ bbc from=30n to=80n
+meas tran bbs_int integ bbs from=30n to=80n
 let vant = 2*sqrt(antc_int^2 + ants_int^2)/50n
 let vbb = 2*sqrt(bbc_int^2 + bbs_int^2)/50n
 let il_db = 10*log10(2e-3/(vant^2/100))

@@ -33,16 +33,18 @@ Iprobe 0 bb dc 0 ac 0
 .control
 save v(ant) v(bb) i(l.xmix.xla.l1)
 
-* conversion to the BB node at 20 MHz and the average diode current, LO on
-tran 1p 60n 0 1p
-meas tran idiode_on avg i(l.xmix.xla.l1) from=10n to=60n
+* Conversion to the BB node at 20 MHz and the average diode current, LO on. The window
+* opens at 30 ns because BB still settles after the LO's start until then: over the same
+* circuit at tt a window from 10 ns read the conversion 0.267 against 0.332 from 30 ns.
+tran 1p 80n 0 1p
+meas tran idiode_on avg i(l.xmix.xla.l1) from=30n to=80n
 set idiode_on = "$&idiode_on"
 linearize v(bb)
 let wif = 2*pi*20e6
 let bbc = v(bb)*cos(wif*time)
 let bbs = v(bb)*sin(wif*time)
-meas tran bbc_int integ bbc from=10n to=60n
-meas tran bbs_int integ bbs from=10n to=60n
+meas tran bbc_int integ bbc from=30n to=80n
+meas tran bbs_int integ bbs from=30n to=80n
 let conversion = 2*sqrt(bbc_int^2 + bbs_int^2)/50n/sqrt(2*50*1e-7)
 set conversion = "$&conversion"
 
