@@ -26,7 +26,8 @@ Xlo lo 0 lo_source pdbm=3 guard={lo_guard}
 Xmix lo ant bb vcm 0 mixer
 Xcm bb vcm 0 cm_ref
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
-Xant load 0 antenna gamma=0.31623 phase=67.5 echo_dbm=-40 echo_freq=61.2e9
+* the chip benches' line, seven turns long
+Xant load 0 antenna gamma=0.31623 phase=67.5 echo_dbm=-40 echo_freq=61.2e9 turns=7
 Rbb_load bb 0 1meg
 
 * the forward detector's 4 ohm pad, as in the hand-written top (spice/fumix.spice)

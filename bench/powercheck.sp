@@ -33,7 +33,8 @@ Xlo lo request 0 lo_keyed pdbm={lo_dbm} guard=10n
 Xchip lo ant fwd_rf rev_rf fwd_out fwd_ref rev_out rev_ref bb_out bb_ac iref
 + bias0 bias1 bias2 clk rst_n start done pass lo_en vdd 0 fumix
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
-Xant load 0 antenna gamma=0 echo_dbm=-200 echo_off=0
+* seven turns (115 ps) keep the line's delay above the 100 ps LO-off steps
+Xant load 0 antenna gamma=0 echo_dbm=-200 echo_off=0 turns=7
 Xcext bb_ac 0 cext
 Xload bb_out 0 bbout_load
 Rdone done 0 1meg
