@@ -52,10 +52,23 @@ save v(vdd) v(done) v(pass) v(lo_en) v(fwd_ref) v(fwd_out) v(rev_ref) v(rev_out)
 + v(xchip.tap) v(xchip.vth_p) v(xchip.vth_n) v(xchip.xcmp_rl.x) v(xchip.xcmp_rl.y)
 + v(xchip.xcmp_pwr.x) v(xchip.xcmp_pwr.y)
 + v(xchip.trim4) v(xchip.trim3) v(xchip.trim2) v(xchip.trim1) v(xchip.trim0)
++ v(ant) v(fwd_rf) v(rev_rf)
 
 * the comparators fire at 107 ns; DONE rises at 112 ns, 11 cycles after START
 set fire = 106.9n
 set settled = 113.2n
+
+* Margins are means over the last nanosecond before firing, 61 LO periods, because
+* the inputs carry a few millivolts of 61 GHz ripple.
+set window = 105.9n
+
+* trim search from its first trial (42 ns) to the latch of its last (92 ns), LO off
+set search = 42n
+set searched = 92n
+
+* residue at the final code, LO still off
+set residue = 95.9n
+set residue_end = 96.9n
 
 * 20 dB load
 tran 100p 113.3n
@@ -74,17 +87,37 @@ meas tran rev_a find rev at=$fire
 meas tran tap_a find tap at=$fire
 meas tran pre_rl_a find pre_rl at=$fire
 meas tran pre_pwr_a find pre_pwr at=$fire
+meas tran fwd_mean_a avg fwd from=$window to=$fire
+meas tran thr_mean_a avg thr from=$window to=$fire
+meas tran rev_mean_a avg rev from=$window to=$fire
+meas tran tap_mean_a avg tap from=$window to=$fire
+meas tran pre_rl_mean_a avg pre_rl from=$window to=$fire
+meas tran pre_pwr_mean_a avg pre_pwr from=$window to=$fire
+meas tran residue_a avg pre_rl from=$residue to=$residue_end
+meas tran rev_rf_pp_a pp v(rev_rf) from=$search to=$searched
+meas tran fwd_rf_pp_a pp v(fwd_rf) from=$search to=$searched
+meas tran ant_pp_a pp v(ant) from=$search to=$searched
 meas tran code_a find code at=$fire
 meas tran done_cleared_a find v(done) at=30n
 meas tran done_a find v(done) at=$settled
 meas tran pass_a find v(pass) at=$settled
-let pwr_margin_20db_mv = 1e3*(fwd_a - thr_a)
-let rl_margin_20db_mv = 1e3*(tap_a - rev_a)
-let preamp_rl_20db_mv = 1e3*pre_rl_a
-let preamp_pwr_20db_mv = 1e3*pre_pwr_a
+let pwr_margin_20db_mv = 1e3*(fwd_mean_a - thr_mean_a)
+let rl_margin_20db_mv = 1e3*(tap_mean_a - rev_mean_a)
+let preamp_rl_20db_mv = 1e3*pre_rl_mean_a
+let preamp_pwr_20db_mv = 1e3*pre_pwr_mean_a
+let pwr_margin_20db_at_fire_mv = 1e3*(fwd_a - thr_a)
+let rl_margin_20db_at_fire_mv = 1e3*(tap_a - rev_a)
+let preamp_rl_20db_at_fire_mv = 1e3*pre_rl_a
+let preamp_pwr_20db_at_fire_mv = 1e3*pre_pwr_a
+let preamp_rl_lo_off_20db_mv = 1e3*residue_a
+let rev_rf_lo_off_pp_mv_20db = 1e3*rev_rf_pp_a
+let fwd_rf_lo_off_pp_mv_20db = 1e3*fwd_rf_pp_a
+let ant_lo_off_pp_mv_20db = 1e3*ant_pp_a
 let trim_code_20db = floor(code_a/v(vdd)[0] + 0.5)
 let pass_20db = (done_cleared_a lt half) and (done_a gt half) and (pass_a gt half)
 print pass_20db rl_margin_20db_mv pwr_margin_20db_mv trim_code_20db preamp_rl_20db_mv preamp_pwr_20db_mv
+print rl_margin_20db_at_fire_mv pwr_margin_20db_at_fire_mv preamp_rl_20db_at_fire_mv preamp_pwr_20db_at_fire_mv
+print preamp_rl_lo_off_20db_mv rev_rf_lo_off_pp_mv_20db fwd_rf_lo_off_pp_mv_20db ant_lo_off_pp_mv_20db
 
 * 5 dB load
 alterparam gamma=0.562
@@ -105,17 +138,37 @@ meas tran rev_b find rev at=$fire
 meas tran tap_b find tap at=$fire
 meas tran pre_rl_b find pre_rl at=$fire
 meas tran pre_pwr_b find pre_pwr at=$fire
+meas tran fwd_mean_b avg fwd from=$window to=$fire
+meas tran thr_mean_b avg thr from=$window to=$fire
+meas tran rev_mean_b avg rev from=$window to=$fire
+meas tran tap_mean_b avg tap from=$window to=$fire
+meas tran pre_rl_mean_b avg pre_rl from=$window to=$fire
+meas tran pre_pwr_mean_b avg pre_pwr from=$window to=$fire
+meas tran residue_b avg pre_rl from=$residue to=$residue_end
+meas tran rev_rf_pp_b pp v(rev_rf) from=$search to=$searched
+meas tran fwd_rf_pp_b pp v(fwd_rf) from=$search to=$searched
+meas tran ant_pp_b pp v(ant) from=$search to=$searched
 meas tran code_b find code at=$fire
 meas tran done_cleared_b find v(done) at=30n
 meas tran done_b find v(done) at=$settled
 meas tran pass_b find v(pass) at=$settled
-let pwr_margin_5db_mv = 1e3*(fwd_b - thr_b)
-let rl_margin_5db_mv = 1e3*(rev_b - tap_b)
-let preamp_rl_5db_mv = 1e3*pre_rl_b
-let preamp_pwr_5db_mv = 1e3*pre_pwr_b
+let pwr_margin_5db_mv = 1e3*(fwd_mean_b - thr_mean_b)
+let rl_margin_5db_mv = 1e3*(rev_mean_b - tap_mean_b)
+let preamp_rl_5db_mv = 1e3*pre_rl_mean_b
+let preamp_pwr_5db_mv = 1e3*pre_pwr_mean_b
+let pwr_margin_5db_at_fire_mv = 1e3*(fwd_b - thr_b)
+let rl_margin_5db_at_fire_mv = 1e3*(rev_b - tap_b)
+let preamp_rl_5db_at_fire_mv = 1e3*pre_rl_b
+let preamp_pwr_5db_at_fire_mv = 1e3*pre_pwr_b
+let preamp_rl_lo_off_5db_mv = 1e3*residue_b
+let rev_rf_lo_off_pp_mv_5db = 1e3*rev_rf_pp_b
+let fwd_rf_lo_off_pp_mv_5db = 1e3*fwd_rf_pp_b
+let ant_lo_off_pp_mv_5db = 1e3*ant_pp_b
 let trim_code_5db = floor(code_b/v(vdd)[0] + 0.5)
 let flag_5db = (done_cleared_b lt half) and (done_b gt half) and (pass_b lt half)
 print flag_5db rl_margin_5db_mv pwr_margin_5db_mv trim_code_5db preamp_rl_5db_mv preamp_pwr_5db_mv
+print rl_margin_5db_at_fire_mv pwr_margin_5db_at_fire_mv preamp_rl_5db_at_fire_mv preamp_pwr_5db_at_fire_mv
+print preamp_rl_lo_off_5db_mv rev_rf_lo_off_pp_mv_5db fwd_rf_lo_off_pp_mv_5db ant_lo_off_pp_mv_5db
 
 * time of the whole run, toward the bench's CPU budget
 rusage time

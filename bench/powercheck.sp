@@ -54,9 +54,17 @@ Rlo_en lo_en 0 1meg
 set num_threads=1
 set xtrtol=2
 save v(vdd) v(done) v(pass) v(fwd_ref) v(fwd_out) v(xchip.vth_p) v(xchip.vth_n) v(xchip.pwr_ok)
-+ v(xchip.xcmp_pwr.x) v(xchip.xcmp_pwr.y)
++ v(xchip.xcmp_pwr.x) v(xchip.xcmp_pwr.y) v(ant) v(fwd_rf) v(rev_rf)
 set fire = 106.9n
 set settled = 113.2n
+
+* Margins are means over the last nanosecond before firing, 61 LO periods, because
+* the forward reading carries 61 GHz ripple.
+set window = 105.9n
+
+* LO-off stretch: the trim search, and in the third case the time before the controller's LO
+set search = 42n
+set searched = 92n
 
 * no LO
 tran 100p 113.3n
@@ -68,12 +76,24 @@ let pre = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
 meas tran fwd_none find fwd at=$fire
 meas tran thr_none find thr at=$fire
 meas tran pre_none find pre at=$fire
+meas tran fwd_mean_none avg fwd from=$window to=$fire
+meas tran thr_mean_none avg thr from=$window to=$fire
+meas tran pre_mean_none avg pre from=$window to=$fire
+meas tran rev_rf_pp_none pp v(rev_rf) from=$search to=$searched
+meas tran fwd_rf_pp_none pp v(fwd_rf) from=$search to=$searched
+meas tran ant_pp_none pp v(ant) from=$search to=$searched
 meas tran done_none find v(done) at=$settled
 meas tran pass_none find v(pass) at=$settled
-let no_lo_margin_mv = 1e3*(thr_none - fwd_none)
-let preamp_no_lo_mv = 1e3*pre_none
+let no_lo_margin_mv = 1e3*(thr_mean_none - fwd_mean_none)
+let no_lo_margin_at_fire_mv = 1e3*(thr_none - fwd_none)
+let preamp_no_lo_mv = 1e3*pre_mean_none
+let preamp_no_lo_at_fire_mv = 1e3*pre_none
+let rev_rf_lo_off_pp_mv_no_lo = 1e3*rev_rf_pp_none
+let fwd_rf_lo_off_pp_mv_no_lo = 1e3*fwd_rf_pp_none
+let ant_lo_off_pp_mv_no_lo = 1e3*ant_pp_none
 let rejects_no_lo = (done_none gt half) and (pass_none lt half)
-print rejects_no_lo no_lo_margin_mv preamp_no_lo_mv
+print rejects_no_lo no_lo_margin_mv preamp_no_lo_mv no_lo_margin_at_fire_mv preamp_no_lo_at_fire_mv
+print rev_rf_lo_off_pp_mv_no_lo fwd_rf_lo_off_pp_mv_no_lo ant_lo_off_pp_mv_no_lo
 
 * LO 10 dB low
 alterparam lo_dbm=-7
@@ -87,14 +107,26 @@ let pre = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
 meas tran fwd_low find fwd at=$fire
 meas tran thr_low find thr at=$fire
 meas tran pre_low find pre at=$fire
+meas tran fwd_mean_low avg fwd from=$window to=$fire
+meas tran thr_mean_low avg thr from=$window to=$fire
+meas tran pre_mean_low avg pre from=$window to=$fire
+meas tran rev_rf_pp_low pp v(rev_rf) from=$search to=$searched
+meas tran fwd_rf_pp_low pp v(fwd_rf) from=$search to=$searched
+meas tran ant_pp_low pp v(ant) from=$search to=$searched
 meas tran done_low find v(done) at=$settled
 meas tran pass_low find v(pass) at=$settled
-let low_lo_read_mv = 1e3*fwd_low
-let low_lo_threshold_mv = 1e3*thr_low
-let low_lo_margin_mv = 1e3*(thr_low - fwd_low)
-let preamp_low_lo_mv = 1e3*pre_low
+let low_lo_read_mv = 1e3*fwd_mean_low
+let low_lo_threshold_mv = 1e3*thr_mean_low
+let low_lo_margin_mv = 1e3*(thr_mean_low - fwd_mean_low)
+let low_lo_margin_at_fire_mv = 1e3*(thr_low - fwd_low)
+let preamp_low_lo_mv = 1e3*pre_mean_low
+let preamp_low_lo_at_fire_mv = 1e3*pre_low
+let rev_rf_lo_off_pp_mv_low_lo = 1e3*rev_rf_pp_low
+let fwd_rf_lo_off_pp_mv_low_lo = 1e3*fwd_rf_pp_low
+let ant_lo_off_pp_mv_low_lo = 1e3*ant_pp_low
 let rejects_low_lo = (done_low gt half) and (pass_low lt half)
-print rejects_low_lo low_lo_read_mv low_lo_threshold_mv low_lo_margin_mv preamp_low_lo_mv
+print rejects_low_lo low_lo_read_mv low_lo_threshold_mv low_lo_margin_mv preamp_low_lo_mv low_lo_margin_at_fire_mv preamp_low_lo_at_fire_mv
+print rev_rf_lo_off_pp_mv_low_lo fwd_rf_lo_off_pp_mv_low_lo ant_lo_off_pp_mv_low_lo
 
 * LO left on by the controller through the power check
 alterparam lo_dbm=3
@@ -110,12 +142,24 @@ let pre = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
 meas tran fwd_on find fwd at=36.9n
 meas tran thr_on find thr at=36.9n
 meas tran pre_on find pre at=36.9n
+meas tran fwd_mean_on avg fwd from=35.9n to=36.9n
+meas tran thr_mean_on avg thr from=35.9n to=36.9n
+meas tran pre_mean_on avg pre from=35.9n to=36.9n
+meas tran rev_rf_pp_on pp v(rev_rf) from=12n to=32n
+meas tran fwd_rf_pp_on pp v(fwd_rf) from=12n to=32n
+meas tran ant_pp_on pp v(ant) from=12n to=32n
 meas tran done_on find v(done) at=43.2n
 meas tran pass_on find v(pass) at=43.2n
-let lo_on_margin_mv = 1e3*(fwd_on - thr_on)
-let preamp_lo_on_mv = 1e3*pre_on
+let lo_on_margin_mv = 1e3*(fwd_mean_on - thr_mean_on)
+let lo_on_margin_at_fire_mv = 1e3*(fwd_on - thr_on)
+let preamp_lo_on_mv = 1e3*pre_mean_on
+let preamp_lo_on_at_fire_mv = 1e3*pre_on
+let rev_rf_lo_off_pp_mv_lo_in_trim = 1e3*rev_rf_pp_on
+let fwd_rf_lo_off_pp_mv_lo_in_trim = 1e3*fwd_rf_pp_on
+let ant_lo_off_pp_mv_lo_in_trim = 1e3*ant_pp_on
 let rejects_lo_in_trim = (done_on gt half) and (pass_on lt half)
-print rejects_lo_in_trim lo_on_margin_mv preamp_lo_on_mv
+print rejects_lo_in_trim lo_on_margin_mv preamp_lo_on_mv lo_on_margin_at_fire_mv preamp_lo_on_at_fire_mv
+print rev_rf_lo_off_pp_mv_lo_in_trim fwd_rf_lo_off_pp_mv_lo_in_trim ant_lo_off_pp_mv_lo_in_trim
 
 * time of the whole run, toward the bench's CPU budget
 rusage time
