@@ -450,6 +450,68 @@ LO_EN rose (chip bench at tt, first comparator). The new preamplifier's 0.96 pF 
 1.8 kohm settles in about 2 ns (an estimate from the netlists, not simulated alone), and the margin at the
 firing is 1.02 mV for the 20 dB load at tt (chip bench, CI run, drawn diodes extracted).
 
+**The antenna's line rang while the LO was off.** With the LO off, the chip bench's steps grew to 21 to 26 ps
+with the 5 dB load, longer than the antenna line's delay of 16.4 ps. Once the line carries rel=1 abs=1e30,
+which drops the breakpoint at every turn of its wave, ngspice no longer keeps the step under the delay, and
+for a longer step it finds the delayed wave by extrapolating a parabola through the line's last three points.
+That explicit loop, closed by the load's reflection, rang the whole RF side from one point to the next. Over
+the trim search (42 to 92 ns) the antenna node moved 537 mV peak to peak and REV_RF 101 mV with the 5 dB load,
+and 177 and 17 mV with the 20 dB load. The reverse detector rectified the ringing, so the 5 dB search ended at
+code 14 and the preamplifier's LO-off residue at the final code read 3.12 mV, against 15 and 1.31 mV for the
+20 dB load. We probed the 5 dB sequence up to 30 ns with the line replaced by a short. It was flat and stepped
+at 100 ps, so the line alone rang, and neither the coupler's LC cells nor the integration method needed
+damping. The power check was not affected. Its antenna is matched, so no wave returns to close the loop, and
+REV_RF moved 0.8 uV there with either line.
+
+The antenna model now takes its line in whole turns (turns, default 1), and the chip, power-check and accuracy
+benches use seven, or 115 ps, which is longer than their 100 ps maximum step. Whole turns leave the reflection
+at 61 GHz and at every LO harmonic as it was (an ac run of the model gave 0.562 at 0 deg and 0.316 at -135 deg
+with one turn and with seven). At 58 and 64 GHz the seven-turn line turns the reflection about 250 deg away
+from its 61 GHz phase, against about 40 deg for one turn, which none of those benches sees, since they all run
+at 61 GHz. The benches whose steps are held at 2 ps or less keep one turn.
+
+Both benches now print the LO-off peak-to-peak of REV_RF, FWD_RF and the antenna node over the trim search
+(the power check's third case over 12 to 32 ns, before the controller's LO), and each margin and preamplifier
+output as its mean over the nanosecond before firing (105.9 to 106.9 ns, 61 LO periods). The single sample at
+106.9 ns is printed beside it under the same name with `_at_fire`. The chip bench also prints the
+preamplifier's LO-off residue at the final code (`preamp_rl_lo_off_*`, 95.9 to 96.9 ns). Each run below is one
+`signoff sim signoff/fumix.toml BENCH --corner CORNER --samples 0 -j 1`, and the runs with one turn are the
+same decks run by hand from those run folders with `turns=1`.
+
+| Chip bench at tt | One turn | Seven turns |
+|---|---|---|
+| REV_RF LO-off peak to peak, 20 / 5 dB | 17.4 / 100.8 mV | 0.8 / 0.8 uV |
+| FWD_RF LO-off peak to peak, 20 / 5 dB | 8.4 / 26.1 mV | 0.7 / 0.7 uV |
+| Antenna LO-off peak to peak, 20 / 5 dB | 177 / 537 mV | 0.07 / 0.08 uV |
+| Trim code, 20 / 5 dB | 15 / 14 | 15 / 15 |
+| Preamplifier LO-off residue, 20 / 5 dB | 1.31 / 3.12 mV | 1.30 / 1.30 mV |
+| Return-loss margin, 20 dB, mean (at firing) | 0.808 (0.838) mV | 0.808 (0.836) mV |
+| Return-loss margin, 5 dB, mean (at firing) | 3.121 (3.336) mV | 3.149 (3.366) mV |
+| Power margin, 20 dB, mean (at firing) | 7.18 (6.25) mV | 7.18 (6.29) mV |
+| Power margin, 5 dB, mean (at firing) | 7.56 (6.78) mV | 7.71 (6.95) mV |
+| Return-loss preamplifier, 20 / 5 dB, mean | 13.4 / -41.3 mV | 13.4 / -44.6 mV |
+| Power preamplifier, 20 / 5 dB, mean | 104.1 / 110.0 mV | 104.1 / 111.7 mV |
+| pass_20db, flag_5db | 1, 1 | 1, 1 |
+| Points of the two transients | 15518, 19040 | 15342, 15385 |
+
+The seven-turn line also holds at the other corners. At ss_cold and ff_hot both loads end at code 15, REV_RF
+moves 1.0 to 1.1 uV (ss_cold) and 0.9 uV (ff_hot), and the return-loss margins are 0.808 and 3.056 mV
+(ss_cold) and 0.647 and 2.582 mV (ff_hot) as means, with both verdicts met. In the power check at tt the means
+read 5.26 mV (no LO), 3.92 mV (LO 10 dB low, whose sample at firing reads 4.18) and 5.53 mV (LO through the
+power check), and all three verdicts are met. In the third case the power preamplifier's mean, 38.2 mV, trails
+its 55.1 mV at firing, because the LO starts only 4 ns before the check and the output is still rising.
+
+The accuracy bench with the seven-turn line reads the chip settings 3.6% (forward) and 4.6% (reverse) low,
+against 3.3% and 3.5% with one turn, and the receive settings' conversion -0.012 dB (make accuracy, tt). That
+difference is scatter, not the line. With the echo off and only the fine reference and the chip settings run,
+the reverse error was -3.0% with one turn and -4.0% with seven over 4 ns, and -4.2% and -4.0% when the same
+runs went to 5 ns, so the chip settings' reverse error moves by about a point with the run's length alone.
+
+The two chip transients took 406 s with one turn (the deck before this change) and 346 s with seven at tt (the
+transient times that rusage prints in the log). The runs' wall times were 6.9 and 5.9 minutes on the shared
+machine, beside other runs. The power check took 279 and 268 s at tt. With seven turns a chip run took 456 s
+at ss_cold and 365 s at ff_hot, so neither bench grew.
+
 ## Drawn core
 
 mixer_diodes holds the four Q3 units and the four Q4 units (npn13G2, Nx = 10, collector tied to base) in one
