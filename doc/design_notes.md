@@ -499,7 +499,9 @@ moves 1.0 to 1.1 uV (ss_cold) and 0.9 uV (ff_hot), and the return-loss margins a
 (ss_cold) and 0.647 and 2.582 mV (ff_hot) as means, with both verdicts met. In the power check at tt the means
 read 5.26 mV (no LO), 3.92 mV (LO 10 dB low, whose sample at firing reads 4.18) and 5.53 mV (LO through the
 power check), and all three verdicts are met. In the third case the power preamplifier's mean, 38.2 mV, trails
-its 55.1 mV at firing, because the LO starts only 4 ns before the check and the output is still rising.
+its 55.1 mV at firing, because the LO starts only 4 ns before the check and the output is still rising. The
+power check's means at ss_cold are 5.35, 4.04 and 5.60 mV and at ff_hot 5.07, 4.01 and 3.17 mV (3.34 at
+firing), with every verdict met.
 
 The accuracy bench with the seven-turn line reads the chip settings 3.6% (forward) and 4.6% (reverse) low,
 against 3.3% and 3.5% with one turn, and the receive settings' conversion -0.012 dB (make accuracy, tt). That
@@ -510,7 +512,7 @@ runs went to 5 ns, so the chip settings' reverse error moves by about a point wi
 The two chip transients took 406 s with one turn (the deck before this change) and 346 s with seven at tt (the
 transient times that rusage prints in the log). The runs' wall times were 6.9 and 5.9 minutes on the shared
 machine, beside other runs. The power check took 279 and 268 s at tt. With seven turns a chip run took 456 s
-at ss_cold and 365 s at ff_hot, so neither bench grew.
+at ss_cold and 365 s at ff_hot, and a power check 300 and 262 s, so neither bench grew.
 
 ## Drawn core
 
