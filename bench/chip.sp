@@ -28,7 +28,8 @@ Xlo lo lo_en 0 lo_keyed pdbm=3 guard=10n
 Xchip lo ant fwd_rf rev_rf fwd_out fwd_ref rev_out rev_ref bb_out bb_ac iref
 + bias0 bias1 bias2 clk rst_n start done pass lo_en vdd 0 fumix
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
-Xant load 0 antenna gamma={gamma} echo_dbm=-200 echo_off=0
+* seven turns (115 ps) keep the line's delay above the 100 ps LO-off steps
+Xant load 0 antenna gamma={gamma} echo_dbm=-200 echo_off=0 turns=7
 Xcext bb_ac 0 cext
 Xload bb_out 0 bbout_load
 Rdone done 0 1meg
@@ -36,10 +37,10 @@ Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
 * Trap on the LO guard's error bound, 100 ps at most. The sequencer's XSPICE devices make
-* ngspice lower trtol to 1 unless xtrtol is set; at xtrtol = 2 the detectors read 3.3%
-* (forward) and 3.5% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench,
-* tt), in 27% fewer points than at 1. Gear at 1 ps read them 17% and 26% low. Each
-* sequence stops 1.25 ns after the clock edge that raises DONE (112.05 ns);
+* ngspice lower trtol to 1 unless xtrtol is set; at xtrtol = 2 the detectors read 3.6%
+* (forward) and 4.6% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench,
+* tt, seven-turn line), in 27% fewer points than at 1. Gear at 1 ps read them 17% and 26%
+* low. Each sequence stops 1.25 ns after the clock edge that raises DONE (112.05 ns);
 * DONE crosses mid-supply 0.37, 0.45 and 0.55 ns after that edge at ff_hot, tt and ss_cold,
 * and reaches 90% by 0.92 ns (LO-off runs of the power check).
 .options method=trap chgtol=1e-11 klu
@@ -51,10 +52,23 @@ save v(vdd) v(done) v(pass) v(lo_en) v(fwd_ref) v(fwd_out) v(rev_ref) v(rev_out)
 + v(xchip.tap) v(xchip.vth_p) v(xchip.vth_n) v(xchip.xcmp_rl.x) v(xchip.xcmp_rl.y)
 + v(xchip.xcmp_pwr.x) v(xchip.xcmp_pwr.y)
 + v(xchip.trim4) v(xchip.trim3) v(xchip.trim2) v(xchip.trim1) v(xchip.trim0)
++ v(ant) v(fwd_rf) v(rev_rf)
 
 * the comparators fire at 107 ns; DONE rises at 112 ns, 11 cycles after START
 set fire = 106.9n
 set settled = 113.2n
+
+* Margins are means over the last nanosecond before firing, 61 LO periods, because
+* the inputs carry a few millivolts of 61 GHz ripple.
+set window = 105.9n
+
+* trim search from its first trial (42 ns) to the latch of its last (92 ns), LO off
+set search = 42n
+set searched = 92n
+
+* residue at the final code, LO still off
+set residue = 95.9n
+set residue_end = 96.9n
 
 * 20 dB load
 tran 100p 113.3n
@@ -73,17 +87,37 @@ meas tran rev_a find rev at=$fire
 meas tran tap_a find tap at=$fire
 meas tran pre_rl_a find pre_rl at=$fire
 meas tran pre_pwr_a find pre_pwr at=$fire
+meas tran fwd_mean_a avg fwd from=$window to=$fire
+meas tran thr_mean_a avg thr from=$window to=$fire
+meas tran rev_mean_a avg rev from=$window to=$fire
+meas tran tap_mean_a avg tap from=$window to=$fire
+meas tran pre_rl_mean_a avg pre_rl from=$window to=$fire
+meas tran pre_pwr_mean_a avg pre_pwr from=$window to=$fire
+meas tran residue_a avg pre_rl from=$residue to=$residue_end
+meas tran rev_rf_pp_a pp v(rev_rf) from=$search to=$searched
+meas tran fwd_rf_pp_a pp v(fwd_rf) from=$search to=$searched
+meas tran ant_pp_a pp v(ant) from=$search to=$searched
 meas tran code_a find code at=$fire
 meas tran done_cleared_a find v(done) at=30n
 meas tran done_a find v(done) at=$settled
 meas tran pass_a find v(pass) at=$settled
-let pwr_margin_20db_mv = 1e3*(fwd_a - thr_a)
-let rl_margin_20db_mv = 1e3*(tap_a - rev_a)
-let preamp_rl_20db_mv = 1e3*pre_rl_a
-let preamp_pwr_20db_mv = 1e3*pre_pwr_a
+let pwr_margin_20db_mv = 1e3*(fwd_mean_a - thr_mean_a)
+let rl_margin_20db_mv = 1e3*(tap_mean_a - rev_mean_a)
+let preamp_rl_20db_mv = 1e3*pre_rl_mean_a
+let preamp_pwr_20db_mv = 1e3*pre_pwr_mean_a
+let pwr_margin_20db_at_fire_mv = 1e3*(fwd_a - thr_a)
+let rl_margin_20db_at_fire_mv = 1e3*(tap_a - rev_a)
+let preamp_rl_20db_at_fire_mv = 1e3*pre_rl_a
+let preamp_pwr_20db_at_fire_mv = 1e3*pre_pwr_a
+let preamp_rl_lo_off_20db_mv = 1e3*residue_a
+let rev_rf_lo_off_pp_mv_20db = 1e3*rev_rf_pp_a
+let fwd_rf_lo_off_pp_mv_20db = 1e3*fwd_rf_pp_a
+let ant_lo_off_pp_mv_20db = 1e3*ant_pp_a
 let trim_code_20db = floor(code_a/v(vdd)[0] + 0.5)
 let pass_20db = (done_cleared_a lt half) and (done_a gt half) and (pass_a gt half)
 print pass_20db rl_margin_20db_mv pwr_margin_20db_mv trim_code_20db preamp_rl_20db_mv preamp_pwr_20db_mv
+print rl_margin_20db_at_fire_mv pwr_margin_20db_at_fire_mv preamp_rl_20db_at_fire_mv preamp_pwr_20db_at_fire_mv
+print preamp_rl_lo_off_20db_mv rev_rf_lo_off_pp_mv_20db fwd_rf_lo_off_pp_mv_20db ant_lo_off_pp_mv_20db
 
 * 5 dB load
 alterparam gamma=0.562
@@ -104,17 +138,37 @@ meas tran rev_b find rev at=$fire
 meas tran tap_b find tap at=$fire
 meas tran pre_rl_b find pre_rl at=$fire
 meas tran pre_pwr_b find pre_pwr at=$fire
+meas tran fwd_mean_b avg fwd from=$window to=$fire
+meas tran thr_mean_b avg thr from=$window to=$fire
+meas tran rev_mean_b avg rev from=$window to=$fire
+meas tran tap_mean_b avg tap from=$window to=$fire
+meas tran pre_rl_mean_b avg pre_rl from=$window to=$fire
+meas tran pre_pwr_mean_b avg pre_pwr from=$window to=$fire
+meas tran residue_b avg pre_rl from=$residue to=$residue_end
+meas tran rev_rf_pp_b pp v(rev_rf) from=$search to=$searched
+meas tran fwd_rf_pp_b pp v(fwd_rf) from=$search to=$searched
+meas tran ant_pp_b pp v(ant) from=$search to=$searched
 meas tran code_b find code at=$fire
 meas tran done_cleared_b find v(done) at=30n
 meas tran done_b find v(done) at=$settled
 meas tran pass_b find v(pass) at=$settled
-let pwr_margin_5db_mv = 1e3*(fwd_b - thr_b)
-let rl_margin_5db_mv = 1e3*(rev_b - tap_b)
-let preamp_rl_5db_mv = 1e3*pre_rl_b
-let preamp_pwr_5db_mv = 1e3*pre_pwr_b
+let pwr_margin_5db_mv = 1e3*(fwd_mean_b - thr_mean_b)
+let rl_margin_5db_mv = 1e3*(rev_mean_b - tap_mean_b)
+let preamp_rl_5db_mv = 1e3*pre_rl_mean_b
+let preamp_pwr_5db_mv = 1e3*pre_pwr_mean_b
+let pwr_margin_5db_at_fire_mv = 1e3*(fwd_b - thr_b)
+let rl_margin_5db_at_fire_mv = 1e3*(rev_b - tap_b)
+let preamp_rl_5db_at_fire_mv = 1e3*pre_rl_b
+let preamp_pwr_5db_at_fire_mv = 1e3*pre_pwr_b
+let preamp_rl_lo_off_5db_mv = 1e3*residue_b
+let rev_rf_lo_off_pp_mv_5db = 1e3*rev_rf_pp_b
+let fwd_rf_lo_off_pp_mv_5db = 1e3*fwd_rf_pp_b
+let ant_lo_off_pp_mv_5db = 1e3*ant_pp_b
 let trim_code_5db = floor(code_b/v(vdd)[0] + 0.5)
 let flag_5db = (done_cleared_b lt half) and (done_b gt half) and (pass_b lt half)
 print flag_5db rl_margin_5db_mv pwr_margin_5db_mv trim_code_5db preamp_rl_5db_mv preamp_pwr_5db_mv
+print rl_margin_5db_at_fire_mv pwr_margin_5db_at_fire_mv preamp_rl_5db_at_fire_mv preamp_pwr_5db_at_fire_mv
+print preamp_rl_lo_off_5db_mv rev_rf_lo_off_pp_mv_5db fwd_rf_lo_off_pp_mv_5db ant_lo_off_pp_mv_5db
 
 * time of the whole run, toward the bench's CPU budget
 rusage time

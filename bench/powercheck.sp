@@ -33,7 +33,8 @@ Xlo lo request 0 lo_keyed pdbm={lo_dbm} guard=10n
 Xchip lo ant fwd_rf rev_rf fwd_out fwd_ref rev_out rev_ref bb_out bb_ac iref
 + bias0 bias1 bias2 clk rst_n start done pass lo_en vdd 0 fumix
 Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
-Xant load 0 antenna gamma=0 echo_dbm=-200 echo_off=0
+* seven turns (115 ps) keep the line's delay above the 100 ps LO-off steps
+Xant load 0 antenna gamma=0 echo_dbm=-200 echo_off=0 turns=7
 Xcext bb_ac 0 cext
 Xload bb_out 0 bbout_load
 Rdone done 0 1meg
@@ -41,10 +42,10 @@ Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
 * Trap on the LO guard's error bound, 100 ps at most. The sequencer's XSPICE devices make
-* ngspice lower trtol to 1 unless xtrtol is set; at xtrtol = 2 the detectors read 3.3%
-* (forward) and 3.5% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench,
-* tt), in 27% fewer points than at 1. Gear at 1 ps read them 17% and 26% low. Each
-* sequence stops 1.25 ns after the clock edge that raises DONE (112.05 ns, and 42.05 ns
+* ngspice lower trtol to 1 unless xtrtol is set; at xtrtol = 2 the detectors read 3.6%
+* (forward) and 4.6% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench,
+* tt, seven-turn line), in 27% fewer points than at 1. Gear at 1 ps read them 17% and 26%
+* low. Each sequence stops 1.25 ns after the clock edge that raises DONE (112.05 ns, and 42.05 ns
 * in the third case); DONE crosses mid-supply 0.37, 0.45 and 0.55 ns after that edge at
 * ff_hot, tt and ss_cold, and reaches 90% by 0.92 ns (LO-off runs of this bench).
 .options method=trap chgtol=1e-11 klu
@@ -53,9 +54,17 @@ Rlo_en lo_en 0 1meg
 set num_threads=1
 set xtrtol=2
 save v(vdd) v(done) v(pass) v(fwd_ref) v(fwd_out) v(xchip.vth_p) v(xchip.vth_n) v(xchip.pwr_ok)
-+ v(xchip.xcmp_pwr.x) v(xchip.xcmp_pwr.y)
++ v(xchip.xcmp_pwr.x) v(xchip.xcmp_pwr.y) v(ant) v(fwd_rf) v(rev_rf)
 set fire = 106.9n
 set settled = 113.2n
+
+* Margins are means over the last nanosecond before firing, 61 LO periods, because
+* the forward reading carries 61 GHz ripple.
+set window = 105.9n
+
+* LO-off stretch: the trim search, and in the third case the time before the controller's LO
+set search = 42n
+set searched = 92n
 
 * no LO
 tran 100p 113.3n
@@ -67,12 +76,24 @@ let pre = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
 meas tran fwd_none find fwd at=$fire
 meas tran thr_none find thr at=$fire
 meas tran pre_none find pre at=$fire
+meas tran fwd_mean_none avg fwd from=$window to=$fire
+meas tran thr_mean_none avg thr from=$window to=$fire
+meas tran pre_mean_none avg pre from=$window to=$fire
+meas tran rev_rf_pp_none pp v(rev_rf) from=$search to=$searched
+meas tran fwd_rf_pp_none pp v(fwd_rf) from=$search to=$searched
+meas tran ant_pp_none pp v(ant) from=$search to=$searched
 meas tran done_none find v(done) at=$settled
 meas tran pass_none find v(pass) at=$settled
-let no_lo_margin_mv = 1e3*(thr_none - fwd_none)
-let preamp_no_lo_mv = 1e3*pre_none
+let no_lo_margin_mv = 1e3*(thr_mean_none - fwd_mean_none)
+let no_lo_margin_at_fire_mv = 1e3*(thr_none - fwd_none)
+let preamp_no_lo_mv = 1e3*pre_mean_none
+let preamp_no_lo_at_fire_mv = 1e3*pre_none
+let rev_rf_lo_off_pp_mv_no_lo = 1e3*rev_rf_pp_none
+let fwd_rf_lo_off_pp_mv_no_lo = 1e3*fwd_rf_pp_none
+let ant_lo_off_pp_mv_no_lo = 1e3*ant_pp_none
 let rejects_no_lo = (done_none gt half) and (pass_none lt half)
-print rejects_no_lo no_lo_margin_mv preamp_no_lo_mv
+print rejects_no_lo no_lo_margin_mv preamp_no_lo_mv no_lo_margin_at_fire_mv preamp_no_lo_at_fire_mv
+print rev_rf_lo_off_pp_mv_no_lo fwd_rf_lo_off_pp_mv_no_lo ant_lo_off_pp_mv_no_lo
 
 * LO 10 dB low
 alterparam lo_dbm=-7
@@ -86,14 +107,26 @@ let pre = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
 meas tran fwd_low find fwd at=$fire
 meas tran thr_low find thr at=$fire
 meas tran pre_low find pre at=$fire
+meas tran fwd_mean_low avg fwd from=$window to=$fire
+meas tran thr_mean_low avg thr from=$window to=$fire
+meas tran pre_mean_low avg pre from=$window to=$fire
+meas tran rev_rf_pp_low pp v(rev_rf) from=$search to=$searched
+meas tran fwd_rf_pp_low pp v(fwd_rf) from=$search to=$searched
+meas tran ant_pp_low pp v(ant) from=$search to=$searched
 meas tran done_low find v(done) at=$settled
 meas tran pass_low find v(pass) at=$settled
-let low_lo_read_mv = 1e3*fwd_low
-let low_lo_threshold_mv = 1e3*thr_low
-let low_lo_margin_mv = 1e3*(thr_low - fwd_low)
-let preamp_low_lo_mv = 1e3*pre_low
+let low_lo_read_mv = 1e3*fwd_mean_low
+let low_lo_threshold_mv = 1e3*thr_mean_low
+let low_lo_margin_mv = 1e3*(thr_mean_low - fwd_mean_low)
+let low_lo_margin_at_fire_mv = 1e3*(thr_low - fwd_low)
+let preamp_low_lo_mv = 1e3*pre_mean_low
+let preamp_low_lo_at_fire_mv = 1e3*pre_low
+let rev_rf_lo_off_pp_mv_low_lo = 1e3*rev_rf_pp_low
+let fwd_rf_lo_off_pp_mv_low_lo = 1e3*fwd_rf_pp_low
+let ant_lo_off_pp_mv_low_lo = 1e3*ant_pp_low
 let rejects_low_lo = (done_low gt half) and (pass_low lt half)
-print rejects_low_lo low_lo_read_mv low_lo_threshold_mv low_lo_margin_mv preamp_low_lo_mv
+print rejects_low_lo low_lo_read_mv low_lo_threshold_mv low_lo_margin_mv preamp_low_lo_mv low_lo_margin_at_fire_mv preamp_low_lo_at_fire_mv
+print rev_rf_lo_off_pp_mv_low_lo fwd_rf_lo_off_pp_mv_low_lo ant_lo_off_pp_mv_low_lo
 
 * LO left on by the controller through the power check
 alterparam lo_dbm=3
@@ -109,12 +142,24 @@ let pre = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
 meas tran fwd_on find fwd at=36.9n
 meas tran thr_on find thr at=36.9n
 meas tran pre_on find pre at=36.9n
+meas tran fwd_mean_on avg fwd from=35.9n to=36.9n
+meas tran thr_mean_on avg thr from=35.9n to=36.9n
+meas tran pre_mean_on avg pre from=35.9n to=36.9n
+meas tran rev_rf_pp_on pp v(rev_rf) from=12n to=32n
+meas tran fwd_rf_pp_on pp v(fwd_rf) from=12n to=32n
+meas tran ant_pp_on pp v(ant) from=12n to=32n
 meas tran done_on find v(done) at=43.2n
 meas tran pass_on find v(pass) at=43.2n
-let lo_on_margin_mv = 1e3*(fwd_on - thr_on)
-let preamp_lo_on_mv = 1e3*pre_on
+let lo_on_margin_mv = 1e3*(fwd_mean_on - thr_mean_on)
+let lo_on_margin_at_fire_mv = 1e3*(fwd_on - thr_on)
+let preamp_lo_on_mv = 1e3*pre_mean_on
+let preamp_lo_on_at_fire_mv = 1e3*pre_on
+let rev_rf_lo_off_pp_mv_lo_in_trim = 1e3*rev_rf_pp_on
+let fwd_rf_lo_off_pp_mv_lo_in_trim = 1e3*fwd_rf_pp_on
+let ant_lo_off_pp_mv_lo_in_trim = 1e3*ant_pp_on
 let rejects_lo_in_trim = (done_on gt half) and (pass_on lt half)
-print rejects_lo_in_trim lo_on_margin_mv preamp_lo_on_mv
+print rejects_lo_in_trim lo_on_margin_mv preamp_lo_on_mv lo_on_margin_at_fire_mv preamp_lo_on_at_fire_mv
+print rev_rf_lo_off_pp_mv_lo_in_trim fwd_rf_lo_off_pp_mv_lo_in_trim ant_lo_off_pp_mv_lo_in_trim
 
 * time of the whole run, toward the bench's CPU budget
 rusage time
