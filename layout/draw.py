@@ -9,8 +9,18 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 METAL1, METAL2, VIA1 = (8, 0), (10, 0), (19, 0)
+METAL3, METAL4, METAL5, TOPMETAL1 = (30, 0), (50, 0), (67, 0), (126, 0)
 POLY, CONT = (5, 0), (6, 0)
-LABEL = {METAL1: (8, 25), METAL2: (10, 25)}
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), TOPMETAL1: (126, 25)}
+
+# cut layer, size, space and enclosure that reach each metal from the one below
+CUTS = {
+    METAL2: ((19, 0), 0.19, 0.29, 0.1),
+    METAL3: ((29, 0), 0.19, 0.29, 0.1),
+    METAL4: ((49, 0), 0.19, 0.29, 0.1),
+    METAL5: ((66, 0), 0.19, 0.29, 0.1),
+    TOPMETAL1: ((125, 0), 0.42, 0.42, 0.42),
+}
 
 # mixer_diodes: Q3 (A to B) and Q4 (VCM), in common centroid with a dummy at each end
 DIODE_NX = 10
@@ -20,7 +30,10 @@ TAP_WIDTH = 1.0
 
 # det_pair: sense (S) and reference (R) paths, both arrays in common centroid
 PAIR_DIODE_NX = 1
-PAIR_DIODE_ROW = "D" + " S R R S" * 8 + " D"
+PAIR_DIODE_COLUMNS = 8
+# diode rows from the bottom, inside a ring of dummies; the two S rows face each other
+PAIR_DIODE_ROWS = "R S S R"
+PAIR_PORT_PAD = 4.0
 PAIR_FOLLOWER_NX = 8
 PAIR_FOLLOWER_UNITS = 12
 # follower rows of one path each, S R R S from the top, so both centroids meet in x and y
@@ -75,6 +88,21 @@ class Sheet:
 
     def via(self, x, y, size=1.0):
         self.via1(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def stack(self, x, y, size, metals):
+        """Square pads of every metal in metals, joined by full arrays of cuts."""
+        half = size / 2
+        for metal in metals:
+            self.box(metal, x - half, y - half, x + half, y + half)
+        for metal in metals[1:]:
+            layer, width, space, margin = CUTS[metal]
+            count = int((size - 2 * margin - width) / (width + space)) + 1
+            first = -(count - 1) * (width + space) / 2
+            for i in range(count):
+                for j in range(count):
+                    cx = x + first + i * (width + space)
+                    cy = y + first + j * (width + space)
+                    self.box(layer, cx - width / 2, cy - width / 2, cx + width / 2, cy + width / 2)
 
     def label(self, pair, text, x, y):
         self.top.shapes(self.layer(LABEL[pair])).insert(db.DText(text, x, y))
@@ -148,14 +176,18 @@ def mixer_diodes(path):
 
 
 def tie_to_vss(sheet, left, right, y0, vss_y):
-    """A dummy unit: collector and base strapped, both and the emitter taken down to VSS."""
+    """A dummy unit: collector and base strapped, both and the emitter taken to a VSS bus
+    below or above the unit."""
     middle = (left + right) / 2
     half = TAP_WIDTH / 2
     sheet.box(METAL1, left, y0 - 1.26, left + 0.375, y0 + 1.46)
     sheet.box(METAL1, right - 0.375, y0 - 1.26, right, y0 + 1.46)
     sheet.box(METAL1, left, y0 + 1.02, right, y0 + 2.9)
     sheet.via1(middle - half, y0 + 1.9, middle + half, y0 + 2.9)
-    sheet.box(METAL2, middle - half, y0 + 2.9, middle + half, vss_y - half)
+    if vss_y < y0:
+        sheet.box(METAL2, middle - half, y0 + 2.9, middle + half, vss_y - half)
+    else:
+        sheet.box(METAL2, middle - half, y0, middle + half, vss_y + half)
     sheet.via(middle, vss_y)
 
 
@@ -191,57 +223,107 @@ def nmos_fingers(sheet, params, x, y, drain_y, gate_y, vss_y):
     return strips
 
 
+def diode_array(sheet, x0, y0):
+    """The diode units of both paths, with the RF and ANODE_S ports at the centre.
+    Returns the ends of the anode buses, the emitter lines of R and the VSS ring."""
+    probe = sheet.layout.create_cell("npn13G2", "SG13_dev", {"Nx": PAIR_DIODE_NX}).dbbox()
+    pitch = probe.width()
+    rows = ["D"] + PAIR_DIODE_ROWS.split() + ["D"]
+    columns = PAIR_DIODE_COLUMNS + 2
+
+    # Every other row is turned by 180 degrees, so the two S rows and each R row face
+    # their anode bus with the collector pins, and a diode's current leaves on the bus.
+    turned = [r % 2 == 1 for r in range(len(rows))]
+    ys = [y0]
+    for r in range(1, len(rows)):
+        top = -probe.bottom if turned[r - 1] else probe.top
+        bottom = probe.top if turned[r] else -probe.bottom
+        ys.append(ys[-1] + top + bottom)
+    xs = [x0 + c * pitch for c in range(columns)]
+    centre_x = (xs[columns // 2 - 1] + xs[columns // 2]) / 2
+
+    # VSS ring over substrate ties, outside the dummies
+    ring = 1.2
+    bottom = ys[0] + probe.bottom - 1.8
+    top = ys[-1] + (-probe.bottom if turned[-1] else probe.top) + 1.8
+    left, right = xs[0] - pitch / 2 - 1.8, xs[-1] + pitch / 2 + 1.8
+    sheet.hbar(METAL1, left - ring / 2, right + ring / 2, bottom, ring)
+    sheet.hbar(METAL1, left - ring / 2, right + ring / 2, top, ring)
+    sheet.vbar(METAL1, left, bottom, top, ring)
+    sheet.vbar(METAL1, right, bottom, top, ring)
+    for x in xs:
+        for y in (bottom, top):
+            sheet.place("ptap1", {"w": 1.0e-6, "l": 1.0e-6}, x - 0.5, y - 0.5)
+    for y in ys:
+        for x in (left, right):
+            sheet.place("ptap1", {"w": 1.0e-6, "l": 1.0e-6}, x - 0.5, y - 0.5)
+
+    bus_left, bus_right = xs[1] - 1.625, xs[-2] + 1.625
+    chains = {}
+    for r, kind in enumerate(rows):
+        y, sign = ys[r], -1 if turned[r] else 1
+
+        def local(pair, x, x1, y1, x2, y2):
+            sheet.box(pair, x + sign * x1, y + sign * y1, x + sign * x2, y + sign * y2)
+
+        for c, x in enumerate(xs):
+            sheet.place("npn13G2", {"Nx": PAIR_DIODE_NX}, x, y, 2 if turned[r] else 0)
+            if kind == "D" or c in (0, columns - 1):
+                # dummy: one Metal1 plate over all three pins, tapped out to the ring
+                sheet.box(METAL1, x - 0.975, y - 1.26, x + 0.975, y + 1.26)
+                if r == 0:
+                    sheet.box(METAL1, x - 0.3, bottom, x + 0.3, y - 1.26)
+                elif r == len(rows) - 1:
+                    sheet.box(METAL1, x - 0.3, y + 1.26, x + 0.3, top)
+                elif c == 0:
+                    sheet.box(METAL1, left, y - 0.3, x - 0.975, y + 0.3)
+                else:
+                    sheet.box(METAL1, x + 0.975, y - 0.3, right, y + 0.3)
+                continue
+
+            # base to collector by one strap beside the unit
+            local(METAL1, x, -1.625, -1.26, -1.125, 1.25)
+            local(METAL1, x, -1.625, 1.01, -0.925, 1.25)
+            local(METAL1, x, -1.625, -1.26, -0.975, -1.02)
+        if kind == "D":
+            continue
+
+        # anode bus over the collector pins, emitters chained on Metal2 through the row,
+        # and a stub from the chain at the centre toward the bus
+        sheet.box(METAL1, bus_left, y + sign * 1.01, bus_right, y + sign * 3.78)
+        sheet.box(METAL2, xs[1] - 0.925, y - 0.5, xs[-2] + 0.925, y + 0.5)
+        sheet.box(METAL2, centre_x - 0.75, y, centre_x + 0.75, y + sign * 3.78)
+        chains.setdefault(kind, []).append(y + sign * 3.78)
+
+    # RF and ANODE_S ports side by side at the centre, on TopMetal1
+    centre_y = chains["S"][0]
+    anode_x = centre_x + PAIR_PORT_PAD + 2.0
+    sheet.stack(centre_x, centre_y, PAIR_PORT_PAD, [METAL2, METAL3, METAL4, METAL5, TOPMETAL1])
+    sheet.stack(anode_x, centre_y, PAIR_PORT_PAD, [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1])
+    sheet.label(TOPMETAL1, "RF", centre_x, centre_y)
+    sheet.label(TOPMETAL1, "ANODE_S", anode_x, centre_y)
+
+    # anode buses leave on the right and the R emitters on the left, on Metal2 over the ring
+    exits = {"ANODE_S": [centre_y], "ANODE_R": [y + 1.385 if y < centre_y else y - 1.385 for y in chains["R"]]}
+    for net, heights in exits.items():
+        for y in heights:
+            sheet.via(xs[-2] + 1.0, y)
+            sheet.hbar(METAL2, xs[-2] + 1.0, right + 2.5, y)
+            sheet.via(right + 2.5, y)
+    emit_x = left - 3.6
+    for y in chains["R"]:
+        sheet.hbar(METAL2, emit_x - 1.0, centre_x + 0.75, y, 2.0)
+    sheet.vbar(METAL2, emit_x, min(chains["R"]) - 1.0, max(chains["R"]) + 1.0, 2.0)
+    return exits, (emit_x, centre_y), (left, right, bottom, top), right + 2.5
+
+
 def det_pair(path):
     sheet = Sheet("det_pair")
     half = TAP_WIDTH / 2
-    taps = {}
 
-    def reach(net, x1, x2):
-        first, last = taps.get(net, (x1, x2))
-        taps[net] = (min(first, x1), max(last, x2))
-
-    # bus centres about a row's origin: a Metal1 bus above the row, and Metal1, Metal2
-    # and the VSS bus with its substrate ties below it
+    # bus centres about a follower row's origin: Metal1 above the row, Metal1 and Metal2
+    # below it, and the VSS bus with its substrate ties
     up1, down1, down2, vss = 5.0, -5.0, -7.5, -9.5
-
-    # diode row: S from ANODE_S to RF, R from ANODE_R to EMIT_R. The RF bus is narrow and
-    # hugs the row, since every fF on it detunes the detector's match.
-    rf_bus = 2.5
-    probe = sheet.layout.create_cell("npn13G2", "SG13_dev", {"Nx": PAIR_DIODE_NX}).dbbox()
-    pitch = probe.width()
-    row = PAIR_DIODE_ROW.split()
-    for k, kind in enumerate(row):
-        x = k * pitch - probe.left
-        sheet.place("npn13G2", {"Nx": PAIR_DIODE_NX}, x, 0)
-        left, right = x - 0.925, x + (PAIR_DIODE_NX - 1) * 1.85 + 0.925
-        middle = (left + right) / 2
-        sheet.place("ptap1", {"w": 1.0e-6, "l": 1.0e-6}, middle - 0.5, vss - 0.5)
-        reach("VSS", middle, middle)
-        if kind == "D":
-            tie_to_vss(sheet, left, right, 0, vss)
-            continue
-
-        # Collector to base by one strap left of the unit, with the anode tap rising from it.
-        # Straps beside the emitter strip added 9 fF from ANODE_S to RF, all of it on the RF node.
-        strap = left - 0.7
-        sheet.box(METAL1, strap, -1.26, strap + 0.5, 1.25)
-        sheet.box(METAL1, strap, 1.01, left, 1.25)
-        sheet.box(METAL1, strap, -1.26, left, -1.02)
-        reach("ANODE_" + kind, strap, strap + 0.5)
-        if kind == "S":
-            sheet.box(METAL1, strap, 1.02, strap + 0.5, up1 + half)
-            sheet.box(METAL2, right - 0.5, 0.0, right, rf_bus + 0.15)
-            reach("RF", right - 0.5, right)
-        else:
-            sheet.box(METAL1, strap, down1 - half, strap + 0.5, -1.02)
-            sheet.box(METAL2, right - 0.5, down2 - half, right, 0.0)
-            reach("EMIT_R", right - 0.5, right)
-    diode_right = len(row) * pitch
-
-    sheet.hbar(METAL1, *taps["ANODE_S"], up1)
-    sheet.hbar(METAL2, *taps["RF"], rf_bus, 0.3)
-    sheet.hbar(METAL1, *taps["ANODE_R"], down1)
-    sheet.hbar(METAL2, *taps["EMIT_R"], down2)
 
     # trunks on the left (anodes, VSS) and the right (outputs, VDD), all on Metal2;
     # every bus reaches its trunk on Metal1
@@ -255,28 +337,31 @@ def det_pair(path):
         first, last = ends.get(net, (y, y))
         ends[net] = (min(first, y), max(last, y))
 
-    join("ANODE_S", taps["ANODE_S"][0], up1)
-    join("ANODE_R", taps["ANODE_R"][0], down1)
-    join("VSS", taps["VSS"][1], vss)
+    # diode array left of the trunks, level with the middle of the follower block
+    exits, (emit_x, emit_y), (ring_left, ring_right, ring_bottom, ring_top), exit_x = diode_array(sheet, -78.0, -58.0)
+    for net, heights in exits.items():
+        for y in heights:
+            join(net, exit_x, y)
+    join("VSS", ring_right, -47.0)
 
-    # feed resistors, one straight strip each, turned to run along the rows
+    # replica termination from EMIT_R, left of the array
+    rt_x, rt_y = emit_x - 6.25, emit_y + 0.28
+    sheet.place("rppd", PAIR_TERMINATION, rt_x, rt_y)
+    sheet.via(emit_x, emit_y)
+    sheet.hbar(METAL1, rt_x + 2.0, emit_x, emit_y)
+    rt_top = rt_y + PAIR_TERMINATION["l"] * 1e6
+    sheet.box(METAL1, rt_x + 0.02, rt_top + 0.13, rt_x + 3.98, rt_top + 0.43)
+
+    # feed resistors, one straight strip each, along the top of the follower block
     feed_x = 2.0
     feed_length = PAIR_FEED["l"] * 1e6
-    feed_y = {"ANODE_S": 11.0, "ANODE_R": 14.0}
+    feed_y = {"ANODE_S": 0.0, "ANODE_R": 3.0}
     for net, y in feed_y.items():
         sheet.place("rsil", PAIR_FEED, feed_x, y, rotation=3)
         join(net, feed_x - 0.57, y - 0.5)
         sheet.hbar(METAL1, feed_x + feed_length + 0.07, feed_x + feed_length + 2.5, y - 0.5)
     dref_x = feed_x + feed_length + 2.0
     sheet.vbar(METAL1, dref_x, feed_y["ANODE_S"] - 1.0, feed_y["ANODE_R"])
-
-    # replica termination from EMIT_R, right of the diode row
-    rt_x, rt_y = diode_right + 3.0, down2 + 0.28
-    sheet.place("rppd", PAIR_TERMINATION, rt_x, rt_y)
-    sheet.via(taps["EMIT_R"][1] - half, down2)
-    sheet.hbar(METAL1, taps["EMIT_R"][1] - 2 * half, rt_x + 2.0, down2)
-    top = rt_y + PAIR_TERMINATION["l"] * 1e6
-    sheet.box(METAL1, rt_x + 0.02, top + 0.13, rt_x + 3.98, top + 0.43)
 
     # Follower rows. Neighbouring units are chained pin to pin (collector and base on Metal1,
     # emitter plates on Metal2), and each row reaches its trunks by one tap a net. Buses along
@@ -317,6 +402,24 @@ def det_pair(path):
         join("VSS", ties[-1], y0 + vss)
     bottom_vss = y0 + vss
 
+    # a row of dummies above and below the follower block; the upper one has its own VSS
+    # bus under it, the lower one ties up to the last row's
+    dummy_rows = ((-6.0, -10.5), (bottom_vss - 4.7, bottom_vss))
+    for y0, vss_y in dummy_rows:
+        ties = []
+        for k in range(PAIR_FOLLOWER_UNITS + 2):
+            x = k * pitch - probe.left
+            sheet.place("npn13G2", {"Nx": PAIR_FOLLOWER_NX}, x, y0)
+            left, right = x - 0.925, x + (PAIR_FOLLOWER_NX - 1) * 1.85 + 0.925
+            tie_to_vss(sheet, left, right, y0, vss_y)
+            ties.append((left + right) / 2)
+        if vss_y > y0:
+            continue
+        for middle in ties:
+            sheet.place("ptap1", {"w": 1.0e-6, "l": 1.0e-6}, middle - 0.5, vss_y - 0.5)
+        sheet.hbar(METAL1, ties[0], ties[-1], vss_y)
+        join("VSS", ties[-1], vss_y)
+
     # sinks and the bias diode right of the trunks, gates on IBIAS
     sink_x = trunk["VDD"] + 3.5
     sink_width = 2.38 * PAIR_SINK["ng"] + 0.3
@@ -349,14 +452,14 @@ def det_pair(path):
     for net, (first, last) in ends.items():
         sheet.vbar(METAL2, trunk[net], first - half, last + half)
 
-    # ports on metal in the top cell; VSS on a substrate tie of the diode row
-    sheet.label(METAL2, "RF", sum(taps["RF"]) / 2, rf_bus)
+    # ports on metal in the top cell (RF and ANODE_S at the array's centre); VSS on a
+    # substrate tie of the diode ring
     sheet.label(METAL1, "DREF", dref_x, feed_y["ANODE_S"] + 1.0)
-    sheet.label(METAL1, "VRET", rt_x + 2.0, top + 0.28)
+    sheet.label(METAL1, "VRET", rt_x + 2.0, rt_top + 0.28)
     sheet.label(METAL2, "IBIAS", ibias_x, max(gate_ends))
-    for net in ("ANODE_S", "ANODE_R", "OUT", "REF", "VDD"):
+    for net in ("ANODE_R", "OUT", "REF", "VDD"):
         sheet.label(METAL2, net, trunk[net], ends[net][0])
-    sheet.label(METAL1, "VSS", taps["VSS"][0], vss)
+    sheet.label(METAL1, "VSS", ring_left, ring_bottom)
     sheet.write(path)
 
 
