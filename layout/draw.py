@@ -290,8 +290,8 @@ def diode_array(sheet, x0, y0):
 
         # anode bus over the collector pins, emitters chained on Metal2 through the row,
         # and a stub from the chain at the centre toward the bus
-        sheet.box(METAL1, bus_left, y + sign * 1.01, bus_right, y + sign * 3.78)
-        sheet.box(METAL2, xs[1] - 0.925, y - 0.5, xs[-2] + 0.925, y + 0.5)
+        sheet.box(METAL1, bus_left, y + sign * 1.25, bus_right, y + sign * 3.78)
+        sheet.box(METAL2, xs[1] - 0.925, y - 0.4, xs[-2] + 0.925, y + 0.4)
         sheet.box(METAL2, centre_x - 0.75, y, centre_x + 0.75, y + sign * 3.78)
         chains.setdefault(kind, []).append(y + sign * 3.78)
 
