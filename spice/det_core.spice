@@ -3,7 +3,17 @@
 
 .subckt det_core RF DREF VRET IBIAS OUT REF VDD VSS
 * sense and reference diodes with their followers, drawn (det_pair)
-Xpair RF DREF VRET IBIAS OUT REF ANODE_S ANODE_R VDD VSS det_pair
+Xpair rf_pin DREF VRET IBIAS OUT REF anode_pin ANODE_R VDD VSS det_pair
+
+* Series resistance and inductance of the pair's RF routes, which the extraction does not
+* carry. These are estimates from the drawn geometry (typical sheet and via resistance),
+* with their basis in the design notes (Drawn core, det_pair).
+* RF: pad stack from TopMetal1 to Metal2, the two stubs, the emitter chains of both S rows
+Rroute_rf RF rf_mid 0.86
+Lroute_rf rf_mid rf_pin 6p
+* ANODE_S: the anode bus under both S rows, pad stack from Metal1 to TopMetal1
+Rroute_anode anode_pin anode_mid 0.82
+Lroute_anode anode_mid ANODE_S 5p
 
 * an RF trap on each anode, so each diode sees its RF across it alone
 Xtrap_s ANODE_S VSS det_trap
