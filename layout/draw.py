@@ -33,7 +33,7 @@ PAIR_DIODE_NX = 1
 PAIR_DIODE_COLUMNS = 8
 # diode rows from the bottom, inside a ring of dummies; the two S rows face each other
 PAIR_DIODE_ROWS = "R S S R"
-PAIR_PORT_PAD = 4.0
+PAIR_PORT_PAD = (8.0, 5.0)
 PAIR_FOLLOWER_NX = 8
 PAIR_FOLLOWER_UNITS = 12
 # follower rows of one path each, S R R S from the top, so both centroids meet in x and y
@@ -89,20 +89,20 @@ class Sheet:
     def via(self, x, y, size=1.0):
         self.via1(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def stack(self, x, y, size, metals):
-        """Square pads of every metal in metals, joined by full arrays of cuts."""
-        half = size / 2
+    def stack(self, x, y, width, height, metals):
+        """Pads of every metal in metals, joined by full arrays of cuts."""
         for metal in metals:
-            self.box(metal, x - half, y - half, x + half, y + half)
+            self.box(metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
         for metal in metals[1:]:
-            layer, width, space, margin = CUTS[metal]
-            count = int((size - 2 * margin - width) / (width + space)) + 1
-            first = -(count - 1) * (width + space) / 2
-            for i in range(count):
-                for j in range(count):
-                    cx = x + first + i * (width + space)
-                    cy = y + first + j * (width + space)
-                    self.box(layer, cx - width / 2, cy - width / 2, cx + width / 2, cy + width / 2)
+            layer, size, space, margin = CUTS[metal]
+            pitch = size + space
+            columns = int((width - 2 * margin - size) / pitch) + 1
+            rows = int((height - 2 * margin - size) / pitch) + 1
+            for i in range(columns):
+                for j in range(rows):
+                    cx = x + (i - (columns - 1) / 2) * pitch
+                    cy = y + (j - (rows - 1) / 2) * pitch
+                    self.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
     def label(self, pair, text, x, y):
         self.top.shapes(self.layer(LABEL[pair])).insert(db.DText(text, x, y))
@@ -297,9 +297,9 @@ def diode_array(sheet, x0, y0):
 
     # RF and ANODE_S ports side by side at the centre, on TopMetal1
     centre_y = chains["S"][0]
-    anode_x = centre_x + PAIR_PORT_PAD + 2.0
-    sheet.stack(centre_x, centre_y, PAIR_PORT_PAD, [METAL2, METAL3, METAL4, METAL5, TOPMETAL1])
-    sheet.stack(anode_x, centre_y, PAIR_PORT_PAD, [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1])
+    anode_x = centre_x + PAIR_PORT_PAD[0] + 2.0
+    sheet.stack(centre_x, centre_y, *PAIR_PORT_PAD, [METAL2, METAL3, METAL4, METAL5, TOPMETAL1])
+    sheet.stack(anode_x, centre_y, *PAIR_PORT_PAD, [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1])
     sheet.label(TOPMETAL1, "RF", centre_x, centre_y)
     sheet.label(TOPMETAL1, "ANODE_S", anode_x, centre_y)
 

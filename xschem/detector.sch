@@ -12,7 +12,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=7.2u l=7.2u m=1 spi
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=RFIN}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=RF}
 T {series arm of the L-match, also the DC block} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/inductor.sym} 200 0 0 0 {name=L1 w=3u s=2u d=32.8u nr_r=1 m=1 device=inductor2 spiceprefix=X}
+C {sg13g2_pr/inductor.sym} 200 0 0 0 {name=L1 w=3u s=2u d=32u nr_r=1 m=1 device=inductor2 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=RF}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=LB}
 C {devices/lab_pin.sym} 230 30 0 0 {name=l5 lab=VSS}
