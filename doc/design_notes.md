@@ -551,32 +551,115 @@ det_pair brings out ANODE_S and ANODE_R for it. The wire loads moved out with th
 anode to its trap sits in det_trap, and 10 fF from OUT and REF to the pads sits beside each instance. The
 move changed no figure of the detector and reading benches (table below).
 
-The diode units sit in one row of 34 at 6.7 um pitch (pSD edges touching): a dummy, eight groups of S R R
-S, and a dummy, so both paths have their centroid at the middle of the row. The follower units fill four
-rows of 14 at 19.65 um pitch, each a dummy, twelve units of one path and a dummy. From the top the rows are
-S, R, R and S, so the centroids also meet across the rows. Every dummy has all its terminals on VSS. Each
-feed is one straight rsil strip of 220 um, turned to run above the diode row, so LVS compares the drawn
-w = 1u l = 220u with the schematic's exactly. RT sits at the right end of the diode row, and the sinks and
-MB right of the follower block, with their gates strapped by poly over the finger ends.
+The diode units form a two-dimensional array of ten columns by six rows at 6.7 um pitch across and 7.56 or
+6.66 um up, with the pSD edges of neighbouring units touching. A ring of dummies surrounds four active rows
+of eight units, which from the bottom are R, S, S and R, so both paths have their centroid at the centre of
+the array in both directions. Every other row is turned by 180 degrees, so the two S rows face each other
+with their collector pins and each R row faces outward the same way. Each active row has its own anode bus
+of Metal1 laid on the collector pins, and its emitter plates chained by a 0.8 um Metal2 strip through the
+row. In the middle of the array the two S rows' buses meet as one ANODE_S bus, 5.06 um wide. A Metal2 stub
+leaves each chain at the centre column toward its bus. The S stubs meet at the RF port, and the R stubs
+reach two 2 um Metal2 lines that run left to RT. Base and collector of each unit are joined by one Metal1
+strap beside it. The diode's current flows mostly from emitter to collector, so it reaches the bus
+without passing the strap. Both ports sit at the centroid of the S units on TopMetal1 pads of 8 by 5 um,
+RF over the centre and ANODE_S 10 um to its right, each a full stack of cuts down to its own metal, so the
+L-match and the trap can land on them from above. S and R rows are drawn alike, so their DC returns
+differ only by RT's lines (below). The dummies have one Metal1 plate over all three pins, tied out to a VSS
+ring over substrate ties.
+
+The follower units fill four rows of 14 at 19.65 um pitch, each a dummy, twelve units of one path and a
+dummy. From the top the rows are S, R, R and S, so the centroids also meet across the rows, and a row of
+14 dummies lies above and below the block. Each feed is one straight rsil strip of 220 um along the top of
+the follower block, so LVS compares the drawn w = 1u l = 220u with the schematic's exactly. The diode array
+and RT sit left of the anode trunks, and the sinks and MB right of the follower block, with their gates
+strapped by poly over the finger ends.
 
 | Net | Wiring |
 |---|---|
-| ANODE_S, ANODE_R | Metal1 bus above (S) or below (R) the diode row, fed by a strap left of each unit; in the follower rows of that path, the chained base pins and one tap from the first unit; a Metal2 trunk on the left joins them and climbs to the feed |
-| RF | Metal2 bus 0.3 um wide, 2.5 um above the diode row's centre, with one Metal2 tap from each S emitter |
-| EMIT_R | Metal2 bus below the diode row, then Metal1 to RT |
+| RF | emitter chains of both S rows, two stubs at the centre column, stack from Metal2 to the TopMetal1 port pad |
+| ANODE_S | Metal1 bus on the collector pins of both S rows, stack to the TopMetal1 port pad; the bus leaves on Metal2 to the trunk on the left, which joins the follower rows' chained base pins and climbs to the feed |
+| ANODE_R | one Metal1 bus on each R row's collector pins, each leaving on Metal2 to the trunk |
+| EMIT_R | emitter chains of both R rows, stubs at the centre column, Metal2 lines to the left of the array, then Metal1 to RT |
 | DREF | Metal1 strap joining the far ends of the two feeds |
 | VRET | RT's other end |
 | OUT, REF | the chained emitter plates of the follower rows (Metal2), one tap from the last unit of each row, then Metal1 to a Metal2 trunk on the right, which runs down to the sink's drains |
 | VDD | the chained collector pins of every follower row, one tap from the last unit to a Metal2 trunk on the right |
 | IBIAS | gates of both sinks and MB, and MB's drain, on Metal2 bars joined by a Metal2 riser right of the sinks |
-| VSS | Metal1 bus over a ptap1 at every unit below each row and under each sink, joined by a Metal2 trunk on the left and a Metal1 riser on the right; the dummies reach it on Metal2 |
+| VSS | the diode array's ring, and a Metal1 bus over a ptap1 at every unit below each follower row and under each sink, joined by a Metal2 trunk on the left and a Metal1 riser on the right; the follower dummies reach it on Metal2 |
 
 Neighbouring follower units are chained pin to pin: a Metal1 bridge joins the collector pins, another the
-base pins, and a Metal2 bridge the emitter plates. The ports are labelled on their buses and trunks, VSS on
-the first substrate tie of the diode row. The cell is drawn by `det_pair()` in `layout/draw.py`, and `make
-layout` writes `build/layout/det_pair.gds`.
+base pins, and a Metal2 bridge the emitter plates. RF and ANODE_S are labelled on their TopMetal1 pads, the
+other ports on their buses and trunks, VSS on a substrate tie of the diode ring. The cell is drawn by
+`det_pair()` and `diode_array()` in `layout/draw.py`, and `make layout` writes `build/layout/det_pair.gds`.
 
 ![det_pair](det_pair.png)
+
+**Routes that the extraction does not carry.** The extraction gives the pair's wiring capacitance only, so
+the series resistance and inductance of the two RF routes are estimated from the drawn geometry and put in
+`det_core` as plain R and L elements between the wrapper's nets and the pair's pins (Rroute_rf and
+Lroute_rf from RF, Rroute_anode and Lroute_anode from ANODE_S to the trap). Every bench that uses
+det_core therefore sees them. A route that feeds N equal taps is replaced by one element that carries the
+whole current with the same loss, so each segment counts by its length times the square of the share of
+the current that it carries. For half an S row, four units at 6.7 um pitch fed 3.35 um from the first,
+that is 3.35 + 6.7 (9 + 4 + 1)/16 = 9.2 um. The sheet and cut resistances are the typical values of the
+kit's Magic extraction rules (Metal1 110 and Metal2 to Metal5 88 mohm/sq, TopMetal1 18, a Via1 to Via4 cut
+9 ohm, a TopVia1 cut 2.2 ohm), with the high corner's (135, 103, 21, 20 and 4) in brackets. The inductance
+per length comes from the partial self-inductance of a straight rectangular bar, L = 0.2 l (ln(2l/(w+t)) +
+0.5 + (w+t)/(3l)) nH with l in mm. It gives 0.8 pH/um for a route 1 um wide and 20 to 50 um long, so we
+keep the project's 1 pH/um for the narrow chains, and 0.55 pH/um for the 5 um bus. The stacks, 4 to 5 um
+tall and 8 by 5 um across, are taken as 1 pH each. The coupling between the RF route and ANODE_S, whose
+currents are opposite, is left out, so the inductances are on the high side.
+
+| Route | Drawn | R, typical (high) | L | Basis |
+|---|---|---|---|---|
+| RF chains | four half-rows of 0.8 um Metal2 in parallel | 0.25 (0.30) ohm | 3.0 pH | 9.2 um a half-row at 0.11 ohm/um and 1 pH/um, divided by four, times 1.3 for the coupling of the two rows' halves, which carry current the same way |
+| RF stubs | two of 0.9 um by 1.5 um Metal2, in parallel | 0.03 ohm | 0.5 pH | |
+| RF stack | Metal2 to TopMetal1, 160 cuts of each of Via2 to Via4, 45 of TopVia1 | 0.22 (0.46) ohm | 1 pH | |
+| RF, in det_core | | 0.50 ohm | 5 pH | 4.5 pH rounded up |
+| ANODE_S bus | 5.06 um Metal1 under both S rows, stack centre 10 um right of the array's centre | 0.10 (0.12) ohm | 2.4 pH | 4.45 um effective (3.35 of it left of the stack) at 0.0217 ohm/um and 0.55 pH/um |
+| ANODE_S stack | Metal1 to TopMetal1, 160 cuts of each of Via1 to Via4, 45 of TopVia1 | 0.27 (0.59) ohm | 1.2 pH | |
+| ANODE_S, in det_core | | 0.37 ohm | 4 pH | 3.6 pH rounded up |
+
+The elements hold the typical values at every corner. At the high corner's sheet and cut resistance they
+would be 0.79 and 0.71 ohm. ANODE_R and EMIT_R carry no RF and get no element. The R path's DC return
+through its chains and its two 39 um lines to RT is about 1.1 ohm, against the 0.5 ohm of Rroute_rf in the
+S path's, and the 0.6 ohm difference moves a pair's rest point by 4 uV at 6.4 uA, beside a feed of
+1.52 kohm.
+
+**The port stacks were most of the route's resistance.** The first cut had 4 um square port pads (64 cuts
+a Via level, 16 of TopVia1), and the estimates were 0.86 ohm and 6 pH on RF and 0.82 ohm and 5 pH on
+ANODE_S, two thirds of the resistance in the cuts. With the match retuned for it (d = 32.8 um, C1 7.2 um)
+the detector bench read 8.01 mV at -16 dBm at tt, and 8.56 mV in a copy of the same run with the route
+elements taken out. The pads are now 8 by 5 um, which halves the resistance and adds 2.5 fF on RF (21.1 to
+23.6 fF), most of it to ANODE_S. After the retune the gain was small: 8.06 mV at tt and 6.72 at ff_hot
+against 8.01 and 6.73, and 8.10 mV at ss_cold against 8.39 mV.
+
+**Magic's resistance extraction does not reach the diodes.** With `parasitics = "rc"` on det_pair in a
+scratch copy of signoff/det_pair.toml, `signoff extract` (which runs the match first) ran in 9 s and
+wrote 223 resistors and 82 capacitors. But every HBT terminal stayed on its net's port node (all 16 S
+emitters on RF, their anodes on ANODE_S), and the resistors lead only to sub-nodes that carry
+capacitance, so the route between each port and the diodes got no resistance at all. The configuration
+keeps capacitance only, and the estimates stay in det_core.
+
+**The bottom dummy row of the followers failed pSD.b.** Its pSD came 0.29 um from the substrate ties of
+the last row (0.31 um needed), so the row moved 0.1 um down.
+
+**Most of the RF node's capacitance to ANODE_S is the units' own.** The anode bus first covered the
+collector pins from their inner edge, 0.24 um from the emitter contact. Starting it at the pins' outer
+edge and narrowing the emitter chains from 1.0 to 0.8 um took RF to ANODE_S only from 14.1 to 13.1 fF.
+The units' own emitter metal beside the collector pin made about 9 fF of it in the row drawing as well.
+
+**The row drawing with its routes counted.** The same method applied to the row drawing gives 5.2 ohm and
+18 pH on RF (the 0.3 um Metal2 bus, 35.6 um effective on each side of its feed) and 18 ohm and 160 pH on
+ANODE_S (the 1 um Metal1 bus fed from one end, 68 um effective, 12 um of join, 80 um of the 1 um Metal2
+trunk and about 2 ohm of 1 um vias). With these in a copy of the detector bench's tt run (row drawing
+extracted, d = 31 um, C1 7.0 um), the port return loss was 14.2 dB and the readings 7.08 mV at -16 dBm and
+0.713 mV at -26 dBm, against 26.5 dB, 8.44 and 0.862 mV without them. The probe of the third review, with
+16 and 5 ohm and no inductance, had read 17.1 dB and 4.92 mV, so the anode's inductance partly offsets the
+resistance's loss there.
+
+**Earlier drawings.** The two drawings before the array held all 34 diode units in one row, and the
+paragraphs below, up to the figures, record what they taught.
 
 **The first drawing cut the forward reading by more than half.** Its diode units had the mixer's straps,
 collector to base at both ends of the unit, right beside the emitter strip, and their emitters climbed past
@@ -689,6 +772,39 @@ was not kept, since its stability was never run. The pad is a device of the hand
 reading and accuracy benches, which build the same detector paths), outside the drawn cells.
 
 ### Figures of det_pair
+
+The compact array, extracted, with the route elements in det_core and the retuned match (L1 d = 32 um, C1
+7.2 um). Detector bench by `signoff sim signoff/fumix.toml detector --corner CORNER --samples 0 -j 1`, the
+reading bench by `signoff sim signoff/det_pair.toml reading --corner tt -j 1`:
+
+| Figure | tt | ss_cold | ff_hot | Row drawing, extracted, no routes (tt) |
+|---|---|---|---|---|
+| detector, rl_port_db | 26.10 dB | 18.89 dB | 19.37 dB | 26.47 dB |
+| detector, read_16dbm_mv | 8.060 | 8.104 | 6.722 | 8.441 |
+| detector, read_26dbm_mv | 0.825 | 0.836 | 0.674 | 0.862 |
+| detector, follower_gain | 0.897 | 0.898 | 0.885 | 0.900 |
+| detector, law_error_db | -0.206 | -0.276 | -0.027 | -0.179 |
+| reading, rl_error_db | 1.083 dB | | | |
+| reading, fwd_read_mv | 10.17 | | | |
+
+The reading bench at tt also gave 0.793 mV of reverse reading and 1.079 dB corrected. It was not run at
+ss_cold or ff_hot, and the chip, powercheck and receive benches were not run with the array.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation, 10 s (`signoff run signoff/det_pair.toml --only drawn`) |
+| LVS, Magic and netgen | match, 5 s |
+| Planted fault `open_sense_emitter` | caught by LVS (`signoff run signoff/det_pair.toml --only faults`) |
+| Area | 35763 um2 (403 um by 89 um), against 29271 um2 for the row drawing |
+| Wiring capacitance | 667 fF in all; RF 15.4 fF to ANODE_S, 7.4 fF to VSS and 0.75 fF to EMIT_R (23.6 fF, against 26 fF); ANODE_S 62 fF to VSS, 31 fF to OUT and 4.8 fF to VDD; ANODE_R 66 fF to VSS, 31 fF to REF and 16 fF to EMIT_R |
+
+The L-match was swept by the detector bench's 61 GHz AC analysis with the array extracted and the route
+elements in, at the three corners (L1 d = 26 to 44 um, C1 4.6 to 9.0 um square, then finer near the best).
+The best worst corner was d = 32 um with C1 at 7.2 um, 18.9 dB at ss_cold, against 16.3 dB at d = 32.8 um
+(the tune of the first cut). With the row drawing's d = 31 um and C1 7.0 um the first cut had read 13.3 dB
+at ff_hot.
+
+### Figures of the row drawing
 
 The move of the traps, from `signoff sim -j 1 --samples 0 signoff/fumix.toml BENCH --corner tt` once
 before and once after, det_pair on its schematic:
