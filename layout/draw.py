@@ -224,8 +224,9 @@ def nmos_fingers(sheet, params, x, y, drain_y, gate_y, vss_y):
 
 
 def diode_array(sheet, x0, y0):
-    """The diode units of both paths, with the RF and ANODE_S ports at the centre.
-    Returns the ends of the anode buses, the emitter lines of R and the VSS ring."""
+    """The diode units of both paths, with the RF and ANODE_S ports at the centre. Returns
+    where the anode buses leave on the right, the end of R's emitter lines, the VSS ring and
+    the x of the anode exits."""
     probe = sheet.layout.create_cell("npn13G2", "SG13_dev", {"Nx": PAIR_DIODE_NX}).dbbox()
     pitch = probe.width()
     rows = ["D"] + PAIR_DIODE_ROWS.split() + ["D"]
