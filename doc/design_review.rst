@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by
 hand. A second reading of the plan and the specification followed, also by hand. The tables keep each
 finding, the fix, and the bench that now covers it. A bench named here runs in ``signoff run`` on the
-schematics; the figures it prints are schematic-level. Where the covering part is not built yet, the
+schematics, with the mixer diodes and det_pair extracted. Where the covering part is not built yet, the
 table says so, and the part stands in ``signoff/pending``.
 
 First review
@@ -292,3 +292,126 @@ plan.
      - powercheck bench (``low_lo_margin_mv``); chip bench (``pwr_margin_*``); comparator bench
        (``trim_range_mv``)
 
+
+Review of the second landing
+----------------------------
+
+The second landing was run again on a clean clone, and its netlists, the layout script and the chip, reading,
+detector and noise benches were read and probed. The revised plan was then checked against its budgets by
+hand. Findings 31 to 37 come from the landing and 38 to 45 from the plan. Findings 33 to 35 and 41 to 45 belong
+to the self-test's margins, which come next, so they stand open here with the work that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - Both analog configurations listed undrawn cells, so their rows counted as met only on the schematic
+       and stood as ``tool:`` rows.
+     - medium
+     - Each analog configuration lists its drawn cells alone (mixer_diodes; det_pair with mixer_diodes), and
+       the other cells come in through ``[spice] include`` as subcircuits that ``make netlist`` restores from
+       xschem's netlists. Both ``tool:`` rows are gone.
+     - ``signoff run`` of signoff/mixer_diodes.toml and signoff/det_pair.toml (SIGNOFF PASS, CI run)
+   * - 32
+     - det_pair's RF bus ran 210 um of 0.3 um Metal2 along one row and ANODE_S joined its trunk 80 um from
+       the port. With the routes' resistance put in by hand the detector's match fell from 26.5 to 17.1 dB
+       and its -16 dBm reading from 8.44 to 4.92 mV.
+     - high
+     - det_pair redrawn with its diode units in a 10 by 6 array, RF and ANODE_S on TopMetal1 pads at the
+       sense units' centroid. Each RF route's resistance and inductance is estimated from the drawn geometry
+       and sits in det_core (RF 0.50 ohm and 5 pH, ANODE_S 0.37 ohm and 4 pH), and the mixer diodes' A and B
+       buses are 1.5 um wide with their estimates in the mixer (1.64 and 1.29 ohm, 17 pH each). The
+       detector's L-match was retuned (L1 d = 32 um, C1 7.2 um). Magic's resistance extraction was tried on
+       both cells and carried no route resistance to the devices (design notes).
+     - detector, reading, chip, powercheck and mixer benches at the three corners (CI run)
+   * - 33
+     - The comparator fires while FWD_REF still falls and TAP lags it, so FWD_REF - TAP is 0.082 of the
+       forward reading instead of 0.099 and the trip point sits about 0.8 dB above 10 dB.
+     - high
+     - Open: TAP's time constant matched to FWD_REF's and det_ref settled within the 10 ns before firing,
+       with a project row on the ratio at firing.
+     - chip bench and a trip-point run, not built yet
+   * - 34
+     - The trim spans about plus or minus 1.9 sigma of the total untrimmed offset at ss_cold.
+     - medium
+     - Open: a span of plus or minus 4 sigma of the total at every corner (finding 42).
+     - comparator bench and ``make selftest-ss-cold``, not built yet
+   * - 35
+     - The untrimmed power comparator passes an LO 3 dB low by 0.7 mV against 0.84 mV of its own sigma.
+     - high
+     - Open: the power check passes an LO 3 dB low and rejects one 10 dB low, each by three sigma (finding
+       41).
+     - powercheck bench (3 dB low case) and ``make powercheck-mismatch``, not built yet
+   * - 36
+     - With the LO off, the chip bench's 5 dB sequence rang point to point (REV_RF 101 mV peak to peak), the
+       trim ended one code off and the LO-off residue read 3.1 mV instead of 1.3 mV.
+     - medium
+     - The antenna's ideal line was the cause: with its breakpoints off, ngspice stepped past its delay and
+       extrapolated the delayed wave. The chip, power-check and accuracy benches now give the line seven turns
+       (115 ps), longer than their 100 ps maximum step, which leaves the reflection at 61 GHz as it was. No
+       maximum step was added. Both benches print REV_RF's, FWD_RF's and the antenna's LO-off peak to peak,
+       and every margin as a mean over the nanosecond before firing beside its value at firing.
+     - chip and powercheck benches (``rev_rf_lo_off_pp_mv_*``, ``trim_code_*``, ``preamp_rl_lo_off_*``);
+       ``make accuracy``
+   * - 37
+     - The noise bench's conversion window opened at 10 ns, while BB still settled, so the conversion read
+       low and the noise figure high.
+     - low
+     - The noise and mixer benches both open their window at 30 ns. From 20 ns the mixer bench had read the
+       conversion loss 1.3 dB high.
+     - noise bench (``nf_dsb_db``); mixer bench (``cl_db``)
+   * - 38
+     - The 4 ohm pad centres the reading for a coupler Q of 30 only (centre +0.73 dB at Q = 15).
+     - medium
+     - Open: the model's sweep over Q and a datasheet curve.
+     - model sweep and datasheet, not built yet
+   * - 39
+     - When the LO starts, BB_OUT rails for 10 to 100 ms until Cext settles, and no bench shows it.
+     - medium
+     - Open: the datasheet states the settling time. A fast-settle mode is work beyond the specification.
+     - datasheet, not built yet
+   * - 40
+     - 80% of the output noise at 1 MHz is bb_amp's first stage, so the noise stretch needs a quieter
+       amplifier as well as more conversion.
+     - low
+     - Open, beyond the specification, after the model, logic and datasheet.
+     - noise bench (stretch row)
+   * - 41
+     - No untrimmed comparator fits three sigma on both sides of the window between an LO 3 dB low and one
+       10 dB low, and a trim searched with pwr_ref in would null the threshold too.
+     - high
+     - Open: the power comparator trimmed in the LO-off cycles with pwr_ref switched out during its search.
+     - powercheck bench and ``make powercheck-mismatch``, not built yet
+   * - 42
+     - Six bits of a kT-scaled step span only 10.75 mV at ss_cold, short of 12.8 mV, and a coarser step breaks
+       the 0.3 mV step at ff_hot.
+     - medium
+     - Open: seven bits, DONE 13 to 14 cycles after the START pin.
+     - comparator bench and chip bench, not built yet
+   * - 43
+     - Raising the LO earlier for settling would overlap a longer search, and each added cycle costs about
+       90 CPU minutes over CI.
+     - high
+     - Open: LO_EN no earlier than the falling edge after the last trial, and the settled ratio reached
+       within today's 10 ns.
+     - chip bench (tap ratio row), not built yet; CPU table
+   * - 44
+     - The repairs' additions overran the CPU budget, and the plan's one cut, smaller detector arrays, would
+       undo findings 41 and 42.
+     - medium
+     - The ringing is fixed without a maximum step, and the chip and power-check runs got shorter with it.
+       The array cut is struck. The trip point, the 3 dB low case and their cuts come with the self-test's
+       margins.
+     - CPU table of the README (CI run)
+   * - 45
+     - After the LO-off subtraction each pair's responsivity still varies about 6.5% sigma, so the
+       production reading reaches about -2.3 dB at ff_hot and -40 C.
+     - medium
+     - Open: ``make reading-mismatch`` judged against 2 dB as an expected miss.
+     - ``make reading-mismatch``, not built yet
