@@ -9,11 +9,13 @@ dual-directional coupler (a bench model) feeds a forward and a reverse square-la
 preamplified StrongARM comparator, run by a small sequencer, decides whether the antenna's return loss is
 better than 10 dB.
 
-This is the second landing. Every block is a schematic at transistor level, the mixer diodes (Q3 and Q4)
+This is the third landing. Every block is a schematic at transistor level, the mixer diodes (Q3 and Q4)
 and the detector pair are drawn and simulated extracted, and the front end has been run at the three
-corners and in the mismatch runs. The return-loss comparator is trimmed with the LO off at every self-test.
-The real-number model, the logic's own bench and flow, and the datasheet are still to come (see
-`signoff/pending`).
+corners and in the mismatch runs. The extraction carries wiring capacitance only, so the series resistance
+and inductance of each drawn RF route are estimates from the drawn geometry, placed as lumped elements in
+the hand-written wrappers (`mixer`, `det_core`) where every bench sees them. The design notes give the
+basis of each. The return-loss comparator is trimmed with the LO off at every self-test. The real-number
+model, the logic's own bench and flow, and the datasheet are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -176,9 +178,11 @@ make check    # netlists, sequencer, layout and extraction from source, signoff 
 ```
 
 `make check` is what `.ci/run` calls. `make BENCH` (mixer, amp, detector, reading, comparator, coupler,
-chip, receive, noise, powercheck) runs one bench at tt while designing. `make layout` draws the mixer
-diodes and det_pair into build/layout, and `make extracted` writes their extracted netlists with `selft=0`
-put back on every HBT and the dummies left out. Three longer runs are make targets outside CI, each into its own folder: `make crossings` (each
+chip, receive, noise, powercheck) runs one bench at tt while designing. `make netlist` writes each
+cell's xschem netlist into build/xschem and, for the analog configurations, the same netlist as a plain
+subcircuit into build/subckt. `make layout` draws the mixer diodes and det_pair into build/layout, and
+`make extracted` writes their extracted netlists with `selft=0` put back on every HBT and the dummies left
+out. Three longer runs are make targets outside CI, each into its own folder: `make crossings` (each
 block's shortest bench at the crossed corners), `make selftest-ff-hot` (the chip bench's 10 mismatch
 samples at ff_hot) and `make accuracy` (each 61 GHz bench's integration settings against a fine
 reference).
