@@ -642,6 +642,13 @@ took 13.0 minutes on two cores (20.1 CPU minutes).
 | Wiring capacitance | 104 fF in all; 22 fF A to VSS, 18 fF B to VSS, 18 fF A to B, 44 fF VCM to VSS |
 | Planted fault `open_q3_emitter` | caught: LVS reports the first Q3 unit's emitter as an unmatched net |
 
+With the A and B buses at 1.5 um, their route elements in the mixer and the window from 30 ns, the mixer
+bench reads il_db 1.84, 1.78 and 1.98 dB and cl_db 9.51, 10.55 and 8.57 dB at tt, ss_cold and ff_hot
+(`signoff sim signoff/mixer_diodes.toml mixer --corner tt`, and `signoff sim signoff/fumix.toml mixer` at
+the other two, which run the same netlists). The LO-on BB level at ff_hot is 0.452 V matched and 0.413 V
+with BIAS = 0. `signoff run signoff/mixer_diodes.toml` ended SIGNOFF PASS, with DRC clean, LVS matched, the
+planted fault caught, 3860 um2 and 108 fF of wiring.
+
 The drawn diodes also lift the LO-on BB level, probably because less LO swing reaches Q3. At ff_hot the
 matched level is 0.443 V extracted against 0.384 V on the schematic, and 0.404 V against 0.341 V with BIAS =
 0 (mixer bench), so both now clear the 0.40 V floor of their rows.
@@ -898,8 +905,9 @@ reading bench by `signoff sim signoff/det_pair.toml reading --corner tt -j 1`:
 | reading, rl_error_db | 1.083 dB | | | |
 | reading, fwd_read_mv | 10.17 | | | |
 
-The reading bench at tt also gave 0.793 mV of reverse reading and 1.079 dB corrected. It was not run at
-ss_cold or ff_hot, and the chip, powercheck and receive benches were not run with the array.
+The reading bench at tt also gave 0.793 mV of reverse reading and 1.079 dB corrected. `signoff run
+signoff/det_pair.toml` on the merged tree (with the mixer diodes' 1.5 um buses) ended SIGNOFF PASS, with
+DRC clean, LVS matched on both cells and the planted fault caught.
 
 | Check | Result |
 |---|---|
@@ -914,6 +922,41 @@ elements in, at the three corners (L1 d = 26 to 44 um, C1 4.6 to 9.0 um square, 
 The best worst corner was d = 32 um with C1 at 7.2 um, 18.9 dB at ss_cold, against 16.3 dB at d = 32.8 um
 (the tune of the first cut). With the row drawing's d = 31 um and C1 7.0 um the first cut had read 13.3 dB
 at ff_hot.
+
+### Before and after, at tt
+
+Each figure is from one `signoff sim signoff/fumix.toml BENCH --corner tt --samples 0 -j 1`. Before is the
+second landing's tree (row drawing of det_pair extracted without route elements, 1 um mixer buses, the
+one-turn antenna line and margins read at firing). After is this tree (the array with its route elements,
+1.5 um mixer buses with theirs, the retuned match, the seven-turn line and margins as 1 ns means, with the
+value at firing in brackets). The middle column is the row drawing with its routes counted by the same
+method, a hand run of the detector bench only.
+
+| Figure | Before | Row drawing, routes counted | After |
+|---|---|---|---|
+| detector, rl_port_db | 26.47 dB | 14.2 dB | 26.10 dB |
+| detector, read_16dbm_mv | 8.44 | 7.08 | 8.06 |
+| detector, read_26dbm_mv | 0.862 | 0.713 | 0.825 |
+| detector, follower_gain | 0.900 | | 0.897 |
+| reading, rl_error_db at -40, 27 and 125 C | -1.15, 1.09, 1.17 dB | | -1.11, 1.08, 1.16 dB |
+| reading, fwd_read_mv at 27 C | 10.72 | | 10.39 |
+| chip, return-loss margin, 20 dB load | 0.838 mV | | 0.739 (0.763) mV |
+| chip, return-loss margin, 5 dB load | 3.336 mV | | 2.776 (2.928) mV |
+| chip, power margin, 20 dB load | 6.25 mV | | 6.15 (5.39) mV |
+| chip, power margin, 5 dB load | 6.78 mV | | 6.26 (5.62) mV |
+| chip, trim codes, 20 and 5 dB | 15, 14 | | 15, 15 |
+| chip, LO-off residue at the final code, 20 and 5 dB | | | 1.31, 1.32 mV |
+| chip, REV_RF LO-off peak to peak, 20 and 5 dB | | | 0.96, 0.96 uV |
+| powercheck, margin with no LO | 5.26 mV | | 5.26 mV |
+| powercheck, margin with the LO 10 dB low | 4.19 mV | | 4.07 (4.33) mV |
+| powercheck, margin with the LO on through the check | 5.31 mV | | 4.70 (4.43) mV |
+
+With the same seven-turn bench on the row drawing, the means read 0.808 and 3.149 mV for the return-loss
+margins and 7.18 and 7.71 mV for the power margins (LO-off ringing, above), so the new drawing with its
+routes costs about 0.07 mV of the 20 dB margin and 1 mV of the power margin at tt, and every verdict
+holds. The chip's forward reading before firing is 11.41 mV against about 12.4 mV on the row drawing, and
+the route elements alone take about 6% of the detector's -16 dBm reading (the port stacks' paragraph
+above). The three corners are in the README, from the CI run.
 
 ### Figures of the row drawing
 
