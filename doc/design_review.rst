@@ -329,7 +329,9 @@ to the self-test's margins, which come next, so they stand open here with the wo
        buses are 1.5 um wide with their estimates in the mixer (1.64 and 1.29 ohm, 17 pH each). The
        detector's L-match was retuned (L1 d = 32 um, C1 7.2 um). Magic's resistance extraction was tried on
        both cells and carried no route resistance to the devices (design notes).
-     - detector, reading, chip, powercheck and mixer benches at the three corners (CI run)
+     - detector, reading, chip, powercheck and mixer benches at the three corners (CI run: port return
+       loss 26.1, 18.9 and 19.4 dB, reading -1.28 to 1.16 dB, every self-test and power-check verdict met,
+       20 dB margin 0.65 to 0.79 mV, il_db 1.78 to 1.98 dB); before and after at tt in the design notes
    * - 33
      - The comparator fires while FWD_REF still falls and TAP lags it, so FWD_REF - TAP is 0.082 of the
        forward reading instead of 0.099 and the trip point sits about 0.8 dB above 10 dB.
@@ -357,15 +359,15 @@ to the self-test's margins, which come next, so they stand open here with the wo
        (115 ps), longer than their 100 ps maximum step, which leaves the reflection at 61 GHz as it was. No
        maximum step was added. Both benches print REV_RF's, FWD_RF's and the antenna's LO-off peak to peak,
        and every margin as a mean over the nanosecond before firing beside its value at firing.
-     - chip and powercheck benches (``rev_rf_lo_off_pp_mv_*``, ``trim_code_*``, ``preamp_rl_lo_off_*``);
-       ``make accuracy``
+     - chip and powercheck benches (``rev_rf_lo_off_pp_mv_*`` 0.96 to 1.15 uV, ``trim_code_*`` 15 for both
+       loads, ``preamp_rl_lo_off_*`` 0.97 to 1.35 mV, CI run); ``make accuracy``
    * - 37
      - The noise bench's conversion window opened at 10 ns, while BB still settled, so the conversion read
        low and the noise figure high.
      - low
      - The noise and mixer benches both open their window at 30 ns. From 20 ns the mixer bench had read the
        conversion loss 1.3 dB high.
-     - noise bench (``nf_dsb_db``); mixer bench (``cl_db``)
+     - noise bench (``nf_dsb_db`` 35.7 to 37.7 dB); mixer bench (``cl_db`` 8.6 to 10.5 dB), CI run
    * - 38
      - The 4 ohm pad centres the reading for a coupler Q of 30 only (centre +0.73 dB at Q = 15).
      - medium
@@ -405,9 +407,9 @@ to the self-test's margins, which come next, so they stand open here with the wo
      - The repairs' additions overran the CPU budget, and the plan's one cut, smaller detector arrays, would
        undo findings 41 and 42.
      - medium
-     - The ringing is fixed without a maximum step, and the chip and power-check runs got shorter with it.
-       The array cut is struck. The trip point, the 3 dB low case and their cuts come with the self-test's
-       margins.
+     - The ringing is fixed without a maximum step, and the chip and power-check runs got shorter with it
+       (7.0 to 8.2 and 5.9 to 6.8 minutes a run, fumix's signoff run 261 CPU minutes). The array cut is
+       struck. The trip point, the 3 dB low case and their cuts come with the self-test's margins.
      - CPU table of the README (CI run)
    * - 45
      - After the LO-off subtraction each pair's responsivity still varies about 6.5% sigma, so the

@@ -512,7 +512,10 @@ runs went to 5 ns, so the chip settings' reverse error moves by about a point wi
 The two chip transients took 406 s with one turn (the deck before this change) and 346 s with seven at tt (the
 transient times that rusage prints in the log). The runs' wall times were 6.9 and 5.9 minutes on the shared
 machine, beside other runs. The power check took 279 and 268 s at tt. With seven turns a chip run took 456 s
-at ss_cold and 365 s at ff_hot, and a power check 300 and 262 s, so neither bench grew.
+at ss_cold and 365 s at ff_hot, and a power check 300 and 262 s, so neither bench grew. In the CI run of 8b35465, with
+the compact det_pair, a chip run took 7.0 to 8.2 minutes (10.0 to 12.0 in the previous CI run) and a
+power-check run 5.9 to 6.8 minutes (6.5 to 7.3), so the chip's budget of 10 minutes is met and the power
+check's 5 minutes is still missed.
 
 ## Drawn core
 
