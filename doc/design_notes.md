@@ -770,6 +770,23 @@ collector pins from their inner edge, 0.24 um from the emitter contact. Starting
 edge and narrowing the emitter chains from 1.0 to 0.8 um took RF to ANODE_S only from 14.1 to 13.1 fF.
 The units' own emitter metal beside the collector pin made about 9 fF of it in the row drawing as well.
 
+**The route's inductance detuned the anode trap.** With the route elements in, `make accuracy` read the
+chip bench's settings 8.6% (forward) and 6.9% (reverse) low against the fine reference, past the case's 5%
+on the reverse reading (3.6% and 4.6% with the row drawing). Cut-down copies of the accuracy deck (the fine
+reference and the chip settings only, tt) found the cause. Without the mixer's route inductances the error
+stayed (-9.7% and -10.2%), and without det_core's it fell to -3.7% and -2.1%. ANODE_S's 4 pH alone made it
+(-4.6% and -2.7% without it, -7.8% and -6.2% without the RF route's 5 pH). A parallel resistor across each
+inductance (10, 20 and 40 ohm) took the reverse error only to -5.2 to -6.2% and moved the fine reading
+itself by up to 2.6%, and trap's damping option xmu (0.49, 0.47) read the detectors 14 to 30% low. A
+tighter chip setting would do (trtol 1 gave -5.1% and -3.0%), but at 37% more points a run. The 4 pH sits
+in series with the trap's own LC, which it had moved from 61.4 to 59.6 GHz (an ac sweep of the branch), so
+the anode was no longer held at RF ground at the LO. The fine reading rose 5.5% (forward) and 6.0%
+(reverse) with the trap retuned, and the chip settings' error fell to -4.8% and -3.4%. det_trap's spiral is
+now d = 26.5 um (28 um before), which puts the branch back at 61.4 GHz with the route in series. The
+reference path's trap uses the same cell and carries no RF. The detector bench then reads a port return
+loss of 23.9, 16.2 and 18.7 dB and a -16 dBm reading of 8.62, 8.61 and 6.78 mV at tt, ss_cold and ff_hot
+(`signoff sim signoff/fumix.toml detector --samples 0`), and the L-match was not swept again.
+
 **The row drawing with its routes counted.** The same method applied to the row drawing gives 5.2 ohm and
 18 pH on RF (the 0.3 um Metal2 bus, 35.6 um effective on each side of its feed) and 18 ohm and 160 pH on
 ANODE_S (the 1 um Metal1 bus fed from one end, 68 um effective, 12 um of join, 80 um of the 1 um Metal2
@@ -908,7 +925,8 @@ reading bench by `signoff sim signoff/det_pair.toml reading --corner tt -j 1`:
 | reading, rl_error_db | 1.083 dB | | | |
 | reading, fwd_read_mv | 10.17 | | | |
 
-The reading bench at tt also gave 0.793 mV of reverse reading and 1.079 dB corrected. `signoff run
+These figures are from before det_trap was retuned for the ANODE_S route (above); the CI run's are in
+the README. The reading bench at tt also gave 0.793 mV of reverse reading and 1.079 dB corrected. `signoff run
 signoff/det_pair.toml` on the merged tree (with the mixer diodes' 1.5 um buses) ended SIGNOFF PASS, with
 DRC clean, LVS matched on both cells and the planted fault caught.
 
@@ -931,35 +949,35 @@ at ff_hot.
 Each figure is from one `signoff sim signoff/fumix.toml BENCH --corner tt --samples 0 -j 1`. Before is the
 second landing's tree (row drawing of det_pair extracted without route elements, 1 um mixer buses, the
 one-turn antenna line and margins read at firing). After is this tree (the array with its route elements,
-1.5 um mixer buses with theirs, the retuned match, the seven-turn line and margins as 1 ns means, with the
-value at firing in brackets). The middle column is the row drawing with its routes counted by the same
-method, a hand run of the detector bench only.
+1.5 um mixer buses with theirs, the retuned match and trap, the seven-turn line and margins as 1 ns means,
+with the value at firing in brackets). The middle column is the row drawing with its routes counted by the
+same method, a hand run of the detector bench only.
 
 | Figure | Before | Row drawing, routes counted | After |
 |---|---|---|---|
-| detector, rl_port_db | 26.47 dB | 14.2 dB | 26.10 dB |
-| detector, read_16dbm_mv | 8.44 | 7.08 | 8.06 |
-| detector, read_26dbm_mv | 0.862 | 0.713 | 0.825 |
-| detector, follower_gain | 0.900 | | 0.897 |
-| reading, rl_error_db at -40, 27 and 125 C | -1.15, 1.09, 1.17 dB | | -1.11, 1.08, 1.16 dB |
-| reading, fwd_read_mv at 27 C | 10.72 | | 10.39 |
-| chip, return-loss margin, 20 dB load | 0.838 mV | | 0.739 (0.763) mV |
-| chip, return-loss margin, 5 dB load | 3.336 mV | | 2.776 (2.928) mV |
-| chip, power margin, 20 dB load | 6.25 mV | | 6.15 (5.39) mV |
-| chip, power margin, 5 dB load | 6.78 mV | | 6.26 (5.62) mV |
+| detector, rl_port_db | 26.47 dB | 14.2 dB | 23.91 dB |
+| detector, read_16dbm_mv | 8.44 | 7.08 | 8.62 |
+| detector, read_26dbm_mv | 0.862 | 0.713 | 0.882 |
+| detector, follower_gain | 0.900 | | 0.900 |
+| reading, rl_error_db at -40, 27 and 125 C | -1.15, 1.09, 1.17 dB | | -1.14, 1.07, 1.16 dB |
+| reading, fwd_read_mv at 27 C | 10.72 | | 11.14 |
+| chip, return-loss margin, 20 dB load | 0.838 mV | | 0.802 (0.806) mV |
+| chip, return-loss margin, 5 dB load | 3.336 mV | | 2.996 (3.162) mV |
+| chip, power margin, 20 dB load | 6.25 mV | | 7.09 (6.39) mV |
+| chip, power margin, 5 dB load | 6.78 mV | | 7.15 (6.58) mV |
 | chip, trim codes, 20 and 5 dB | 15, 14 | | 15, 15 |
-| chip, LO-off residue at the final code, 20 and 5 dB | | | 1.31, 1.32 mV |
+| chip, LO-off residue at the final code, 20 and 5 dB | | | 1.31, 1.31 mV |
 | chip, REV_RF LO-off peak to peak, 20 and 5 dB | | | 0.96, 0.96 uV |
-| powercheck, margin with no LO | 5.26 mV | | 5.26 mV |
-| powercheck, margin with the LO 10 dB low | 4.19 mV | | 4.07 (4.33) mV |
-| powercheck, margin with the LO on through the check | 5.31 mV | | 4.70 (4.43) mV |
+| powercheck, margin with no LO | 5.26 mV | | see the README (CI run) |
+| powercheck, margin with the LO 10 dB low | 4.19 mV | | see the README (CI run) |
+| powercheck, margin with the LO on through the check | 5.31 mV | | see the README (CI run) |
 
 With the same seven-turn bench on the row drawing, the means read 0.808 and 3.149 mV for the return-loss
-margins and 7.18 and 7.71 mV for the power margins (LO-off ringing, above), so the new drawing with its
-routes costs about 0.07 mV of the 20 dB margin and 1 mV of the power margin at tt, and every verdict
-holds. The chip's forward reading before firing is 11.41 mV against about 12.4 mV on the row drawing, and
-the route elements alone take about 6% of the detector's -16 dBm reading (the port stacks' paragraph
-above). The three corners are in the README, from the CI run.
+margins and 7.18 and 7.71 mV for the power margins (LO-off ringing, above), so at tt the new drawing with
+its routes and the retuned trap holds the 20 dB margin within 0.01 mV and the power margin within 0.6 mV,
+and every verdict holds. Before the trap was retuned the same chip run read 0.739 and 2.776 mV for the
+return-loss margins and 6.15 and 6.26 mV for the power margins. The three corners are in the README, from
+the CI run.
 
 ### Figures of the row drawing
 
