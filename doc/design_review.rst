@@ -327,11 +327,13 @@ to the self-test's margins, which come next, so they stand open here with the wo
        sense units' centroid. Each RF route's resistance and inductance is estimated from the drawn geometry
        and sits in det_core (RF 0.50 ohm and 5 pH, ANODE_S 0.37 ohm and 4 pH), and the mixer diodes' A and B
        buses are 1.5 um wide with their estimates in the mixer (1.64 and 1.29 ohm, 17 pH each). The
-       detector's L-match was retuned (L1 d = 32 um, C1 7.2 um). Magic's resistance extraction was tried on
-       both cells and carried no route resistance to the devices (design notes).
+       detector's L-match was retuned (L1 d = 32 um, C1 7.2 um), and det_trap's spiral (d = 26.5 um) now
+       resonates at 61 GHz with the ANODE_S route in series. Magic's resistance extraction was tried on both
+       cells and carried no route resistance to the devices (design notes).
      - detector, reading, chip, powercheck and mixer benches at the three corners (CI run: port return
-       loss 26.1, 18.9 and 19.4 dB, reading -1.28 to 1.16 dB, every self-test and power-check verdict met,
-       20 dB margin 0.65 to 0.79 mV, il_db 1.78 to 1.98 dB); before and after at tt in the design notes
+       loss 23.9, 16.2 and 18.7 dB, reading -1.28 to 1.16 dB, every self-test and power-check verdict met,
+       20 dB margin 0.66 to 0.80 mV, il_db 1.78 to 1.98 dB); before and after at tt in the design notes;
+       ``make accuracy``
    * - 33
      - The comparator fires while FWD_REF still falls and TAP lags it, so FWD_REF - TAP is 0.082 of the
        forward reading instead of 0.099 and the trip point sits about 0.8 dB above 10 dB.
@@ -359,7 +361,7 @@ to the self-test's margins, which come next, so they stand open here with the wo
        (115 ps), longer than their 100 ps maximum step, which leaves the reflection at 61 GHz as it was. No
        maximum step was added. Both benches print REV_RF's, FWD_RF's and the antenna's LO-off peak to peak,
        and every margin as a mean over the nanosecond before firing beside its value at firing.
-     - chip and powercheck benches (``rev_rf_lo_off_pp_mv_*`` 0.96 to 1.15 uV, ``trim_code_*`` 15 for both
+     - chip and powercheck benches (``rev_rf_lo_off_pp_mv_*`` 0.96 to 1.68 uV, ``trim_code_*`` 15 for both
        loads, ``preamp_rl_lo_off_*`` 0.97 to 1.35 mV, CI run); ``make accuracy``
    * - 37
      - The noise bench's conversion window opened at 10 ns, while BB still settled, so the conversion read
@@ -407,8 +409,9 @@ to the self-test's margins, which come next, so they stand open here with the wo
      - The repairs' additions overran the CPU budget, and the plan's one cut, smaller detector arrays, would
        undo findings 41 and 42.
      - medium
-     - The ringing is fixed without a maximum step, and the chip and power-check runs got shorter with it
-       (7.0 to 8.2 and 5.9 to 6.8 minutes a run, fumix's signoff run 261 CPU minutes). The array cut is
+     - The ringing is fixed without a maximum step, and the chip and power-check runs took fewer points
+       with it (7.0 to 8.2 and 5.9 to 6.8 minutes a run in a first CI run, 9.6 to 11.8 and 8.1 to 8.9 in
+       the CI run on a slower machine, fumix's signoff run 261 and 345 CPU minutes). The array cut is
        struck. The trip point, the 3 dB low case and their cuts come with the self-test's margins.
      - CPU table of the README (CI run)
    * - 45

@@ -78,7 +78,7 @@ off, which removes the detectors' static offset.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 8b35465 (the CI run), on the netlists
+Every figure below is from one `.ci/run` on a clean clone of commit b59591e (the CI run), on the netlists
 that `make netlist` writes, with the mixer diodes and both detector pairs extracted from their layouts
 (`make extracted`), the drawn routes' estimated resistance and inductance in the wrappers, every other block
 as a schematic, and the bench models of `bench/models`. None is from a model yet. det_pair and mixer_diodes
@@ -95,20 +95,20 @@ directivity at its extremes, at -40, 27 and 125 C at each corner.
 | Amplifier -3 dB bandwidth | at least 5 MHz | 23.5 MHz | 24.8 MHz | 20.2 MHz | amp |
 | Amplifier phase margin | at least 55 deg | 70.8 deg | 73.3 deg | 71.0 deg | amp |
 | det_ref loop phase margins | at least 55 deg | 72.2, 84.8 deg | 70.4, 84.0 deg | 74.5, 87.3 deg | detector |
-| Follower gain (pair extracted) | at least 0.85 | 0.897 | 0.898 | 0.885 | detector |
-| Reverse-detector offset, mean and 3 sigma (30 samples a corner) | within 10% | -4093 to 4649% over the three corners, worst at ff_hot | | | detector (out of reach) |
-| Return-loss reading error, 10 dB load (pairs extracted) | within 2 dB | -1.11 to 1.16 dB | 1.03 to 1.16 dB | -1.28 to 1.16 dB | reading |
-| Reading with the LO-off readings subtracted, 10 samples | within 2 dB | -1.66 to 1.36 dB, every sample | | | reading |
-| Reading error, stretch goal (pairs extracted) | within 1 dB | -1.11 to 1.16 dB | 1.03 to 1.16 dB | -1.28 to 1.16 dB | reading (missed, stretch) |
-| Reading, det_pair's own configuration (pairs extracted) | within 2 dB | 1.08 dB | 1.03 dB | 1.16 dB | reading |
+| Follower gain (pair extracted) | at least 0.85 | 0.900 | 0.904 | 0.886 | detector |
+| Reverse-detector offset, mean and 3 sigma (30 samples a corner) | within 10% | -24078 to 27209% over the three corners, worst at tt | | | detector (out of reach) |
+| Return-loss reading error, 10 dB load (pairs extracted) | within 2 dB | -1.14 to 1.16 dB | 1.00 to 1.15 dB | -1.28 to 1.16 dB | reading |
+| Reading with the LO-off readings subtracted, 10 samples | within 2 dB | -1.66 to 1.34 dB, every sample | | | reading |
+| Reading error, stretch goal (pairs extracted) | within 1 dB | -1.14 to 1.16 dB | 1.00 to 1.15 dB | -1.28 to 1.16 dB | reading (missed, stretch) |
+| Reading, det_pair's own configuration (pairs extracted) | within 2 dB | 1.07 dB | 1.00 dB | 1.16 dB | reading |
 | LO insertion loss, mixer_diodes' own configuration (diodes extracted) | at most 4 dB | 1.84 dB | 1.78 dB | 1.98 dB | mixer |
 | Self-test passes a 20 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test flags a 5 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test, 10 mismatch samples at tt | every sample | 20 dB: 10 of 10; 5 dB: 10 of 10 | | | chip |
 | Power check rejects no LO, a 10 dB low LO, an LO on through the trim | 1 each | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | powercheck |
-| Echo to BB_OUT (function) | at least 0 dB | +17.7 dB | +16.9 dB | +17.1 dB | receive |
-| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.602 V | 0.701 V | 0.449 V | receive |
-| BB_OUT residue in the gain window | at most 3 mV | 1.64 mV | 1.06 mV | 2.00 mV | receive |
+| Echo to BB_OUT (function) | at least 0 dB | +17.7 dB | +16.8 dB | +17.0 dB | receive |
+| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.602 V | 0.701 V | 0.450 V | receive |
+| BB_OUT residue in the gain window | at most 3 mV | 1.67 mV | 0.89 mV | 1.88 mV | receive |
 | Power at 1.2 V, 27 C, LO excluded | at most 8 mW | 3.04 mW | | | receive |
 | LO-on BB level, every load and code | 0.40 to 0.90 V | 0.57 to 0.66 V | 0.67 to 0.75 V | 0.413 to 0.513 V | mixer |
 | Comparator time constant | at most 1.5 ns | 1.28 ns | 1.33 ns | 1.38 ns | comparator |
@@ -119,16 +119,16 @@ directivity at its extremes, at -40, 27 and 125 C at each corner.
 
 The comparator's alternating, clear and search rows, the decisions 0.5 mV either side of the trip
 point (trip point -0.07 to -0.12 mV) and the coupler's rows are met as well. The reverse detector's port
-return loss is 26.1, 18.9 and 19.4 dB at the three corners with the pair extracted and its routes in, and
-its -16 dBm reading 8.06, 8.10 and 6.72 mV. In the chip bench each margin is the mean of the comparator's
-inputs over the nanosecond before firing. The 20 dB load is decided with 0.65 to 0.79 mV of margin over
-the three corners and the 5 dB load with 2.48 to 2.91 mV, both loads end the trim search at code 15 at
+return loss is 23.9, 16.2 and 18.7 dB at the three corners with the pair extracted and its routes in, and
+its -16 dBm reading 8.62, 8.62 and 6.78 mV. In the chip bench each margin is the mean of the comparator's
+inputs over the nanosecond before firing. The 20 dB load is decided with 0.66 to 0.80 mV of margin over
+the three corners and the 5 dB load with 2.53 to 3.00 mV, both loads end the trim search at code 15 at
 every corner, and the preamplifier's LO-off residue at the final code is 0.97 to 1.35 mV. With the LO
-off, REV_RF moves 0.96 to 1.15 uV peak to peak through the trim search. Across the 10 samples at tt the
-20 dB margin ran from -0.02 to 1.53 mV, the 5 dB margin from 2.01 to 3.71 mV and the trim codes from 10
-to 24, and every sample passed. The power threshold sits 4.0 to 4.1 mV above a 10 dB low LO's reading and
-5.2 to 6.7 mV below the nominal one over the three corners. With the LO left on through the power check
-it reads 3.3 to 5.5 mV below the forward reading, 4 ns after the LO starts.
+off, REV_RF moves 0.96 to 1.68 uV peak to peak through the trim search. Across the 10 samples at tt the
+20 dB margin ran from 0.03 to 1.59 mV, the 5 dB margin from 2.22 to 3.97 mV and the trim codes from 10
+to 24, and every sample passed. The power threshold sits 3.9 to 4.1 mV above a 10 dB low LO's reading and
+5.4 to 7.1 mV below the nominal one over the three corners. With the LO left on through the power check
+it reads 3.5 to 5.5 mV below the forward reading, 4 ns after the LO starts.
 
 Longer runs, outside CI:
 
@@ -139,34 +139,42 @@ Longer runs, outside CI:
 | `make accuracy` (commit 72fd32f; mixer diodes and det_pair extracted, the rest as schematics) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.02 dB for every bench; the detectors 3.3% (forward) and 3.5% (reverse) low at the chip and power-check settings (xtrtol 2), 1.5% and 2.2% at the mixer's, 1.0% and 1.5% at the reading's and the detector's. The receive bench's 2 ps steps read the detectors 11 and 13% low, which it does not use, and its own cg_db 0.29 dB lower than 1.5 ps at tt (design notes). Both of the case's rows are met. |
 
 CPU time of the CI run on this machine's 8 cores, one ngspice thread a run. Each figure is a run's wall
-time from its files (the run deck's creation to its log's last write). `time .ci/run` gave 285 user
-minutes over 43 minutes of wall time, the same as the sum of the runs' wall times (285 minutes), so a
+time from its files (the run deck's creation to its log's last write). `time .ci/run` gave 376 user
+minutes over 57 minutes of wall time, the same as the sum of the runs' wall times (377 minutes), so a
 run's wall time is its CPU time here. ngspice's "Total analysis time" counts only the analyses after the
 deck's last `reset`, and the chip, power-check, receive and reading decks reset between their transients,
 so it reads low and is not used.
 
-| Bench | Runs | A run | All runs | Previous CI run |
-|---|---|---|---|---|
-| chip | 13 (3 corners, 10 samples) | 7.0 to 8.2 min | 96 min | 137 min |
-| receive | 3 | 11.1 to 14.0 min | 36 min | 45 min |
-| powercheck | 3 | 5.9 to 6.8 min | 19 min | 21 min |
-| reading | 19 (9 corner points, 10 samples) | 1.6 to 2.2 min | 35 min | 45 min |
-| detector | 93 | 0.35 to 0.6 min | 40 min | 47 min |
-| mixer | 3 | 6.9 to 7.0 min | 21 min | 19 min |
-| noise | 3 | 4.5 to 4.7 min | 14 min | 11 min |
-| comparator | 3 | 0.4 min | 1 min | 2 min |
-| amp, coupler | 4 | under 1 s | | |
-| det_pair configuration, reading | 3 | 1.5 to 1.8 min | 5 min | 9 min |
-| mixer_diodes configuration, mixer | 3 | 6.1 to 6.6 min | 19 min | 14 min |
+A first `.ci/run` of this landing, on a clean clone of 8b35465 two hours earlier, differed only in the
+trap's spiral, and took 285 user minutes over 43 minutes. Every bench ran about 1.3 times slower in the
+later run, the mixer and noise benches as well, whose circuits did not change. The chip bench at tt took
+the same number of time points in both trees (15456 and 15455 against 15366 and 15468 in a run of
+8b35465's tree) but 304 and 291 CPU seconds against 189 and 200, so the machine, not the design, ran
+slower. Both runs are in the table.
 
-fumix's `signoff run` summed 261 CPU minutes against the plan's 350 (326 in the previous CI run), and the
-three configurations 285. The mixer and noise benches grew by their later windows (10 and 20 LO-on
-nanoseconds a run), and the chip and power-check benches shrank, because the antenna line's LO-off
-ringing had cost about 3700 points in each 5 dB sequence. A chip run now takes 7.0 to 8.2 minutes against
-its 10, so that budget is met. A power-check run takes 5.9 to 6.8 minutes against its 5, which stays in
-`signoff/pending` with its attempts, because its 10 dB low case alone is a whole self-test sequence. The receive
-runs are within their 20 minutes. The whole `.ci/run` took 43 minutes on 8 cores, which on a 2-core
-machine would be about two and a half hours, still past CI's two.
+| Bench | Runs | A run | All runs | CI run of 8b35465 | Previous landing |
+|---|---|---|---|---|---|
+| chip | 13 (3 corners, 10 samples) | 9.6 to 11.8 min | 131 min | 96 min | 137 min |
+| receive | 3 | 14.4 to 18.2 min | 47 min | 36 min | 45 min |
+| powercheck | 3 | 8.1 to 8.9 min | 25 min | 19 min | 21 min |
+| reading | 19 (9 corner points, 10 samples) | 2.3 to 3.0 min | 49 min | 35 min | 45 min |
+| detector | 93 | 0.36 to 0.66 min | 47 min | 40 min | 47 min |
+| mixer | 3 | 8.1 to 8.3 min | 25 min | 21 min | 19 min |
+| noise | 3 | 5.9 to 6.4 min | 19 min | 14 min | 11 min |
+| comparator | 3 | 0.5 to 0.7 min | 2 min | 1 min | 2 min |
+| amp, coupler | 4 | under 1 s | | | |
+| det_pair configuration, reading | 3 | 1.6 to 1.9 min | 5 min | 5 min | 9 min |
+| mixer_diodes configuration, mixer | 3 | 9.2 to 9.3 min | 28 min | 19 min | 14 min |
+
+fumix's `signoff run` summed 345 CPU minutes against the plan's 350 (261 in the CI run of 8b35465, 326 in
+the previous landing's), and the three configurations 377. The mixer and noise benches grew by their
+later windows (10 and 20 LO-on nanoseconds a run), and the chip and power-check benches took fewer points,
+because the antenna line's LO-off ringing had cost about 3700 points in each 5 dB sequence. In the CI run
+a chip run took 9.6 to 11.8 minutes against its 10 (7.0 to 8.2 in the run of 8b35465) and a power-check
+run 8.1 to 8.9 against its 5 (5.9 to 6.8), so both budgets stand in `signoff/pending`. The power check's
+10 dB low case alone is a whole self-test sequence. The receive runs took 14.4 to 18.2 minutes, within
+their 20. The whole `.ci/run` took 57 minutes on 8 cores (43 in the run of 8b35465), which on a 2-core
+machine would be about three hours, past CI's two.
 
 ## Running it
 

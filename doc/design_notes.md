@@ -514,8 +514,11 @@ transient times that rusage prints in the log). The runs' wall times were 6.9 an
 machine, beside other runs. The power check took 279 and 268 s at tt. With seven turns a chip run took 456 s
 at ss_cold and 365 s at ff_hot, and a power check 300 and 262 s, so neither bench grew. In the CI run of 8b35465, with
 the compact det_pair, a chip run took 7.0 to 8.2 minutes (10.0 to 12.0 in the previous CI run) and a
-power-check run 5.9 to 6.8 minutes (6.5 to 7.3), so the chip's budget of 10 minutes is met and the power
-check's 5 minutes is still missed.
+power-check run 5.9 to 6.8 minutes (6.5 to 7.3), so the chip's budget of 10 minutes was met and the power
+check's 5 minutes still missed. The CI run of b59591e, which changed only the trap's spiral, took 9.6 to
+11.8 and 8.1 to 8.9 minutes, with the same number of time points in the chip bench at tt (15456 and 15455,
+against 15366 and 15468) and every other bench about 1.3 times slower as well, the unchanged mixer and noise
+benches too, so the machine ran slower and the chip's budget stands open again.
 
 ## Drawn core
 
@@ -946,7 +949,8 @@ at ff_hot.
 
 ### Before and after, at tt
 
-Each figure is from one `signoff sim signoff/fumix.toml BENCH --corner tt --samples 0 -j 1`. Before is the
+Each figure is from one `signoff sim signoff/fumix.toml BENCH --corner tt --samples 0 -j 1`, except the
+power check's after, which is the CI run's at tt (the same deck and netlists). Before is the
 second landing's tree (row drawing of det_pair extracted without route elements, 1 um mixer buses, the
 one-turn antenna line and margins read at firing). After is this tree (the array with its route elements,
 1.5 um mixer buses with theirs, the retuned match and trap, the seven-turn line and margins as 1 ns means,
@@ -968,9 +972,9 @@ same method, a hand run of the detector bench only.
 | chip, trim codes, 20 and 5 dB | 15, 14 | | 15, 15 |
 | chip, LO-off residue at the final code, 20 and 5 dB | | | 1.31, 1.31 mV |
 | chip, REV_RF LO-off peak to peak, 20 and 5 dB | | | 0.96, 0.96 uV |
-| powercheck, margin with no LO | 5.26 mV | | see the README (CI run) |
-| powercheck, margin with the LO 10 dB low | 4.19 mV | | see the README (CI run) |
-| powercheck, margin with the LO on through the check | 5.31 mV | | see the README (CI run) |
+| powercheck, margin with no LO | 5.26 mV | | 5.26 mV |
+| powercheck, margin with the LO 10 dB low | 4.19 mV | | 3.94 (4.14) mV |
+| powercheck, margin with the LO on through the check | 5.31 mV | | 5.50 (5.39) mV |
 
 With the same seven-turn bench on the row drawing, the means read 0.808 and 3.149 mV for the return-loss
 margins and 7.18 and 7.71 mV for the power margins (LO-off ringing, above), so at tt the new drawing with
