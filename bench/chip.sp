@@ -37,8 +37,8 @@ Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
 
 * Trap on the LO guard's error bound, 100 ps at most. The sequencer's XSPICE devices make
-* ngspice lower trtol to 1 unless xtrtol is set; at xtrtol = 2 the detectors read 3.6%
-* (forward) and 4.6% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench,
+* ngspice lower trtol to 1 unless xtrtol is set; at xtrtol = 2 the detectors read 4.8%
+* (forward) and 3.4% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench,
 * tt, seven-turn line), in 27% fewer points than at 1. Gear at 1 ps read them 17% and 26%
 * low. Each sequence stops 1.25 ns after the clock edge that raises DONE (112.05 ns);
 * DONE crosses mid-supply 0.37, 0.45 and 0.55 ns after that edge at ff_hot, tt and ss_cold,

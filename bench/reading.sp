@@ -42,7 +42,7 @@ Xload_fr fwd_ref 0 cparasitic C=130f
 Xload_ro rev_out 0 cparasitic C=130f
 Xload_rr rev_ref 0 cparasitic C=130f
 
-* Trap at 1 ps reads the forward output 1.0% and the reverse one 1.5% low against trap at reltol 1e-4
+* Trap at 1 ps reads the forward output 1.5% and the reverse one 1.2% low against trap at reltol 1e-4
 * and 0.25 ps (accuracy bench, tt). Gear at 1 ps read them 9% and 12% low.
 .options method=trap reltol=1e-4 chgtol=1e-11 klu
 
