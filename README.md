@@ -134,7 +134,7 @@ Longer runs, outside CI:
 
 | Run | Result |
 |---|---|
-| `make crossings` (commit 72fd32f, and its detector bench again at 6ac6143 with `signoff sim tests/cases/crossings.toml detector`; mixer diodes and det_pair extracted, the rest as schematics; ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | With the detector bench of 6ac6143, 14 of 15 rows are met at every crossing. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. At 72fd32f the follower gain read 0.835 at ss, 125 C, 1.08 V, where the detector settles with a 1.3 ns time constant and the bench's 3 ns transients read it unsettled; with 4.5 ns transients it reads 0.879 to 0.907 over the crossings (design notes, Drawn core). |
+| `make crossings` (the tree of b59591e; mixer diodes and det_pair extracted with their route elements, the rest as schematics; ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | 14 of 15 rows are met at every crossing: il_db 1.78 to 1.98 dB, the LO-on BB level 0.412 to 0.749 V, follower gain 0.878 to 0.907, det_ref margins 70.9 deg and more. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. A run of the same target on 8b35465, before the trap was retuned, gave the same 14 of 15 (follower gain 0.874 to 0.902). |
 | `make selftest-ff-hot` (commit 72fd32f; mixer diodes and det_pair extracted, the rest as schematics) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ff_hot. The margin at the comparator inputs ran from -0.90 to 2.82 mV for the 20 dB load and from 0.64 to 4.29 mV for the 5 dB load, with trim codes from 6 to 25. A run took 10.4 to 11.4 minutes of wall time, five runs at a time. |
 | `make accuracy` (the tree of b59591e; mixer diodes and det_pair extracted with their route elements, the rest as schematics) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.013 dB for every bench; the detectors 4.8% (forward) and 3.4% (reverse) low at the chip and power-check settings (xtrtol 2), 1.6% and 2.1% at the mixer's, 1.5% and 1.2% at the reading's and the detector's. The receive bench's 2 ps steps read the detectors 12.4 and 12.8% low, which it does not use. Both of the case's rows are met. Before det_trap was retuned for the ANODE_S route, the chip settings read the detectors 8.6% and 6.9% low and the case's reverse row failed (design notes, det_pair). |
 
