@@ -10,7 +10,8 @@ CONFIG := signoff/fumix.toml
 DRAWN := mixer_diodes det_pair
 BENCHES := mixer amp detector reading comparator coupler chip receive noise powercheck
 
-.PHONY: all netlist rtl layout extracted check demo crossings selftest-ff-hot accuracy $(BENCHES)
+.PHONY: all netlist rtl layout extracted check demo crossings selftest-ff-hot selftest-ss-cold \
+  powercheck-mismatch reading-mismatch trip-point accuracy $(BENCHES)
 
 all: netlist rtl
 
@@ -78,6 +79,19 @@ accuracy: netlist extracted
 
 selftest-ff-hot: netlist rtl extracted
 	signoff sim $(CONFIG) chip --corner ff_hot --samples 10 -j $(JOBS) --out build/selftest-ff-hot
+
+selftest-ss-cold: netlist rtl extracted
+	signoff sim $(CONFIG) chip --corner ss_cold --samples 10 -j $(JOBS) --out build/selftest-ss-cold
+
+powercheck-mismatch: netlist rtl extracted
+	signoff sim $(CONFIG) powercheck --corner tt --samples 10 -j $(JOBS) --out build/powercheck-mismatch
+
+# 30 samples of the corrected reading where its nominal error is lowest (ff at -40 C)
+reading-mismatch: netlist extracted
+	signoff run -j $(JOBS) tests/cases/reading_mismatch.toml
+
+trip-point: netlist rtl extracted
+	signoff sim tests/cases/trip_point.toml trip_point --corner tt -j $(JOBS) --out build/trip-point
 
 # every configuration in signoff/, then what is still open
 check: netlist rtl layout extracted

@@ -6,7 +6,7 @@ Whole front end with its sequencer: self-test verdicts for a 20 dB and a 5 dB lo
 .include models/board.spice
 
 * Each load runs its own sequence from reset. The LO follows LO_EN, so it runs only
-* for the final decision (97 to 112 ns), and the transient steps up to 100 ps while
+* for the final decision (117 to 132 ns), and the transient steps up to 100 ps while
 * the LO is off.
 .param gamma=0.1
 
@@ -32,6 +32,9 @@ Xcpl ant load fwd_rf rev_rf 0 selftest_coupler
 Xant load 0 antenna gamma={gamma} echo_dbm=-200 echo_off=0 turns=7
 Xcext bb_ac 0 cext
 Xload bb_out 0 bbout_load
+* a copy of the divider with 10 mV across it, for the ratio that the tap settles to
+Vcal cal_ref 0 10m
+Xdiv_cal cal_ref cal_tap 0 0 cal_top divider
 Rdone done 0 1meg
 Rpass pass 0 1meg
 Rlo_en lo_en 0 1meg
@@ -40,7 +43,7 @@ Rlo_en lo_en 0 1meg
 * ngspice lower trtol to 1 unless xtrtol is set; at xtrtol = 2 the detectors read 4.8%
 * (forward) and 3.4% (reverse) low against trap at reltol 1e-4 and 0.25 ps (accuracy bench,
 * tt, seven-turn line), in 27% fewer points than at 1. Gear at 1 ps read them 17% and 26%
-* low. Each sequence stops 1.25 ns after the clock edge that raises DONE (112.05 ns);
+* low. Each sequence stops 1.25 ns after the clock edge that raises DONE (132.05 ns);
 * DONE crosses mid-supply 0.37, 0.45 and 0.55 ns after that edge at ff_hot, tt and ss_cold,
 * and reaches 90% by 0.92 ns (LO-off runs of the power check).
 .options method=trap chgtol=1e-11 klu
@@ -49,38 +52,43 @@ Rlo_en lo_en 0 1meg
 set num_threads=1
 set xtrtol=2
 save v(vdd) v(done) v(pass) v(lo_en) v(fwd_ref) v(fwd_out) v(rev_ref) v(rev_out)
-+ v(xchip.tap) v(xchip.vth_p) v(xchip.vth_n) v(xchip.xcmp_rl.x) v(xchip.xcmp_rl.y)
++ v(xchip.tap) v(xchip.top) v(xchip.vth_p) v(xchip.vth_n) v(xchip.xcmp_rl.x) v(xchip.xcmp_rl.y)
 + v(xchip.xcmp_pwr.x) v(xchip.xcmp_pwr.y)
-+ v(xchip.trim4) v(xchip.trim3) v(xchip.trim2) v(xchip.trim1) v(xchip.trim0)
-+ v(ant) v(fwd_rf) v(rev_rf)
++ v(xchip.trim_rl6) v(xchip.trim_rl5) v(xchip.trim_rl4) v(xchip.trim_rl3) v(xchip.trim_rl2)
++ v(xchip.trim_rl1) v(xchip.trim_rl0) v(xchip.trim_pwr6) v(xchip.trim_pwr5) v(xchip.trim_pwr4)
++ v(xchip.trim_pwr3) v(xchip.trim_pwr2) v(xchip.trim_pwr1) v(xchip.trim_pwr0)
++ v(ant) v(fwd_rf) v(rev_rf) v(cal_ref) v(cal_tap)
 
-* the comparators fire at 107 ns; DONE rises at 112 ns, 11 cycles after START
-set fire = 106.9n
-set settled = 113.2n
+* the comparators fire at 127 ns; DONE rises at 132 ns, 13 cycles after START
+set fire = 126.9n
+set settled = 133.2n
 
 * Margins are means over the last nanosecond before firing, 61 LO periods, because
 * the inputs carry a few millivolts of 61 GHz ripple.
-set window = 105.9n
+set window = 125.9n
 
-* trim search from its first trial (42 ns) to the latch of its last (92 ns), LO off
+* trim search from its first trial (42 ns) to the latch of its last (112 ns), LO off
 set search = 42n
-set searched = 92n
+set searched = 112n
 
 * residue at the final code, LO still off
-set residue = 95.9n
-set residue_end = 96.9n
+set residue = 115.9n
+set residue_end = 116.9n
 
 * 20 dB load
-tran 100p 113.3n
+tran 100p 133.3n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
 let thr = v(xchip.vth_p) - v(xchip.vth_n)
 let rev = v(rev_ref) - v(rev_out)
-let tap = v(fwd_ref) - v(xchip.tap)
+let tap = v(xchip.top) - v(xchip.tap)
 let pre_rl = v(xchip.xcmp_rl.x) - v(xchip.xcmp_rl.y)
 let pre_pwr = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
-let code = 16*v(xchip.trim4) + 8*v(xchip.trim3) + 4*v(xchip.trim2) + 2*v(xchip.trim1) + v(xchip.trim0)
+let code = 64*v(xchip.trim_rl6) + 32*v(xchip.trim_rl5) + 16*v(xchip.trim_rl4) + 8*v(xchip.trim_rl3)
++ + 4*v(xchip.trim_rl2) + 2*v(xchip.trim_rl1) + v(xchip.trim_rl0)
+let code_pwr = 64*v(xchip.trim_pwr6) + 32*v(xchip.trim_pwr5) + 16*v(xchip.trim_pwr4) + 8*v(xchip.trim_pwr3)
++ + 4*v(xchip.trim_pwr2) + 2*v(xchip.trim_pwr1) + v(xchip.trim_pwr0)
 meas tran fwd_a find fwd at=$fire
 meas tran thr_a find thr at=$fire
 meas tran rev_a find rev at=$fire
@@ -98,6 +106,7 @@ meas tran rev_rf_pp_a pp v(rev_rf) from=$search to=$searched
 meas tran fwd_rf_pp_a pp v(fwd_rf) from=$search to=$searched
 meas tran ant_pp_a pp v(ant) from=$search to=$searched
 meas tran code_a find code at=$fire
+meas tran code_pwr_a find code_pwr at=$fire
 meas tran done_cleared_a find v(done) at=30n
 meas tran done_a find v(done) at=$settled
 meas tran pass_a find v(pass) at=$settled
@@ -114,24 +123,34 @@ let rev_rf_lo_off_pp_mv_20db = 1e3*rev_rf_pp_a
 let fwd_rf_lo_off_pp_mv_20db = 1e3*fwd_rf_pp_a
 let ant_lo_off_pp_mv_20db = 1e3*ant_pp_a
 let trim_code_20db = floor(code_a/v(vdd)[0] + 0.5)
+let trim_code_pwr_20db = floor(code_pwr_a/v(vdd)[0] + 0.5)
+
+* B's share of the forward reading at firing, against the divider's settled ratio
+let tap_ratio_settled = (v(cal_ref)[0] - v(cal_tap)[0])/v(cal_ref)[0]
+let tap_ratio_20db = tap_mean_a/fwd_mean_a
+let tap_ratio_error_20db_pct = 100*(tap_ratio_20db/tap_ratio_settled - 1)
 let pass_20db = (done_cleared_a lt half) and (done_a gt half) and (pass_a gt half)
-print pass_20db rl_margin_20db_mv pwr_margin_20db_mv trim_code_20db preamp_rl_20db_mv preamp_pwr_20db_mv
+print pass_20db rl_margin_20db_mv pwr_margin_20db_mv trim_code_20db trim_code_pwr_20db preamp_rl_20db_mv preamp_pwr_20db_mv
+print tap_ratio_settled tap_ratio_20db tap_ratio_error_20db_pct
 print rl_margin_20db_at_fire_mv pwr_margin_20db_at_fire_mv preamp_rl_20db_at_fire_mv preamp_pwr_20db_at_fire_mv
 print preamp_rl_lo_off_20db_mv rev_rf_lo_off_pp_mv_20db fwd_rf_lo_off_pp_mv_20db ant_lo_off_pp_mv_20db
 
 * 5 dB load
 alterparam gamma=0.562
 reset
-tran 100p 113.3n
+tran 100p 133.3n
 rusage trantime traniter tranpoints
 let half = v(vdd)[0]/2
 let fwd = v(fwd_ref) - v(fwd_out)
 let thr = v(xchip.vth_p) - v(xchip.vth_n)
 let rev = v(rev_ref) - v(rev_out)
-let tap = v(fwd_ref) - v(xchip.tap)
+let tap = v(xchip.top) - v(xchip.tap)
 let pre_rl = v(xchip.xcmp_rl.x) - v(xchip.xcmp_rl.y)
 let pre_pwr = v(xchip.xcmp_pwr.x) - v(xchip.xcmp_pwr.y)
-let code = 16*v(xchip.trim4) + 8*v(xchip.trim3) + 4*v(xchip.trim2) + 2*v(xchip.trim1) + v(xchip.trim0)
+let code = 64*v(xchip.trim_rl6) + 32*v(xchip.trim_rl5) + 16*v(xchip.trim_rl4) + 8*v(xchip.trim_rl3)
++ + 4*v(xchip.trim_rl2) + 2*v(xchip.trim_rl1) + v(xchip.trim_rl0)
+let code_pwr = 64*v(xchip.trim_pwr6) + 32*v(xchip.trim_pwr5) + 16*v(xchip.trim_pwr4) + 8*v(xchip.trim_pwr3)
++ + 4*v(xchip.trim_pwr2) + 2*v(xchip.trim_pwr1) + v(xchip.trim_pwr0)
 meas tran fwd_b find fwd at=$fire
 meas tran thr_b find thr at=$fire
 meas tran rev_b find rev at=$fire
@@ -149,6 +168,7 @@ meas tran rev_rf_pp_b pp v(rev_rf) from=$search to=$searched
 meas tran fwd_rf_pp_b pp v(fwd_rf) from=$search to=$searched
 meas tran ant_pp_b pp v(ant) from=$search to=$searched
 meas tran code_b find code at=$fire
+meas tran code_pwr_b find code_pwr at=$fire
 meas tran done_cleared_b find v(done) at=30n
 meas tran done_b find v(done) at=$settled
 meas tran pass_b find v(pass) at=$settled
@@ -165,8 +185,15 @@ let rev_rf_lo_off_pp_mv_5db = 1e3*rev_rf_pp_b
 let fwd_rf_lo_off_pp_mv_5db = 1e3*fwd_rf_pp_b
 let ant_lo_off_pp_mv_5db = 1e3*ant_pp_b
 let trim_code_5db = floor(code_b/v(vdd)[0] + 0.5)
+let trim_code_pwr_5db = floor(code_pwr_b/v(vdd)[0] + 0.5)
+
+* B's share of the forward reading at firing, against the divider's settled ratio
+let tap_ratio_settled = (v(cal_ref)[0] - v(cal_tap)[0])/v(cal_ref)[0]
+let tap_ratio_5db = tap_mean_b/fwd_mean_b
+let tap_ratio_error_5db_pct = 100*(tap_ratio_5db/tap_ratio_settled - 1)
 let flag_5db = (done_cleared_b lt half) and (done_b gt half) and (pass_b lt half)
-print flag_5db rl_margin_5db_mv pwr_margin_5db_mv trim_code_5db preamp_rl_5db_mv preamp_pwr_5db_mv
+print flag_5db rl_margin_5db_mv pwr_margin_5db_mv trim_code_5db trim_code_pwr_5db preamp_rl_5db_mv preamp_pwr_5db_mv
+print tap_ratio_5db tap_ratio_error_5db_pct
 print rl_margin_5db_at_fire_mv pwr_margin_5db_at_fire_mv preamp_rl_5db_at_fire_mv preamp_pwr_5db_at_fire_mv
 print preamp_rl_lo_off_5db_mv rev_rf_lo_off_pp_mv_5db fwd_rf_lo_off_pp_mv_5db ant_lo_off_pp_mv_5db
 

@@ -28,7 +28,7 @@ vloopr vret_s vret dc 0 ac 0
 iout 0 dref dc 0 ac 0
 
 * dummy divider, comparator inputs and pads
-xdiv rev_ref tap_dummy rev_out 0 divider
+xdiv rev_ref tap_dummy rev_out 0 top_dummy divider
 xcmp1 rev_out 0 cparasitic c=50f
 xcmp2 rev_ref 0 cparasitic c=50f
 xpad1 rev_out 0 cparasitic c=100f

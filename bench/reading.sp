@@ -33,8 +33,8 @@ Xref_f dref_f dref_f ret_f ret_f idref_f vdd 0 det_ref
 Xdet_r rev_rf rf_r ret_r 0 detector
 Xcore_r rf_r dref_r ret_r ipair_r rev_out rev_ref vdd 0 det_core
 Xref_r dref_r dref_r ret_r ret_r idref_r vdd 0 det_ref
-Xdiv_f fwd_ref tap fwd_out 0 divider
-Xdiv_r rev_ref tap_dummy rev_out 0 divider
+Xdiv_f fwd_ref tap fwd_out 0 top divider
+Xdiv_r rev_ref tap_dummy rev_out 0 top_dummy divider
 
 * comparator inputs and pads on every detector output
 Xload_fo fwd_out 0 cparasitic C=130f

@@ -1,8 +1,9 @@
-// Self-test sequencer. A rising START, sampled by CLK, clears DONE and PASS and runs ten cycles:
-// a power check with the LO off, a five-bit offset-trim search of the return-loss comparator with the
-// LO still off, and a final decision of both comparators with the LO on. The comparators fire in the
+// Self-test sequencer. A rising START, sampled by CLK, clears DONE and PASS and runs eleven cycles:
+// a power check with the LO off, a seven-bit offset-trim search of both comparators with the LO still
+// off, and a final decision of both comparators with the LO on. The power threshold is switched out
+// while its comparator is trimmed, so the search nulls the offsets alone. The comparators fire in the
 // low half of a cycle through clock gates, so each FIRE output is an enable for the cycle that follows
-// the rising edge. DONE and PASS hold until the next START or reset, and the trim code holds with them.
+// the rising edge. DONE, PASS and both trim codes hold until the next START or reset.
 
 `timescale 1ns / 1ps
 
@@ -16,18 +17,21 @@ module sequencer (
     output logic       FIRE_RL,
     output logic       CLEAR,
     output logic       LO_EN,
-    output logic [4:0] TRIM,
+    output logic       REF_EN,
+    output logic       REF_HIGH,
+    output logic [6:0] TRIM_RL,
+    output logic [6:0] TRIM_PWR,
     output logic       DONE,
     output logic       PASS
 );
 
-  localparam logic [4:0] TRIM_MID = 5'b10000;
+  localparam logic [6:0] TRIM_MID = 7'b1000000;
 
   localparam logic [3:0] POWER_CHECK = 4'd1;
   localparam logic [3:0] SEARCH_FIRST = 4'd2;
-  localparam logic [3:0] SEARCH_LAST = 4'd6;
-  localparam logic [3:0] RECLEAR = 4'd7;
-  localparam logic [3:0] DECIDE = 4'd8;
+  localparam logic [3:0] SEARCH_LAST = 4'd8;
+  localparam logic [3:0] RECLEAR = 4'd9;
+  localparam logic [3:0] DECIDE = 4'd10;
 
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -71,7 +75,10 @@ module sequencer (
       FIRE_RL   <= 1'b0;
       CLEAR     <= 1'b1;
       lo_window <= 1'b0;
-      TRIM      <= TRIM_MID;
+      REF_EN    <= 1'b1;
+      REF_HIGH  <= 1'b1;
+      TRIM_RL   <= TRIM_MID;
+      TRIM_PWR  <= TRIM_MID;
       DONE      <= 1'b0;
       PASS      <= 1'b0;
     end else begin
@@ -83,10 +90,13 @@ module sequencer (
         if (start_edge) begin
           busy  <= 1'b1;
           cycle <= '0;
-          CLEAR <= 1'b1;
-          TRIM  <= TRIM_MID;
-          DONE  <= 1'b0;
-          PASS  <= 1'b0;
+          CLEAR    <= 1'b1;
+          REF_EN   <= 1'b1;
+          REF_HIGH <= 1'b1;
+          TRIM_RL  <= TRIM_MID;
+          TRIM_PWR <= TRIM_MID;
+          DONE     <= 1'b0;
+          PASS     <= 1'b0;
         end
       end else begin
         cycle <= cycle + 4'd1;
@@ -99,17 +109,26 @@ module sequencer (
           if (PWR_OK) begin
             busy <= 1'b0;
             DONE <= 1'b1;
-          end else FIRE_RL <= 1'b1;
+          end else begin
+            REF_EN   <= 1'b0;
+            FIRE_PWR <= 1'b1;
+            FIRE_RL  <= 1'b1;
+          end
 
           // A fail at a trial code means the code is too high, so its bit is dropped.
-          SEARCH_FIRST, 4'd3, 4'd4, 4'd5, SEARCH_LAST: begin
-            if (!RL_OK) TRIM[trial_bit] <= 1'b0;
+          SEARCH_FIRST, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, SEARCH_LAST: begin
+            if (!RL_OK) TRIM_RL[trial_bit] <= 1'b0;
+            if (!PWR_OK) TRIM_PWR[trial_bit] <= 1'b0;
             if (cycle == SEARCH_LAST) begin
               CLEAR     <= 1'b1;
               lo_window <= 1'b1;
+              REF_EN    <= 1'b1;
+              REF_HIGH  <= 1'b0;
             end else begin
-              TRIM[trial_bit-3'd1] <= 1'b1;
-              FIRE_RL <= 1'b1;
+              TRIM_RL[trial_bit-3'd1]  <= 1'b1;
+              TRIM_PWR[trial_bit-3'd1] <= 1'b1;
+              FIRE_PWR <= 1'b1;
+              FIRE_RL  <= 1'b1;
             end
           end
 

@@ -27,27 +27,31 @@ Xdet_r REV_RF rf_r ret_r VSS detector
 Xcore_r rf_r dref_r ret_r ipair_r REV_OUT REV_REF VDD VSS det_core
 Xref_r dref_r dref_r ret_r ret_r idref_r VDD VSS det_ref
 
-* tap at a tenth of the forward reading, and its dummy on the reverse pair
-Xdiv_f FWD_REF tap FWD_OUT VSS divider
-Xdiv_r REV_REF tap_dummy REV_OUT VSS divider
+* Tap at a tenth of the forward reading, and its dummy on the reverse pair. The return-loss
+* comparator takes FWD_REF through the tap's own source resistance (top), so that both of its
+* B pins lag the detector outputs alike while det_ref settles.
+Xdiv_f FWD_REF tap FWD_OUT VSS top divider
+Xdiv_r REV_REF tap_dummy REV_OUT VSS top_dummy divider
 
-* power check and return-loss decision; the power comparator's trim sits at mid-scale
-Xthr vth_p vth_n ipwr VDD VSS pwr_ref
-Xcmp_pwr vth_p vth_n FWD_REF FWD_OUT fire_pwr clear VDD VSS VSS VSS VSS pwr_ok icmp_pwr VDD VSS
-+ comparator
-Xcmp_rl REV_REF REV_OUT FWD_REF tap fire_rl clear trim4 trim3 trim2 trim1 trim0 rl_ok icmp_rl VDD VSS
-+ comparator
+* power check and return-loss decision, each comparator with its own trim
+Xthr vth_p vth_n ref_en ref_high ipwr VDD VSS pwr_ref
+Xcmp_pwr vth_p vth_n FWD_REF FWD_OUT fire_pwr clear
++ trim_pwr6 trim_pwr5 trim_pwr4 trim_pwr3 trim_pwr2 trim_pwr1 trim_pwr0 pwr_ok icmp_pwr VDD VSS comparator
+Xcmp_rl REV_REF REV_OUT top tap fire_rl clear
++ trim_rl6 trim_rl5 trim_rl4 trim_rl3 trim_rl2 trim_rl1 trim_rl0 rl_ok icmp_rl VDD VSS comparator
 
 * self-test sequencer
-Xseq clk_b rst_n_b start_b pwr_ok rl_ok fire_pwr_en fire_rl_en clear_i lo_en_i
-+ trim4_i trim3_i trim2_i trim1_i trim0_i done_i pass_i VDD VSS sequencer
+Xseq clk_b rst_n_b start_b pwr_ok rl_ok fire_pwr_en fire_rl_en clear_i lo_en_i ref_en_i ref_high_i
++ trim_rl6_i trim_rl5_i trim_rl4_i trim_rl3_i trim_rl2_i trim_rl1_i trim_rl0_i
++ trim_pwr6_i trim_pwr5_i trim_pwr4_i trim_pwr3_i trim_pwr2_i trim_pwr1_i trim_pwr0_i
++ done_i pass_i VDD VSS sequencer
 
 * comparator clocks: gated in the low half of each enabled cycle
 Xinv_clk clk_n clk_b VDD VSS sg13g2_inv_1
 Xgate_pwr fire_pwr clk_n fire_pwr_en VDD VSS sg13g2_lgcp_1
 Xgate_rl fire_rl clk_n fire_rl_en VDD VSS sg13g2_lgcp_1
 
-* digital pins, latch clear and trim code through kit cells
+* digital pins, latch clear, trim codes and threshold select through kit cells
 Xinv_bias0 en_n0 BIAS0 VDD VSS sg13g2_inv_1
 Xinv_bias1 en_n1 BIAS1 VDD VSS sg13g2_inv_1
 Xinv_bias2 en_n2 BIAS2 VDD VSS sg13g2_inv_1
@@ -55,11 +59,22 @@ Xbuf_clk clk_b CLK VDD VSS sg13g2_buf_1
 Xbuf_rst rst_n_b RST_N VDD VSS sg13g2_buf_1
 Xbuf_start start_b START VDD VSS sg13g2_buf_1
 Xbuf_clear clear clear_i VDD VSS sg13g2_buf_1
-Xbuf_trim4 trim4 trim4_i VDD VSS sg13g2_buf_1
-Xbuf_trim3 trim3 trim3_i VDD VSS sg13g2_buf_1
-Xbuf_trim2 trim2 trim2_i VDD VSS sg13g2_buf_1
-Xbuf_trim1 trim1 trim1_i VDD VSS sg13g2_buf_1
-Xbuf_trim0 trim0 trim0_i VDD VSS sg13g2_buf_1
+Xbuf_trim_rl6 trim_rl6 trim_rl6_i VDD VSS sg13g2_buf_1
+Xbuf_trim_rl5 trim_rl5 trim_rl5_i VDD VSS sg13g2_buf_1
+Xbuf_trim_rl4 trim_rl4 trim_rl4_i VDD VSS sg13g2_buf_1
+Xbuf_trim_rl3 trim_rl3 trim_rl3_i VDD VSS sg13g2_buf_1
+Xbuf_trim_rl2 trim_rl2 trim_rl2_i VDD VSS sg13g2_buf_1
+Xbuf_trim_rl1 trim_rl1 trim_rl1_i VDD VSS sg13g2_buf_1
+Xbuf_trim_rl0 trim_rl0 trim_rl0_i VDD VSS sg13g2_buf_1
+Xbuf_trim_pwr6 trim_pwr6 trim_pwr6_i VDD VSS sg13g2_buf_1
+Xbuf_trim_pwr5 trim_pwr5 trim_pwr5_i VDD VSS sg13g2_buf_1
+Xbuf_trim_pwr4 trim_pwr4 trim_pwr4_i VDD VSS sg13g2_buf_1
+Xbuf_trim_pwr3 trim_pwr3 trim_pwr3_i VDD VSS sg13g2_buf_1
+Xbuf_trim_pwr2 trim_pwr2 trim_pwr2_i VDD VSS sg13g2_buf_1
+Xbuf_trim_pwr1 trim_pwr1 trim_pwr1_i VDD VSS sg13g2_buf_1
+Xbuf_trim_pwr0 trim_pwr0 trim_pwr0_i VDD VSS sg13g2_buf_1
+Xbuf_ref_en ref_en ref_en_i VDD VSS sg13g2_buf_1
+Xbuf_ref_high ref_high ref_high_i VDD VSS sg13g2_buf_1
 Xbuf_done DONE done_i VDD VSS sg13g2_buf_1
 Xbuf_pass PASS pass_i VDD VSS sg13g2_buf_1
 Xbuf_lo_en LO_EN lo_en_i VDD VSS sg13g2_buf_1
