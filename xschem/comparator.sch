@@ -4,21 +4,23 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -1200 0 0 {name=p1 lab=INA_P}
-C {devices/ipin.sym} -400 -1160 0 0 {name=p2 lab=INA_N}
-C {devices/ipin.sym} -400 -1120 0 0 {name=p3 lab=INB_P}
-C {devices/ipin.sym} -400 -1080 0 0 {name=p4 lab=INB_N}
-C {devices/ipin.sym} -400 -1040 0 0 {name=p5 lab=CLK}
-C {devices/ipin.sym} -400 -1000 0 0 {name=p6 lab=CLR}
-C {devices/ipin.sym} -400 -960 0 0 {name=p7 lab=TRIM4}
-C {devices/ipin.sym} -400 -920 0 0 {name=p8 lab=TRIM3}
-C {devices/ipin.sym} -400 -880 0 0 {name=p9 lab=TRIM2}
-C {devices/ipin.sym} -400 -840 0 0 {name=p10 lab=TRIM1}
-C {devices/ipin.sym} -400 -800 0 0 {name=p11 lab=TRIM0}
-C {devices/opin.sym} -400 -760 0 0 {name=p12 lab=OUT}
-C {devices/iopin.sym} -400 -720 0 0 {name=p13 lab=IBIAS}
-C {devices/iopin.sym} -400 -680 0 0 {name=p14 lab=VDD}
-C {devices/iopin.sym} -400 -640 0 0 {name=p15 lab=VSS}
+C {devices/ipin.sym} -400 -1280 0 0 {name=p1 lab=INA_P}
+C {devices/ipin.sym} -400 -1240 0 0 {name=p2 lab=INA_N}
+C {devices/ipin.sym} -400 -1200 0 0 {name=p3 lab=INB_P}
+C {devices/ipin.sym} -400 -1160 0 0 {name=p4 lab=INB_N}
+C {devices/ipin.sym} -400 -1120 0 0 {name=p5 lab=CLK}
+C {devices/ipin.sym} -400 -1080 0 0 {name=p6 lab=CLR}
+C {devices/ipin.sym} -400 -1040 0 0 {name=p7 lab=TRIM6}
+C {devices/ipin.sym} -400 -1000 0 0 {name=p8 lab=TRIM5}
+C {devices/ipin.sym} -400 -960 0 0 {name=p9 lab=TRIM4}
+C {devices/ipin.sym} -400 -920 0 0 {name=p10 lab=TRIM3}
+C {devices/ipin.sym} -400 -880 0 0 {name=p11 lab=TRIM2}
+C {devices/ipin.sym} -400 -840 0 0 {name=p12 lab=TRIM1}
+C {devices/ipin.sym} -400 -800 0 0 {name=p13 lab=TRIM0}
+C {devices/opin.sym} -400 -760 0 0 {name=p14 lab=OUT}
+C {devices/iopin.sym} -400 -720 0 0 {name=p15 lab=IBIAS}
+C {devices/iopin.sym} -400 -680 0 0 {name=p16 lab=VDD}
+C {devices/iopin.sym} -400 -640 0 0 {name=p17 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1
 l=1u
 w=4u
@@ -934,3 +936,123 @@ C {devices/lab_pin.sym} 400 3430 0 0 {name=l304 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 3400 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 800 3370 0 0 {name=l305 lab=OUT}
 C {devices/lab_pin.sym} 800 3430 0 0 {name=l306 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3650 0 0 {name=M74
+l=6.5u
+w=16u
+ng=32
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 3620 0 0 {name=l307 lab=VDD}
+C {devices/lab_pin.sym} 20 3680 0 0 {name=l308 lab=D5}
+C {devices/lab_pin.sym} -20 3650 0 0 {name=l309 lab=IBIAS}
+C {devices/lab_pin.sym} 20 3650 0 0 {name=l310 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3650 0 0 {name=M75
+l=6.5u
+w=32u
+ng=64
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 3620 0 0 {name=l311 lab=VDD}
+C {devices/lab_pin.sym} 420 3680 0 0 {name=l312 lab=D6}
+C {devices/lab_pin.sym} 380 3650 0 0 {name=l313 lab=IBIAS}
+C {devices/lab_pin.sym} 420 3650 0 0 {name=l314 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3650 0 0 {name=M76
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 3620 0 0 {name=l315 lab=FY}
+C {devices/lab_pin.sym} 820 3680 0 0 {name=l316 lab=D5}
+C {devices/lab_pin.sym} 780 3650 0 0 {name=l317 lab=TRIM5}
+C {devices/lab_pin.sym} 820 3650 0 0 {name=l318 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3650 0 0 {name=M77
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 3620 0 0 {name=l319 lab=FY}
+C {devices/lab_pin.sym} 1220 3680 0 0 {name=l320 lab=D6}
+C {devices/lab_pin.sym} 1180 3650 0 0 {name=l321 lab=TRIM6}
+C {devices/lab_pin.sym} 1220 3650 0 0 {name=l322 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3650 0 0 {name=M78
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 3620 0 0 {name=l323 lab=FX}
+C {devices/lab_pin.sym} 1620 3680 0 0 {name=l324 lab=D5}
+C {devices/lab_pin.sym} 1580 3650 0 0 {name=l325 lab=TRIMB5}
+C {devices/lab_pin.sym} 1620 3650 0 0 {name=l326 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3650 0 0 {name=M79
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 3620 0 0 {name=l327 lab=FX}
+C {devices/lab_pin.sym} 2020 3680 0 0 {name=l328 lab=D6}
+C {devices/lab_pin.sym} 1980 3650 0 0 {name=l329 lab=TRIMB6}
+C {devices/lab_pin.sym} 2020 3650 0 0 {name=l330 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=M80
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 3870 0 0 {name=l331 lab=VDD}
+C {devices/lab_pin.sym} 20 3930 0 0 {name=l332 lab=TRIMB5}
+C {devices/lab_pin.sym} -20 3900 0 0 {name=l333 lab=TRIM5}
+C {devices/lab_pin.sym} 20 3900 0 0 {name=l334 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3900 0 0 {name=M81
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 3870 0 0 {name=l335 lab=TRIMB5}
+C {devices/lab_pin.sym} 420 3930 0 0 {name=l336 lab=VSS}
+C {devices/lab_pin.sym} 380 3900 0 0 {name=l337 lab=TRIM5}
+C {devices/lab_pin.sym} 420 3900 0 0 {name=l338 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3900 0 0 {name=M82
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 3870 0 0 {name=l339 lab=VDD}
+C {devices/lab_pin.sym} 820 3930 0 0 {name=l340 lab=TRIMB6}
+C {devices/lab_pin.sym} 780 3900 0 0 {name=l341 lab=TRIM6}
+C {devices/lab_pin.sym} 820 3900 0 0 {name=l342 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3900 0 0 {name=M83
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 3870 0 0 {name=l343 lab=TRIMB6}
+C {devices/lab_pin.sym} 1220 3930 0 0 {name=l344 lab=VSS}
+C {devices/lab_pin.sym} 1180 3900 0 0 {name=l345 lab=TRIM6}
+C {devices/lab_pin.sym} 1220 3900 0 0 {name=l346 lab=VSS}
