@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 1580 -100 0 0 {name=l67 lab=NC}
 C {devices/lab_pin.sym} 1620 -100 0 0 {name=l68 lab=VSS}
 T {long, sets the fold nodes near 0.2 V} 1640 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M18
-l=6.5u
+l=10.4u
 w=0.5u
 ng=1
 m=1
@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} -20 150 0 0 {name=l71 lab=IBIAS}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l72 lab=VDD}
 T {one finger is half a step} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=M19
-l=6.5u
+l=10.4u
 w=1u
 ng=2
 m=1
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 420 180 0 0 {name=l74 lab=D1}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l75 lab=IBIAS}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 150 0 0 {name=M20
-l=6.5u
+l=10.4u
 w=2u
 ng=4
 m=1
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 820 180 0 0 {name=l78 lab=D2}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l79 lab=IBIAS}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l80 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=M21
-l=6.5u
+l=10.4u
 w=4u
 ng=8
 m=1
@@ -282,7 +282,7 @@ C {devices/lab_pin.sym} 1220 180 0 0 {name=l82 lab=D3}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=l83 lab=IBIAS}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l84 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=M22
-l=6.5u
+l=10.4u
 w=8u
 ng=16
 m=1
@@ -937,7 +937,7 @@ C {sg13g2_pr/cap_cpara.sym} 800 3400 0 0 {name=C9 model=cparasitic C=5f spicepre
 C {devices/lab_pin.sym} 800 3370 0 0 {name=l305 lab=OUT}
 C {devices/lab_pin.sym} 800 3430 0 0 {name=l306 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3650 0 0 {name=M74
-l=6.5u
+l=10.4u
 w=16u
 ng=32
 m=1
@@ -949,7 +949,7 @@ C {devices/lab_pin.sym} 20 3680 0 0 {name=l308 lab=D5}
 C {devices/lab_pin.sym} -20 3650 0 0 {name=l309 lab=IBIAS}
 C {devices/lab_pin.sym} 20 3650 0 0 {name=l310 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 3650 0 0 {name=M75
-l=6.5u
+l=10.4u
 w=32u
 ng=64
 m=1
