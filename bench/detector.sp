@@ -11,7 +11,7 @@ Fumix detector bench: reverse detector path, offset, square law and port match
 
 * supply and bias stand-ins: each current is sourced into the cell's NMOS diode
 vdd vdd 0 {vdd}
-ipair vdd ibias_pair 8u
+ipair vdd ibias_pair 16u
 iref vdd ibias_ref 10u
 
 * 50 ohm source into the reverse detector

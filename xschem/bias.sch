@@ -129,18 +129,18 @@ C {devices/lab_pin.sym} 760 400 0 0 {name=l78 lab=PG}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 800 400 0 0 {name=l80 lab=VDD}
 T {bb_amp, 10 uA} 815 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=MPPAIRF l=1u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=MPPAIRF l=1u w=12.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 430 0 0 {name=l81 lab=IPAIR_F}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l82 lab=PG}
 C {devices/lab_pin.sym} 1060 370 0 0 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 1060 400 0 0 {name=l84 lab=VDD}
-T {det_pair followers, 8 uA} 1075 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=MPPAIRR l=1u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {det_pair followers, 16 uA, so they drive the divider tap and the comparator pins in time} 1075 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=MPPAIRR l=1u w=12.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l85 lab=IPAIR_R}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l86 lab=PG}
 C {devices/lab_pin.sym} 1320 370 0 0 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 1320 400 0 0 {name=l88 lab=VDD}
-T {det_pair followers, 8 uA} 1335 340 0 0 0.2 0.2 {}
+T {det_pair followers, 16 uA, so they drive the divider tap and the comparator pins in time} 1335 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 400 0 0 {name=MPDREFF l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 430 0 0 {name=l89 lab=IDREF_F}
 C {devices/lab_pin.sym} 1540 400 0 0 {name=l90 lab=PG}

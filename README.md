@@ -28,7 +28,7 @@ model, the logic's own bench and flow, and the datasheet are still to come (see 
   |          |                   (det_ref, divider)    (det_ref, dummy divider)
  Q4       bb_amp --> BB_OUT       FWD_OUT, FWD_REF      REV_OUT, REV_REF
              |                          |                  |
-           BB_AC (Cext)           pwr_ref + comparator   comparator <-- TRIM[4:0]
+           BB_AC (Cext)           pwr_ref + comparator   comparator <-- trim codes
                                          \                /               |
                CLK, RST_N, START ---> sequencer (d_cosim) ---> DONE, PASS, LO_EN
  IREF, BIAS[2:0] ---> bias ---> every branch current
@@ -38,8 +38,8 @@ Q3 and Q4 are one drawn cell, `mixer_diodes`, under the hand-written `mixer`. Ea
 reference paths are the drawn cell `det_pair`, held with its two RF traps (`det_trap`) and output routes in
 the hand-written `det_core`. The forward detector sits behind a 4 ohm pad that takes the coupler's through
 loss off its reading, so the return-loss reading is centred. Both comparators are fired
-through kit clock gates in the low half of the clock, and the sequencer clears both latches to a fail before
-each decision.
+through kit clock gates in the low half of the clock, each takes its own seven-bit trim code from the
+sequencer, and the sequencer clears both latches to a fail before each decision.
 
 ## Ports
 
@@ -65,16 +65,26 @@ The LO must be off when the self-test starts.
 
 | Cycle | Action |
 |---|---|
-| 0 | DONE and PASS cleared, both comparator latches cleared to a fail, trim at mid-scale (16) |
+| 0 | DONE and PASS cleared, both comparator latches cleared to a fail, both trim codes at mid-scale (64), power threshold at its check level |
 | 1 | power comparator fired with the LO off; a high PWR_OK ends the sequence with PASS = 0 |
-| 2 to 6 | trim search of the return-loss comparator, one bit a cycle from the MSB, LO off |
-| 7 | both latches cleared again; LO_EN rises on the falling edge |
-| 8 | both comparators fired, 10 ns after LO_EN rose |
-| 9 | DONE rises with PASS = PWR_OK and RL_OK; LO_EN falls |
+| 2 to 8 | trim search of both comparators with the power threshold switched out, one bit a cycle from the MSB, LO off |
+| 9 | both latches cleared again, power threshold at its final level; LO_EN rises on the falling edge |
+| 10 | both comparators fired, 10 ns after LO_EN rose |
+| 11 | DONE rises with PASS = PWR_OK and RL_OK; LO_EN falls |
 
-DONE rises 11 cycles after the START pin, and the trim code holds until the next START. A tester that
+DONE rises 13 cycles after the START pin, and both trim codes hold until the next START. The power
+comparator's search nulls its own offset and the forward pair's, so the final power check compares the
+forward reading's rise with the LO against a threshold of about 2.8 mV. The check in cycle 1 is untrimmed
+and uses a higher threshold (about 4.8 mV) so that a part with the LO off does not abort. A tester that
 reads the return loss itself takes each pair's difference with the LO on less its difference with the LO
 off, which removes the detectors' static offset.
+
+| Threshold (comparator bench, schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| final power threshold, trip point | 2.81 mV | 3.03 mV | 2.60 mV |
+| check before the trim, trip point | 4.80 mV | 5.15 mV | 4.43 mV |
+| trim step | 0.128 mV | 0.105 mV | 0.160 mV |
+| trim span, 128 steps | 16.4 mV | 13.5 mV | 20.5 mV |
 
 ## Results
 

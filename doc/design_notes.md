@@ -280,6 +280,45 @@ three sigmas that the plan asks for.
 StrongARM that never regenerates leaves both of its skewed inverters high and the latch as it was, a fail
 after a clear. The cell has no .ic.
 
+**The trim spanned only 1.9 sigma either side at ss_cold.** Thirty-two steps covered 5.4 mV at ss_cold,
+four sigma of the detector pairs' offset alone, while the comparator adds about 1.1 mV sigma of its own, so a
+few percent of parts would have pinned the trim. The DAC now has seven bits: two more steering bits of 32 and
+64 fingers, in the same style as the others, so FY - FX is (2 code - 127) fingers and mid-scale is 64. A
+sixth bit would not do, because the step follows kT. At today's step six bits span 10.75 mV at ss_cold, and a
+coarser step breaks the 0.3 mV limit at ff_hot. The extra current takes about 10 uA from each cascode (124
+to 114 uA at tt), and the time constant rose by 0.03 ns at ff_hot, so the fold devices stay as they were.
+
+**A 32-code trial was still a step off when it fired.** A probe of the seven-bit DAC behind 1 kohm sources
+showed how far the preamplifier's output was from its final value 5 ns after a trial step. A step of 32
+codes was 0.92 to 1.06 steps off at the three corners, 16 codes 0.48 to 0.66 and 8 codes about 0.23. A
+search that decides each bit 5 ns after writing it can therefore end about 1.4 steps from the null rather
+than half a step. The error scales with the voltage of the step, so we made the step finer instead of the
+cycle longer. The DAC fingers are now 10.4 um long (6.5 um before), which gives 0.128, 0.105 and 0.160 mV a
+step at tt, ss_cold and ff_hot and a span of 16.4, 13.5 and 20.5 mV (comparator bench). A residue of 1.4
+steps is then 0.15 to 0.22 mV, against 0.50 mV of return-loss margin at the pins with the 20 dB load and the
+LO 3 dB low (power-check bench at tt). A time constant near 1.0 ns would have fixed it at the source, but
+halving the input pairs (192u/0.5u) took it only to 1.21 ns and cost 15% of the gain at tt, which leaves
+ff_hot under 10.
+
+**The power comparator needed a trim of its own.** Between an LO 3 dB low and one 10 dB low the forward
+reading changes by 0.4 of its nominal value, which is about 2.5 times the forward pair's and the comparator's
+offset sigma together, so no fixed threshold passes one and rejects the other by three sigma. The power
+instance now takes its own seven-bit code. pwr_ref has three levels, selected by REF_EN and REF_HIGH from the
+sequencer: zero while the power trim is searched with the LO off (VTH_P switched onto VTH_N, so no DC current
+flows through a switch), 2.8 mV at tt for the final decision, and 4.8 mV at tt for the check before any trim.
+The levels come from a 10 uA copy of the bias through a two-tap rppd chain above the 20 kohm common-mode
+resistor. The check's level must stand three sigma of the untrimmed offset above zero (about 1.3 mV sigma at
+ff_hot), and it reads 4.80, 5.15 and 4.43 mV at tt, ss_cold and ff_hot.
+
+**The zero level had not settled when the power comparator fired.** The first pwr_ref left 0.027 mV 5 ns
+after REF_EN fell at tt. Each switch's channel charge moved the threshold's common mode, which returns only
+through 20 kohm with a time constant of about 40 ns, and that drift drove current through the zero switch.
+A wider switch did not help, because its charge grows as its resistance falls. A 2 pF MIM capacitor on
+VTH_N cut the drift about fourfold, and at ss_cold the zero switch went to 4 um and the series switches to
+8 um, after which every level change settles to 0.007 mV or less in 5 ns at every corner. A REF_HIGH edge
+still kicks the threshold by about 1.3 mV for about 1 ns even with REF_EN low, so the sequencer changes
+REF_HIGH only at a rising edge, 5 ns or more before a firing.
+
 **The bench took 75 CPU seconds.** Its transients were given a 20 ps first argument, which ngspice also takes
 as the maximum step. The bench now steps at most 0.5 ns, uses KLU, finds the trim steps from DC sweeps of the
 preamplifier's zero crossing, and bisects the decision trip points within 1.5 mV of those crossings, in 21 to
@@ -519,6 +558,32 @@ check's 5 minutes still missed. The CI run of b59591e, which changed only the tr
 11.8 and 8.1 to 8.9 minutes, with the same number of time points in the chip bench at tt (15456 and 15455,
 against 15366 and 15468) and every other bench about 1.3 times slower as well, the unchanged mixer and noise
 benches too, so the machine ran slower and the chip's budget stands open again.
+
+**The decision was taken on an unsettled tap.** At the firing, 10 ns after LO_EN rose, FWD_REF - TAP was
+0.0815 of the forward reading against the divider's 0.0993 (1 ns means in the chip bench at tt, 20 dB load).
+Two things moved at once. FWD_REF still fell about 0.24 mV/ns as the forward det_ref drifted, and TAP
+followed it through the divider's 1.8 kohm and the comparator pin's gate capacitance. The forward reading
+itself had risen only about 6 ns before. We first gave the return-loss comparator's FWD_REF pin the tap's own
+source resistance (a copy of both divider resistors in parallel, inside the divider cell as its TOP pin), so
+both B pins lag the detector outputs alike and a common-mode drift cancels. That left B at -7.7% (chip bench
+at tt, 20 dB load), because the difference itself settled through the followers' 1 kohm and the divider into
+the pins with a time constant of about 2.4 ns, read from the waveforms. Halving the divider to 1 kohm a unit
+brought it to -0.66% at tt, and with the follower current doubled as well (16 uA into each det_pair's
+mirror, so 64 uA a follower) it read +0.34% (chip bench, 20 dB load, hand runs of the same deck). With the
+divider alone the detector bench's follower gain fell to 0.829 at tt, under its 0.85, because that gain is
+read at the pins and the followers' 1 kohm now worked into 10 kohm instead of 20. With both changes it reads
+0.896, 0.903 and 0.866 at tt, ss_cold and ff_hot (detector bench), the four followers draw about 0.15 mW more,
+and the -16 dBm reading is 8.41, 8.55 and 6.35 mV (8.62, 8.62 and 6.78 before). The chip bench prints B's share of the forward
+reading at firing against the divider's settled ratio as `tap_ratio_error_*_pct`. Its settled ratio comes
+from a copy of the divider with 10 mV across it. The chip's own divider at the operating point first gave
+0.1026 for 0.0999, because the LO-off forward offset is only a few tens of microvolts there.
+
+**The trim search grew to seven bits for both comparators.** Both codes are searched in the same LO-off cycles,
+each comparator firing in the low half of every search cycle, with the power threshold switched out
+(REF_EN low). The sequence now runs eleven cycles, and LO_EN still rises on the falling edge after the last
+trial, so the LO is on for the same 15 ns as before. DONE rises 132 ns into the chip bench, 13 cycles after
+the START pin. The check before the trim uses the higher threshold (REF_HIGH), which goes low with the last
+trial's result, 15 ns before the final firing.
 
 ## Drawn core
 
