@@ -299,7 +299,7 @@ Review of the second landing
 The second landing was run again on a clean clone, and its netlists, the layout script and the chip, reading,
 detector and noise benches were read and probed. The revised plan was then checked against its budgets by
 hand. Findings 31 to 37 come from the landing and 38 to 45 from the plan. Findings 33 to 35 and 41 to 45 belong
-to the self-test's margins, which come next, so they stand open here with the work that will cover them.
+to the self-test's margins, which the fourth landing covers.
 
 .. list-table::
    :header-rows: 1
@@ -338,20 +338,28 @@ to the self-test's margins, which come next, so they stand open here with the wo
      - The comparator fires while FWD_REF still falls and TAP lags it, so FWD_REF - TAP is 0.082 of the
        forward reading instead of 0.099 and the trip point sits about 0.8 dB above 10 dB.
      - high
-     - Open: TAP's time constant matched to FWD_REF's and det_ref settled within the 10 ns before firing,
-       with a project row on the ratio at firing.
-     - chip bench and a trip-point run, not built yet
+     - The return-loss comparator's FWD_REF pin now sees REF through the tap's own source resistance (a copy
+       of both divider resistors in parallel, the divider's TOP pin), the divider is 1 kohm a unit, the
+       det_pair followers run at twice the current, and det_ref's loops settle its stiff node within about
+       8 ns. B's share of the forward reading at firing is printed by the chip bench against the divider's
+       settled ratio. It is within 2% at tt but not at ff_hot, where the forward reading still rises as
+       det_ref's node recovers, so the row stands in signoff/pending with three attempts.
+     - chip bench (``tap_ratio_error_*_pct``, rows tap_ratio_20db and tap_ratio_5db, pending at ff_hot);
+       ``make trip-point`` (README)
    * - 34
      - The trim spans about plus or minus 1.9 sigma of the total untrimmed offset at ss_cold.
      - medium
-     - Open: a span of plus or minus 4 sigma of the total at every corner (finding 42).
-     - comparator bench and ``make selftest-ss-cold``, not built yet
+     - Seven bits with a step 1.6 times finer than before: 0.105 to 0.160 mV a step, a span of 13.5 mV at
+       ss_cold and 20.5 mV at ff_hot, so plus or minus 4 sigma of about 1.6 mV at every corner.
+     - comparator bench (rows trim_range at 12.8 mV and trim_lsb); ``make selftest-ss-cold`` (README)
    * - 35
      - The untrimmed power comparator passes an LO 3 dB low by 0.7 mV against 0.84 mV of its own sigma.
      - high
-     - Open: the power check passes an LO 3 dB low and rejects one 10 dB low, each by three sigma (finding
-       41).
-     - powercheck bench (3 dB low case) and ``make powercheck-mismatch``, not built yet
+     - The power comparator is trimmed with its threshold switched out, and its final threshold is about
+       2.8 mV. With the LO 3 dB low and the 20 dB load the self-test passes, and an LO 10 dB low is rejected, at
+       every corner.
+     - powercheck bench (rows power_check_weak_lo and power_check_low_lo at the three corners); ``make
+       powercheck-mismatch`` (README)
    * - 36
      - With the LO off, the chip bench's 5 dB sequence rang point to point (REV_RF 101 mV peak to peak), the
        trim ended one code off and the LO-off residue read 3.1 mV instead of 1.3 mV.
@@ -390,33 +398,39 @@ to the self-test's margins, which come next, so they stand open here with the wo
      - No untrimmed comparator fits three sigma on both sides of the window between an LO 3 dB low and one
        10 dB low, and a trim searched with pwr_ref in would null the threshold too.
      - high
-     - Open: the power comparator trimmed in the LO-off cycles with pwr_ref switched out during its search.
-     - powercheck bench and ``make powercheck-mismatch``, not built yet
+     - pwr_ref has three levels (zero during the power trim's search, the final threshold, and a higher check
+       level before any trim), selected by REF_EN and REF_HIGH from the sequencer, and both comparators are
+       searched in the same LO-off cycles.
+     - comparator bench (pwr_trip_mv, pwr_trip_high_mv, pwr_ref_settle_mv and their rows); powercheck bench;
+       ``make powercheck-mismatch``
    * - 42
      - Six bits of a kT-scaled step span only 10.75 mV at ss_cold, short of 12.8 mV, and a coarser step breaks
        the 0.3 mV step at ff_hot.
      - medium
-     - Open: seven bits, DONE 13 to 14 cycles after the START pin.
-     - comparator bench and chip bench, not built yet
+     - Seven bits, with fingers 10.4 um long so that a 32-code trial's settling error, about one step after
+       5 ns, costs at most about 0.2 mV. DONE rises 13 cycles after the START pin.
+     - comparator bench (trim_range, trim_lsb); chip bench (DONE at 132 ns within 16 cycles, pass_20db and
+       flag_5db)
    * - 43
      - Raising the LO earlier for settling would overlap a longer search, and each added cycle costs about
        90 CPU minutes over CI.
      - high
-     - Open: LO_EN no earlier than the falling edge after the last trial, and the settled ratio reached
-       within today's 10 ns.
-     - chip bench (tap ratio row), not built yet; CPU table
+     - LO_EN still rises on the falling edge after the last trial, so the LO is on for 15 ns a sequence as
+       before. The settling was sought inside the 10 ns (matched tap source, 1 kohm divider, followers at
+       twice the current, fast det_ref), and no cycle was added.
+     - chip bench (tap ratio rows, pending at ff_hot); README's CPU table
    * - 44
      - The repairs' additions overran the CPU budget, and the plan's one cut, smaller detector arrays, would
        undo findings 41 and 42.
      - medium
-     - The ringing is fixed without a maximum step, and the chip and power-check runs took fewer points
-       with it (7.0 to 8.2 and 5.9 to 6.8 minutes a run in a first CI run, 9.6 to 11.8 and 8.1 to 8.9 in
-       the CI run on a slower machine, fumix's signoff run 261 and 345 CPU minutes). The array cut is
-       struck. The trip point, the 3 dB low case and their cuts come with the self-test's margins.
-     - CPU table of the README (CI run)
+     - The trip point is a make target. The power check's 3 dB low case added a whole sequence to each
+       power-check run with no cut found for it, so its overrun is listed in signoff/pending with the CI run's
+       figures.
+     - README's CPU table (CI run); signoff/pending (chip_run_time, powercheck_run_time)
    * - 45
      - After the LO-off subtraction each pair's responsivity still varies about 6.5% sigma, so the
        production reading reaches about -2.3 dB at ff_hot and -40 C.
      - medium
-     - Open: ``make reading-mismatch`` judged against 2 dB as an expected miss.
-     - ``make reading-mismatch``, not built yet
+     - A responsivity-mismatch line stands outside the locked total in the plan's error budget, and ``make
+       reading-mismatch`` runs 30 samples at ff and -40 C against 2 dB as an expected miss.
+     - ``make reading-mismatch`` (README)

@@ -9,13 +9,14 @@ dual-directional coupler (a bench model) feeds a forward and a reverse square-la
 preamplified StrongARM comparator, run by a small sequencer, decides whether the antenna's return loss is
 better than 10 dB.
 
-This is the third landing. Every block is a schematic at transistor level, the mixer diodes (Q3 and Q4)
+This is the fourth landing. Every block is a schematic at transistor level, the mixer diodes (Q3 and Q4)
 and the detector pair are drawn and simulated extracted, and the front end has been run at the three
 corners and in the mismatch runs. The extraction carries wiring capacitance only, so the series resistance
 and inductance of each drawn RF route are estimates from the drawn geometry, placed as lumped elements in
 the hand-written wrappers (`mixer`, `det_core`) where every bench sees them. The design notes give the
-basis of each. The return-loss comparator is trimmed with the LO off at every self-test. The real-number
-model, the logic's own bench and flow, and the datasheet are still to come (see `signoff/pending`).
+basis of each. Both comparators are trimmed with the LO off at every self-test, and the final decision is taken
+10 ns after the LO starts, once det_ref and the divider tap have settled. The real-number model, the
+logic's own bench and flow, and the datasheet are still to come (see `signoff/pending`).
 
 ## Block diagram
 
@@ -205,10 +206,12 @@ chip, receive, noise, powercheck) runs one bench at tt while designing. `make ne
 cell's xschem netlist into build/xschem and, for the analog configurations, the same netlist as a plain
 subcircuit into build/subckt. `make layout` draws the mixer diodes and det_pair into build/layout, and
 `make extracted` writes their extracted netlists with `selft=0` put back on every HBT and the dummies left
-out. Three longer runs are make targets outside CI, each into its own folder: `make crossings` (each
-block's shortest bench at the crossed corners), `make selftest-ff-hot` (the chip bench's 10 mismatch
-samples at ff_hot) and `make accuracy` (each 61 GHz bench's integration settings against a fine
-reference).
+out. The longer runs are make targets outside CI, each into its own folder and each taking JOBS cores
+(default 2): `make crossings` (each block's shortest bench at the crossed corners), `make selftest-ff-hot`
+and `make selftest-ss-cold` (the chip bench's 10 mismatch samples at ff_hot and at ss_cold), `make
+powercheck-mismatch` (the power check's 10 mismatch samples at tt), `make reading-mismatch` (30 samples of
+the corrected reading at ff and -40 C), `make trip-point` (the whole self-test's trip point as a return
+loss at tt) and `make accuracy` (each 61 GHz bench's integration settings against a fine reference).
 
 ## Layout of the repository
 
@@ -220,6 +223,6 @@ reference).
 | bench/ | one ngspice deck for each bench; bench/models/ holds the LO, antenna, coupler and board models |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | signoff/ | fumix.toml, mixer_diodes.toml, det_pair.toml, the locked limits, and the list of open items |
-| tests/cases/ | the configurations of the crossed-corner and accuracy runs |
+| tests/cases/ | the configurations of the crossed-corner, accuracy, trip-point and production-reading runs |
 | tests/faults/ | planted faults that signoff must catch |
 | doc/ | design_review.rst, design_notes.md and the layout plots mixer_diodes.png and det_pair.png |

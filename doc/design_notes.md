@@ -185,6 +185,48 @@ the same figures in the same CPU time, which suggests that the error control kee
 machine, against 16 to 19 s for the first landing's 2 ns transients. A reading run took 95 to 117 CPU
 seconds.
 
+**det_ref did not settle before the self-test fired.** When the LO starts, the forward sense path draws
+about 7 uA more at tt and 16 uA more at ss_cold. Both loops crossed over at 2 to 4 MHz against 11.5 pF on
+DREF and 12 pF on VRET, 9.6 pF of which sat across the two nodes, and the VRET loop had only 26 dB of gain,
+so DREF - VRET also settled 5.6 mV below its target. In a 60 ns run of the reading bench at tt the forward
+reading went 10.07 mV at 5 ns, 9.72 at 10 ns and 8.92 at 40 ns, and it was still moving at 58 ns, so every
+bench read the detectors on a drifting node and the self-test fired 11% above the settled forward reading.
+The DREF loop now holds DREF - VRET, because the replica string returns to VRET, and the VRET loop only sets
+VRET's level for the follower sinks, so its static error no longer reaches the reading. The cross capacitor
+is gone (DREF 0.2 pF and VRET 1 pF, beside each detector's own return capacitor), a 70 uA rppd bleed gives
+the pass device (48u/0.3u) and the shunt (40u/0.3u) their gm, the tails carry 15 and 20 uA with short
+mirrors, and the Miller capacitors (13 and 14 um) have nulling resistors of 5.2 and 5.8 kohm. In the same
+60 ns run the forward reading is now 10.10 mV at 5 ns, 10.31 at 8 ns and 10.34 from 10 ns on. A probe of one
+forward path alone (bias, 50 ohm source at -13.8 dBm, pad, detector, det_core, det_ref, divider, 120 ns at
+2 ps) put it within 0.10, 0.21 and 0.40% of its final value at 8 ns at tt, ss_cold and ff_hot, with an
+overshoot under 0.3% after 10 ns. The loops' phase margins are 70.7, 76.4 and 63.0 deg (DREF) and 70.7,
+76.7 and 63.7 deg (VRET), and the two det_refs draw 0.23 mW more at tt.
+
+**The first fast det_ref had 40 deg of margin.** DREF also sees both anodes, about 1 pF each, through their
+1.5 kohm feeds, so the gain from the pass device's gate to DREF fell between 20 and 70 MHz, and a 0.7 mS pass
+device could not split the poles. The bleed takes the pass device to about 1.3 mS, and nulling resistors of a
+few times 1/gm move the Miller zero into the left half plane near the crossover, which gained 10 to 25 deg.
+
+**A current-source bleed broke an operating point.** With an NMOS mirror from DREF into VRET the two nodes
+had no resistive path in the DC solution, and mismatch sample 8 of the reading bench failed its operating
+point (gmin and source stepping both failed). The bleed is an rppd resistor again, and the sample converges.
+
+**The settled reading spread more under mismatch.** With the sag gone the corrected reading reached 2.02 dB in
+one of 10 samples. The spread of DREF - VRET came mostly from the HBTs' per-instance area (10% sigma a unit),
+about 2.6 mV from an input pair of two units a side and 1.3 mV from a four-unit replica. Four units a side and
+an eight-unit replica at 2.5 uA take it from 3.5 mV (20 samples) to 2.3 mV (50 samples), and the corrected
+reading is 0.97 to 1.55 dB over the 10 samples at tt (reading bench, before the follower and divider change).
+
+**VRET moved with the return reference's own source.** That source sat at about 0.9 V of drain voltage, where
+the replica source had about 0.2 V, so VRET first rose 13 mV at ss_cold and left the replica source 5 mV from
+triode. A 4 um wide PMOS bias mirror (about 30 mV of headroom at ss_cold) and RER at 224 um put VRET at 165 to
+173 mV in the detector bench.
+
+**The detector bench reads det_ref's recovery.** Its -16 dBm window (4 to 4.5 ns) falls about 4% below the
+settled reading, so law_error_db reads 0.1 to 0.26 dB low (-0.30, -0.40 and -0.19 dB at 4 ns against -0.04,
+-0.16 and +0.07 dB at 10 ns). Not changed: a window at 8 ns nearly doubles a run (33 to 60 s at tt), about 40
+CPU minutes over the bench's 93 runs, and no row reads the law error.
+
 ## Comparator
 
 **Decisions alternated at ff_hot.** Within 0.5 mV the output flipped on every firing, because the NOR latch
