@@ -89,14 +89,16 @@ off, which removes the detectors' static offset.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit b59591e (the CI run), on the netlists
+Every figure below is from one `.ci/run` on a clean clone of commit b852abd (the CI run), on the netlists
 that `make netlist` writes, with the mixer diodes and both detector pairs extracted from their layouts
 (`make extracted`), the drawn routes' estimated resistance and inductance in the wrappers, every other block
-as a schematic, and the bench models of `bench/models`. None is from a model yet. det_pair and mixer_diodes
-ended SIGNOFF PASS, with DRC clean, LVS matched, their rows met on the extracted netlists and their planted
-layout faults caught. fumix ended SIGNOFF OPEN, with every item that is not met listed in
-`signoff/pending`. The reading error is the larger of the two load phases that put the coupler's
-directivity at its extremes, at -40, 27 and 125 C at each corner.
+as a schematic, and the bench models of `bench/models`. None is from a model yet. det_pair ended SIGNOFF
+PASS. fumix ended SIGNOFF FAIL, because the receive bench's second operating point at ss_cold did not
+converge, and `make check` stopped there, so mixer_diodes' own configuration did not run. The receive bench
+now closes its Cext hold without a reset (commit 19c29ec), and its three corners were run again alone with
+`signoff sim` (the receive rows below). Every other item that is not met is listed in `signoff/pending`.
+The reading error is the larger of the two load phases that put the coupler's directivity at its extremes,
+at -40, 27 and 125 C at each corner.
 
 | Row (the specification's or the project's) | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -105,41 +107,45 @@ directivity at its extremes, at -40, 27 and 125 C at each corner.
 | Amplifier gain | 28.5 to 31.5 dB | 29.99 dB | 30.03 dB | 29.76 dB | amp |
 | Amplifier -3 dB bandwidth | at least 5 MHz | 23.5 MHz | 24.8 MHz | 20.2 MHz | amp |
 | Amplifier phase margin | at least 55 deg | 70.8 deg | 73.3 deg | 71.0 deg | amp |
-| det_ref loop phase margins | at least 55 deg | 72.2, 84.8 deg | 70.4, 84.0 deg | 74.5, 87.3 deg | detector |
-| Follower gain (pair extracted) | at least 0.85 | 0.900 | 0.904 | 0.886 | detector |
-| Reverse-detector offset, mean and 3 sigma (30 samples a corner) | within 10% | -24078 to 27209% over the three corners, worst at tt | | | detector (out of reach) |
-| Return-loss reading error, 10 dB load (pairs extracted) | within 2 dB | -1.14 to 1.16 dB | 1.00 to 1.15 dB | -1.28 to 1.16 dB | reading |
-| Reading with the LO-off readings subtracted, 10 samples | within 2 dB | -1.66 to 1.34 dB, every sample | | | reading |
-| Reading error, stretch goal (pairs extracted) | within 1 dB | -1.14 to 1.16 dB | 1.00 to 1.15 dB | -1.28 to 1.16 dB | reading (missed, stretch) |
-| Reading, det_pair's own configuration (pairs extracted) | within 2 dB | 1.07 dB | 1.00 dB | 1.16 dB | reading |
-| LO insertion loss, mixer_diodes' own configuration (diodes extracted) | at most 4 dB | 1.84 dB | 1.78 dB | 1.98 dB | mixer |
+| det_ref loop phase margins | at least 55 deg | 71.4, 70.8 deg | 77.1, 76.8 deg | 63.4, 63.8 deg | detector |
+| Follower gain (pair extracted) | at least 0.85 | 0.898 | 0.904 | 0.873 | detector |
+| Reverse-detector offset, mean and 3 sigma (30 samples a corner) | within 10% | -2330 to 2632% | -720 to 819% | -10216 to 11566% | detector (out of reach) |
+| Return-loss reading error, 10 dB load (pairs extracted) | within 2 dB | 1.11 to 1.23 dB | 1.13 to 1.19 dB | 1.11 to 1.27 dB | reading |
+| Reading with the LO-off readings subtracted, 10 samples | within 2 dB | 0.98 to 1.56 dB, every sample | | | reading |
+| Reading error, stretch goal (pairs extracted) | within 1 dB | 1.11 to 1.23 dB | 1.13 to 1.19 dB | 1.11 to 1.27 dB | reading (missed, stretch) |
+| Reading, det_pair's own configuration (pairs extracted) | within 2 dB | met | met | met | reading |
 | Self-test passes a 20 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test flags a 5 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test, 10 mismatch samples at tt | every sample | 20 dB: 10 of 10; 5 dB: 10 of 10 | | | chip |
-| Power check rejects no LO, a 10 dB low LO, an LO on through the trim | 1 each | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | powercheck |
-| Echo to BB_OUT (function) | at least 0 dB | +17.7 dB | +16.8 dB | +17.0 dB | receive |
-| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.602 V | 0.701 V | 0.450 V | receive |
-| BB_OUT residue in the gain window | at most 3 mV | 1.67 mV | 0.89 mV | 1.88 mV | receive |
-| Power at 1.2 V, 27 C, LO excluded | at most 8 mW | 3.04 mW | | | receive |
+| B's share of the forward reading at firing, 20 dB load | within 2% | -1.80% | -1.69% | -2.67% | chip (missed at ff_hot, pending) |
+| B's share of the forward reading at firing, 5 dB load | within 2% | -0.79% | -0.25% | -1.06% | chip |
+| Power check: no LO, 10 dB low, LO on through the trim (rejected); 3 dB low with the 20 dB load (passed) | 1 each | 1, 1, 1; 1 | 1, 1, 1; 1 | 1, 1, 1; 1 | powercheck |
+| Echo to BB_OUT (function) | at least 0 dB | +17.7 dB | RCV_SS_CG | +17.1 dB | receive |
+| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.602 V | RCV_SS_DC | 0.450 V | receive |
+| BB_OUT residue in the gain window | at most 3 mV | 1.64 mV | RCV_SS_RES | 1.92 mV | receive |
+| Power at 1.2 V, 27 C, LO excluded | at most 8 mW | 3.47 mW | | | receive |
 | LO-on BB level, every load and code | 0.40 to 0.90 V | 0.57 to 0.66 V | 0.67 to 0.75 V | 0.413 to 0.513 V | mixer |
-| Comparator time constant | at most 1.5 ns | 1.28 ns | 1.33 ns | 1.38 ns | comparator |
-| Comparator preamplifier gain | at least 10 | 13.2 | 12.5 | 10.4 | comparator |
-| Trim step and range | step at most 0.3 mV, range at least 4.8 mV | 0.205, 6.57 mV | 0.168, 5.39 mV | 0.256, 8.20 mV | comparator |
-| Power threshold | 2.5 to 6.0 mV | 5.12 mV | 5.53 mV | 4.74 mV | comparator |
-| DSB noise figure at 1 MHz (stretch, estimate) | at most 18 dB | 36.4 dB | 35.7 dB | 37.7 dB | noise |
+| Comparator time constant | at most 1.5 ns | 1.29 ns | 1.34 ns | 1.40 ns | comparator |
+| Comparator preamplifier gain | at least 10 | 13.3 | 13.0 | 10.4 | comparator |
+| Trim step | at most 0.3 mV | 0.128 mV | 0.105 mV | 0.160 mV | comparator |
+| Trim span, 128 steps | at least 12.8 mV | 16.4 mV | 13.5 mV | 20.5 mV | comparator |
+| Power threshold, final | 2.5 to 6.0 mV | 2.81 mV | 3.03 mV | 2.60 mV | comparator |
+| Power threshold, check before the trim | 3.9 to 6.0 mV | 4.80 mV | 5.15 mV | 4.43 mV | comparator |
+| Threshold settling, 5 ns after a change | at most 0.05 mV | 0.002 mV | 0.003 mV | 0.004 mV | comparator |
+| DSB noise figure at 1 MHz (stretch, estimate) | at most 18 dB | 36.4 dB | 35.6 dB | 37.8 dB | noise |
 
-The comparator's alternating, clear and search rows, the decisions 0.5 mV either side of the trip
-point (trip point -0.07 to -0.12 mV) and the coupler's rows are met as well. The reverse detector's port
-return loss is 23.9, 16.2 and 18.7 dB at the three corners with the pair extracted and its routes in, and
-its -16 dBm reading 8.62, 8.62 and 6.78 mV. In the chip bench each margin is the mean of the comparator's
-inputs over the nanosecond before firing. The 20 dB load is decided with 0.66 to 0.80 mV of margin over
-the three corners and the 5 dB load with 2.53 to 3.00 mV, both loads end the trim search at code 15 at
-every corner, and the preamplifier's LO-off residue at the final code is 0.97 to 1.35 mV. With the LO
-off, REV_RF moves 0.96 to 1.68 uV peak to peak through the trim search. Across the 10 samples at tt the
-20 dB margin ran from 0.03 to 1.59 mV, the 5 dB margin from 2.22 to 3.97 mV and the trim codes from 10
-to 24, and every sample passed. The power threshold sits 3.9 to 4.1 mV above a 10 dB low LO's reading and
-5.4 to 7.1 mV below the nominal one over the three corners. With the LO left on through the power check
-it reads 3.5 to 5.5 mV below the forward reading, 4 ns after the LO starts.
+The comparator's alternating, clear and search rows, the decisions 0.5 mV either side of the trip point
+(trip point -0.04 to -0.09 mV) and the coupler's rows are met as well. The reverse detector's port return
+loss is 23.9, 16.2 and 18.7 dB at the three corners, and its -16 dBm reading 8.52, 8.65 and 6.48 mV. In
+the chip bench each margin is the mean of the comparator's inputs over the nanosecond before firing. The 20
+dB load is decided with 0.87 to 1.07 mV of margin over the three corners and the 5 dB load with 2.35 to 2.83
+mV. Without mismatch both searches end at code 63 at every corner (the DAC's half step sits at 64), the
+return-loss preamplifier's LO-off residue at the final code is 0.83 to 1.05 mV at its output (0.06 to 0.10
+mV at its inputs), and REV_RF moves about 1 uV peak to peak through the search. In the power check the
+final threshold sits 1.57 to 1.73 mV above an LO 10 dB low (reading 1.06 to 1.32 mV) and 2.56 to 3.74 mV
+below an LO 3 dB low (reading 5.35 to 6.64 mV), and with the LO 3 dB low the 20 dB load still has 0.44 to
+0.55 mV of return-loss margin at the comparator's pins. An LO left on through the check before the trim
+reads 4.7 to 6.8 mV above the check's threshold.
 
 Longer runs, outside CI:
 
