@@ -53,12 +53,11 @@ tran 2p 8n 0 2p
 meas tran bb_lo_on avg v(xchip.bb) from=6n to=8n
 rusage trantime traniter tranpoints
 
-* The hold is closed by altering its sources (tsoft 3 ns, trelease 7 ns) rather than by alterparam and
-* reset. After a reset that followed this 8 ns run the operating point at ss_cold did not converge
-* (gmin and source stepping failed over and over), while the same circuit loaded fresh converged.
+* The hold is closed by altering its DC sources rather than by alterparam and reset. After a reset
+* that followed this 8 ns run the operating point at ss_cold did not converge (gmin and source
+* stepping failed over and over), while the same circuit loaded fresh converged.
 alter @v.xhold.vlevel[dc] = bb_lo_on
-alter @v.xhold.vhard[pwl] = [ 0 1 3n 1 3.01n 0 ]
-alter @v.xhold.vsoft[pwl] = [ 0 1 7n 1 7.01n 0 ]
+alter @v.xhold.venable[dc] = 1
 
 * receive operation
 tran 2p $window_stop 0 2p

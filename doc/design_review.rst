@@ -351,7 +351,8 @@ to the self-test's margins, which the fourth landing covers.
      - medium
      - Seven bits with a step 1.6 times finer than before: 0.105 to 0.160 mV a step, a span of 13.5 mV at
        ss_cold and 20.5 mV at ff_hot, so plus or minus 4 sigma of about 1.6 mV at every corner.
-     - comparator bench (rows trim_range at 12.8 mV and trim_lsb); ``make selftest-ss-cold`` (README)
+     - comparator bench (rows trim_range at 12.8 mV and trim_lsb); ``make selftest-ss-cold`` (a make target,
+       not run on this tree yet)
    * - 35
      - The untrimmed power comparator passes an LO 3 dB low by 0.7 mV against 0.84 mV of its own sigma.
      - high
@@ -359,7 +360,7 @@ to the self-test's margins, which the fourth landing covers.
        2.8 mV. With the LO 3 dB low and the 20 dB load the self-test passes, and an LO 10 dB low is rejected, at
        every corner.
      - powercheck bench (rows power_check_weak_lo and power_check_low_lo at the three corners); ``make
-       powercheck-mismatch`` (README)
+       powercheck-mismatch`` (a make target, not run on this tree yet)
    * - 36
      - With the LO off, the chip bench's 5 dB sequence rang point to point (REV_RF 101 mV peak to peak), the
        trim ended one code off and the LO-off residue read 3.1 mV instead of 1.3 mV.
@@ -402,7 +403,7 @@ to the self-test's margins, which the fourth landing covers.
        level before any trim), selected by REF_EN and REF_HIGH from the sequencer, and both comparators are
        searched in the same LO-off cycles.
      - comparator bench (pwr_trip_mv, pwr_trip_high_mv, pwr_ref_settle_mv and their rows); powercheck bench;
-       ``make powercheck-mismatch``
+       ``make powercheck-mismatch`` (not run on this tree yet)
    * - 42
      - Six bits of a kT-scaled step span only 10.75 mV at ss_cold, short of 12.8 mV, and a coarser step breaks
        the 0.3 mV step at ff_hot.
@@ -433,4 +434,4 @@ to the self-test's margins, which the fourth landing covers.
      - medium
      - A responsivity-mismatch line stands outside the locked total in the plan's error budget, and ``make
        reading-mismatch`` runs 30 samples at ff and -40 C against 2 dB as an expected miss.
-     - ``make reading-mismatch`` (README)
+     - ``make reading-mismatch`` (a make target, not run on this tree yet)

@@ -21,12 +21,16 @@ Cload pad vss 5p
 * shorts the LO ripple on BB, and when it let go, the ripple's build-up moved BB by
 * 3 mV for a nanosecond, which the amplifier carried into the window (ff_hot). Through
 * rsoft the ripple builds up while BB is still held near its level.
+* A bench can close the hold between runs by altering Vlevel and Venable, both DC.
 .subckt bb_lo_on node vss level=0.6 hold=1 tsoft=3n trelease=7n rsoft=100
 Vlevel target vss {level}
-Vhard hard vss pwl(0 {hold} {tsoft} {hold} {tsoft + 10p} 0)
-Vsoft soft vss pwl(0 {hold} {trelease} {hold} {trelease + 10p} 0)
-Shard node target hard vss hold_closed
-Ssoft node through soft vss hold_closed
+Venable enable vss {hold}
+Vhard hard vss pwl(0 1 {tsoft} 1 {tsoft + 10p} 0)
+Vsoft soft vss pwl(0 1 {trelease} 1 {trelease + 10p} 0)
+Shard node hard_on hard vss hold_closed
+Shard_en hard_on target enable vss hold_closed
+Ssoft node soft_on soft vss hold_closed
+Ssoft_en soft_on through enable vss hold_closed
 Rsoft through target {rsoft}
 .model hold_closed sw(vt=0.5 vh=0.1 ron=1u roff=1e12)
 .ends bb_lo_on

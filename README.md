@@ -15,7 +15,8 @@ corners and in the mismatch runs. The extraction carries wiring capacitance only
 and inductance of each drawn RF route are estimates from the drawn geometry, placed as lumped elements in
 the hand-written wrappers (`mixer`, `det_core`) where every bench sees them. The design notes give the
 basis of each. Both comparators are trimmed with the LO off at every self-test, and the final decision is taken
-10 ns after the LO starts, once det_ref and the divider tap have settled. The real-number model, the
+10 ns after the LO starts, when the comparator's B input is within 0.3 to 2.7% of a settled tenth of
+the forward reading over the corners and loads (2% is the aim, missed with the 20 dB load at ff_hot). The real-number model, the
 logic's own bench and flow, and the datasheet are still to come (see `signoff/pending`).
 
 ## Block diagram
@@ -153,45 +154,37 @@ Longer runs, outside CI:
 |---|---|
 | `make crossings` (the tree of b59591e; mixer diodes and det_pair extracted with their route elements, the rest as schematics; ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | 14 of 15 rows are met at every crossing: il_db 1.78 to 1.98 dB, the LO-on BB level 0.412 to 0.749 V, follower gain 0.878 to 0.907, det_ref margins 70.9 deg and more. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. A run of the same target on 8b35465, before the trap was retuned, gave the same 14 of 15 (follower gain 0.874 to 0.902). |
 | `make selftest-ff-hot` (commit 72fd32f; mixer diodes and det_pair extracted, the rest as schematics) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ff_hot. The margin at the comparator inputs ran from -0.90 to 2.82 mV for the 20 dB load and from 0.64 to 4.29 mV for the 5 dB load, with trim codes from 6 to 25. A run took 10.4 to 11.4 minutes of wall time, five runs at a time. |
+| `make trip-point` (commit b852abd; mixer diodes and det_pair extracted, the rest as schematics; tt, the chip bench's settings, loads of 9 and 11 dB at the reading bench's two phases) | The self-test trips at 8.86 dB with the directivity in line with the reflected wave and at 10.82 dB with it against, from the return-loss preamplifier's output at firing (9.00 and 10.92 dB from the comparator's input pins). The reading bench's error at those phases is +1.23 and -0.67 dB for a 10 dB load at tt (CI run), and the chip's own readings of the 9 and 11 dB loads were 1.06 and 1.28 dB high in line and 0.64 and 0.86 dB low against, so the trip point sits where the reading says 10 dB, within about 0.1 dB, and its distance from 10 dB is the reading's own error. The 9 dB load failed and the 11 dB load passed against the wave; in line both passed. One run of four sequences, 28 minutes of wall time beside the CI run. |
+| `make selftest-ss-cold`, `make powercheck-mismatch`, `make reading-mismatch` | Not run on this tree. The first attempt ran them niced beside the CI run, where the chip and power-check runs would have hit their time-outs, so they were stopped; the CI run and the receive fix took the rest of the time. |
 | `make accuracy` (the tree of b59591e; mixer diodes and det_pair extracted with their route elements, the rest as schematics) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.013 dB for every bench; the detectors 4.8% (forward) and 3.4% (reverse) low at the chip and power-check settings (xtrtol 2), 1.6% and 2.1% at the mixer's, 1.5% and 1.2% at the reading's and the detector's. The receive bench's 2 ps steps read the detectors 12.4 and 12.8% low, which it does not use. Both of the case's rows are met. Before det_trap was retuned for the ANODE_S route, the chip settings read the detectors 8.6% and 6.9% low and the case's reverse row failed (design notes, det_pair). |
 
-CPU time of the CI run on this machine's 8 cores, one ngspice thread a run. Each figure is a run's wall
-time from its files (the run deck's creation to its log's last write). `time .ci/run` gave 376 user
-minutes over 57 minutes of wall time, the same as the sum of the runs' wall times (377 minutes), so a
-run's wall time is its CPU time here. ngspice's "Total analysis time" counts only the analyses after the
-deck's last `reset`, and the chip, power-check, receive and reading decks reset between their transients,
-so it reads low and is not used.
+CPU time of the CI run of b852abd on this machine's 8 cores, one ngspice thread a run. Each figure is a
+run's wall time from its files (the run deck's creation to its log's last write). `time .ci/run` gave 426
+user minutes over 67 minutes of wall time, and the runs' wall times summed to 466 minutes, more than the CPU
+time, because for about half an hour the make targets' first runs (niced) and for the last half hour `make
+trip-point` shared the machine. mixer_diodes' configuration did not run, since `make check` stopped after
+fumix's failure. The receive run at ss_cold aborted, so its figure is short.
 
-A first `.ci/run` of this landing, on a clean clone of 8b35465 two hours earlier, differed only in the
-trap's spiral, and took 285 user minutes over 43 minutes. Every bench ran about 1.3 times slower in the
-later run, the mixer and noise benches as well, whose circuits did not change. The chip bench at tt took
-the same number of time points in both trees (15456 and 15455 against 15366 and 15468 in a run of
-8b35465's tree) but 304 and 291 CPU seconds against 189 and 200, so the machine, not the design, ran
-slower. Both runs are in the table.
+| Bench | Runs | A run | All runs | Previous landing's CI run |
+|---|---|---|---|---|
+| chip | 13 (3 corners, 10 samples) | 12.7 to 15.6 min | 183 min | 131 min |
+| receive | 3 | 18.7 to 20.8 min (ss_cold aborted) | 60 min | 47 min |
+| powercheck | 3 (four cases each) | 14.7 to 16.7 min | 47 min | 25 min |
+| reading | 19 (9 corner points, 10 samples) | 2.1 to 2.8 min | 45 min | 49 min |
+| detector | 93 | 0.53 to 1.23 min | 67 min | 47 min |
+| mixer | 3 | 10.9 to 11.1 min | 33 min | 25 min |
+| noise | 3 | 6.8 to 6.9 min | 21 min | 19 min |
+| comparator | 3 | 1.0 to 1.3 min | 3 min | 2 min |
+| amp, coupler | 4 | under 2 s | | |
+| det_pair configuration, reading | 3 | 2.4 to 3.0 min | 8 min | 5 min |
 
-| Bench | Runs | A run | All runs | CI run of 8b35465 | Previous landing |
-|---|---|---|---|---|---|
-| chip | 13 (3 corners, 10 samples) | 9.6 to 11.8 min | 131 min | 96 min | 137 min |
-| receive | 3 | 14.4 to 18.2 min | 47 min | 36 min | 45 min |
-| powercheck | 3 | 8.1 to 8.9 min | 25 min | 19 min | 21 min |
-| reading | 19 (9 corner points, 10 samples) | 2.3 to 3.0 min | 49 min | 35 min | 45 min |
-| detector | 93 | 0.36 to 0.66 min | 47 min | 40 min | 47 min |
-| mixer | 3 | 8.1 to 8.3 min | 25 min | 21 min | 19 min |
-| noise | 3 | 5.9 to 6.4 min | 19 min | 14 min | 11 min |
-| comparator | 3 | 0.5 to 0.7 min | 2 min | 1 min | 2 min |
-| amp, coupler | 4 | under 1 s | | | |
-| det_pair configuration, reading | 3 | 1.6 to 1.9 min | 5 min | 5 min | 9 min |
-| mixer_diodes configuration, mixer | 3 | 9.2 to 9.3 min | 28 min | 19 min | 14 min |
-
-fumix's `signoff run` summed 345 CPU minutes against the plan's 350 (261 in the CI run of 8b35465, 326 in
-the previous landing's), and the three configurations 377. The mixer and noise benches grew by their
-later windows (10 and 20 LO-on nanoseconds a run), and the chip and power-check benches took fewer points,
-because the antenna line's LO-off ringing had cost about 3700 points in each 5 dB sequence. In the CI run
-a chip run took 9.6 to 11.8 minutes against its 10 (7.0 to 8.2 in the run of 8b35465) and a power-check
-run 8.1 to 8.9 against its 5 (5.9 to 6.8), so both budgets stand in `signoff/pending`. The power check's
-10 dB low case alone is a whole self-test sequence. The receive runs took 14.4 to 18.2 minutes, within
-their 20. The whole `.ci/run` took 57 minutes on 8 cores (43 in the run of 8b35465), which on a 2-core
-machine would be about three hours, past CI's two.
+fumix's runs summed 458 minutes against the plan's 350 (345 in the previous landing's CI run). The mixer and
+noise benches did not change, and they took 1.3 and 1.1 times as long, which is about the share of the
+machine's slowdown. Beyond it, the chip run grew by its 20 longer LO-off nanoseconds, 14 more kit buffers, two
+more DAC bits in each comparator and the larger det_ref (15727 time points at tt against 15456), the power
+check by its fourth case, a second whole sequence with the LO on, and the detector runs by det_ref's faster
+loops. The chip, power-check and whole-run budgets stand in `signoff/pending`. On a 2-core machine the whole
+`.ci/run` would take about three and a half hours, past CI's two.
 
 ## Running it
 

@@ -337,8 +337,8 @@ search that decides each bit 5 ns after writing it can therefore end about 1.4 s
 than half a step. The error scales with the voltage of the step, so we made the step finer instead of the
 cycle longer. The DAC fingers are now 10.4 um long (6.5 um before), which gives 0.128, 0.105 and 0.160 mV a
 step at tt, ss_cold and ff_hot and a span of 16.4, 13.5 and 20.5 mV (comparator bench). A residue of 1.4
-steps is then 0.15 to 0.22 mV, against 0.50 mV of return-loss margin at the pins with the 20 dB load and the
-LO 3 dB low (power-check bench at tt). A time constant near 1.0 ns would have fixed it at the source, but
+steps is then 0.15 to 0.22 mV, against 0.44 to 0.55 mV of return-loss margin at the pins with the 20 dB load
+and the LO 3 dB low over the three corners (power-check bench, CI run of b852abd). A time constant near 1.0 ns would have fixed it at the source, but
 halving the input pairs (192u/0.5u) took it only to 1.21 ns and cost 15% of the gain at tt, which leaves
 ff_hot under 10.
 
@@ -626,6 +626,18 @@ each comparator firing in the low half of every search cycle, with the power thr
 trial, so the LO is on for the same 15 ns as before. DONE rises 132 ns into the chip bench, 13 cycles after
 the START pin. The check before the trim uses the higher threshold (REF_HIGH), which goes low with the last
 trial's result, 15 ns before the final firing.
+
+**The receive bench's second operating point failed at ss_cold.** In the CI run of b852abd the receive
+bench at ss_cold aborted its window run: after `reset`, gmin stepping, source stepping and the transient
+operating point were tried over and over until ngspice gave up. A hand run of the same deck reproduced it
+only after the 8 ns LO-on run. The same circuit loaded fresh with the same hold level converged, and so did a
+reset after a 2 ns run, so something from the long run outlives the reset, which we have not traced. The
+bench now closes the Cext hold by altering its sources (the level, and the hard and soft hold edges at 3 and
+7 ns) and runs the window without a reset, and the operating point then converges at once.
+
+**The power check is a four-sequence run.** With the LO 3 dB low as a fourth case the power-check run took
+14.7 to 16.7 minutes in the CI run of b852abd, close to the bench's 20-minute time-out in signoff, so the
+time-out is now the chip bench's 30 minutes. The budget itself stays open (signoff/pending).
 
 ## Drawn core
 
