@@ -96,8 +96,9 @@ that `make netlist` writes, with the mixer diodes and both detector pairs extrac
 as a schematic, and the bench models of `bench/models`. None is from a model yet. det_pair ended SIGNOFF
 PASS. fumix ended SIGNOFF FAIL, because the receive bench's second operating point at ss_cold did not
 converge, and `make check` stopped there, so mixer_diodes' own configuration did not run. The receive bench
-now closes its Cext hold without a reset (commit 19c29ec), and its three corners were run again alone with
-`signoff sim` (the receive rows below). Every other item that is not met is listed in `signoff/pending`.
+now closes its Cext hold through DC sources without a reset (commit 552822b), and the figures marked
+"rerun" come from `signoff sim` of that bench alone. A `.ci/run` of 552822b was started and had not
+finished when these figures were written. Every other item that is not met is listed in `signoff/pending`.
 The reading error is the larger of the two load phases that put the coupler's directivity at its extremes,
 at -40, 27 and 125 C at each corner.
 
@@ -121,9 +122,9 @@ at -40, 27 and 125 C at each corner.
 | B's share of the forward reading at firing, 20 dB load | within 2% | -1.80% | -1.69% | -2.67% | chip (missed at ff_hot, pending) |
 | B's share of the forward reading at firing, 5 dB load | within 2% | -0.79% | -0.25% | -1.06% | chip |
 | Power check: no LO, 10 dB low, LO on through the trim (rejected); 3 dB low with the 20 dB load (passed) | 1 each | 1, 1, 1; 1 | 1, 1, 1; 1 | 1, 1, 1; 1 | powercheck |
-| Echo to BB_OUT (function) | at least 0 dB | +17.7 dB | RCV_SS_CG | +17.1 dB | receive |
-| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.602 V | RCV_SS_DC | 0.450 V | receive |
-| BB_OUT residue in the gain window | at most 3 mV | 1.64 mV | RCV_SS_RES | 1.92 mV | receive |
+| Echo to BB_OUT (function) | at least 0 dB | +17.7 dB | +16.8 dB (rerun) | +17.1 dB | receive |
+| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.602 V | 0.706 V (rerun) | 0.450 V | receive |
+| BB_OUT residue in the gain window | at most 3 mV | 1.64 mV | 0.71 mV (rerun) | 1.92 mV | receive |
 | Power at 1.2 V, 27 C, LO excluded | at most 8 mW | 3.47 mW | | | receive |
 | LO-on BB level, every load and code | 0.40 to 0.90 V | 0.57 to 0.66 V | 0.67 to 0.75 V | 0.413 to 0.513 V | mixer |
 | Comparator time constant | at most 1.5 ns | 1.29 ns | 1.34 ns | 1.40 ns | comparator |

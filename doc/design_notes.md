@@ -631,9 +631,12 @@ trial's result, 15 ns before the final firing.
 bench at ss_cold aborted its window run: after `reset`, gmin stepping, source stepping and the transient
 operating point were tried over and over until ngspice gave up. A hand run of the same deck reproduced it
 only after the 8 ns LO-on run. The same circuit loaded fresh with the same hold level converged, and so did a
-reset after a 2 ns run, so something from the long run outlives the reset, which we have not traced. The
-bench now closes the Cext hold by altering its sources (the level, and the hard and soft hold edges at 3 and
-7 ns) and runs the window without a reset, and the operating point then converges at once.
+reset after a 2 ns run, so something from the long run outlives the reset, which we have not traced. A first
+fix altered the hold's level and its two PWL edge sources between the runs, with no reset, and the operating
+point converged at once, but at tt ngspice then crashed (exit -11) after the window run, while ff_hot ran
+through. The hold model now has two DC enable sources in series with its switches, and the bench alters the
+level and the enables, both DC, between the runs. With that the receive bench at ss_cold gives 16.8 dB,
+0.706 V and a residue of 0.71 mV (signoff sim, commit 552822b).
 
 **The power check is a four-sequence run.** With the LO 3 dB low as a fourth case the power-check run took
 14.7 to 16.7 minutes in the CI run of b852abd, close to the bench's 20-minute time-out in signoff, so the
