@@ -98,7 +98,8 @@ PASS. fumix ended SIGNOFF FAIL, because the receive bench's second operating poi
 converge, and `make check` stopped there, so mixer_diodes' own configuration did not run. The receive bench
 now closes its Cext hold through DC sources without a reset (commit 552822b), and the figures marked
 "rerun" come from `signoff sim` of that bench alone. A `.ci/run` of 552822b was started and had not
-finished when these figures were written. Every other item that is not met is listed in `signoff/pending`.
+finished when these figures were written, and the same bench's rerun at tt hit signoff's 40-minute time-out
+on the machine that this CI run loaded, so at tt the changed hold has not been run through. Every other item that is not met is listed in `signoff/pending`.
 The reading error is the larger of the two load phases that put the coupler's directivity at its extremes,
 at -40, 27 and 125 C at each corner.
 
