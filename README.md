@@ -81,7 +81,7 @@ and uses a higher threshold (about 4.8 mV) so that a part with the LO off does n
 reads the return loss itself takes each pair's difference with the LO on less its difference with the LO
 off, which removes the detectors' static offset.
 
-| Threshold (comparator bench, schematic) | tt | ss_cold | ff_hot |
+| Threshold (comparator bench, schematic, CI run of b852abd) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | final power threshold, trip point | 2.81 mV | 3.03 mV | 2.60 mV |
 | check before the trim, trip point | 4.80 mV | 5.15 mV | 4.43 mV |
