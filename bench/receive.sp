@@ -53,11 +53,12 @@ tran 2p 8n 0 2p
 meas tran bb_lo_on avg v(xchip.bb) from=6n to=8n
 rusage trantime traniter tranpoints
 
-* The hold is closed by altering its DC sources rather than by alterparam and reset. After a reset
-* that followed this 8 ns run the operating point at ss_cold did not converge (gmin and source
-* stepping failed over and over), while the same circuit loaded fresh converged.
+* The hold is closed by altering its level and its enable resistors rather than by alterparam and
+* reset. After a reset that followed this 8 ns run the operating point at ss_cold did not converge
+* (gmin and source stepping failed over and over), while the same circuit loaded fresh converged.
 alter @v.xhold.vlevel[dc] = bb_lo_on
-alter @v.xhold.venable[dc] = 1
+alter @r.xhold.rhard_en[resistance] = 1m
+alter @r.xhold.rsoft_en[resistance] = 1m
 
 * receive operation
 tran 2p $window_stop 0 2p
