@@ -351,8 +351,9 @@ to the self-test's margins, which the fourth landing covers.
      - medium
      - Seven bits with a step 1.6 times finer than before: 0.105 to 0.160 mV a step, a span of 13.5 mV at
        ss_cold and 20.5 mV at ff_hot, so plus or minus 4 sigma of about 1.6 mV at every corner.
-     - comparator bench (rows trim_range at 12.8 mV and trim_lsb); ``make selftest-ss-cold`` (a make target,
-       not run on this tree yet)
+     - comparator bench (rows trim_range at 12.8 mV and trim_lsb); ``make selftest-ss-cold`` (commit bbbca78:
+       10 of 10 samples pass the 20 dB load and flag the 5 dB load at ss_cold, trim codes 53 to 89 of 0 to
+       127, README)
    * - 35
      - The untrimmed power comparator passes an LO 3 dB low by 0.7 mV against 0.84 mV of its own sigma.
      - high
@@ -360,7 +361,9 @@ to the self-test's margins, which the fourth landing covers.
        2.8 mV. With the LO 3 dB low and the 20 dB load the self-test passes, and an LO 10 dB low is rejected, at
        every corner.
      - powercheck bench (rows power_check_weak_lo and power_check_low_lo at the three corners); ``make
-       powercheck-mismatch`` (a make target, not run on this tree yet)
+       powercheck-mismatch`` (commit bbbca78, 10 samples at tt: every sample rejects the LO 10 dB low and
+       passes the LO 3 dB low; at the power preamplifier's output the two decisions sit 6.1 and 13.9 sigma
+       from zero, README)
    * - 36
      - With the LO off, the chip bench's 5 dB sequence rang point to point (REV_RF 101 mV peak to peak), the
        trim ended one code off and the LO-off residue read 3.1 mV instead of 1.3 mV.
@@ -403,7 +406,7 @@ to the self-test's margins, which the fourth landing covers.
        level before any trim), selected by REF_EN and REF_HIGH from the sequencer, and both comparators are
        searched in the same LO-off cycles.
      - comparator bench (pwr_trip_mv, pwr_trip_high_mv, pwr_ref_settle_mv and their rows); powercheck bench;
-       ``make powercheck-mismatch`` (not run on this tree yet)
+       ``make powercheck-mismatch`` (commit bbbca78, README)
    * - 42
      - Six bits of a kT-scaled step span only 10.75 mV at ss_cold, short of 12.8 mV, and a coarser step breaks
        the 0.3 mV step at ff_hot.
@@ -434,4 +437,5 @@ to the self-test's margins, which the fourth landing covers.
      - medium
      - A responsivity-mismatch line stands outside the locked total in the plan's error budget, and ``make
        reading-mismatch`` runs 30 samples at ff and -40 C against 2 dB as an expected miss.
-     - ``make reading-mismatch`` (a make target, not run on this tree yet)
+     - ``make reading-mismatch`` (commit bbbca78: missed as expected, a listed miss in signoff/pending;
+       each phase's error holds 2 dB at 3 sigma, the signed worst phase does not; README)

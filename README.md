@@ -157,7 +157,9 @@ Longer runs, outside CI:
 | `make crossings` (the tree of b59591e; mixer diodes and det_pair extracted with their route elements, the rest as schematics; ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | 14 of 15 rows are met at every crossing: il_db 1.78 to 1.98 dB, the LO-on BB level 0.412 to 0.749 V, follower gain 0.878 to 0.907, det_ref margins 70.9 deg and more. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. A run of the same target on 8b35465, before the trap was retuned, gave the same 14 of 15 (follower gain 0.874 to 0.902). |
 | `make selftest-ff-hot` (commit 72fd32f; mixer diodes and det_pair extracted, the rest as schematics) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ff_hot. The margin at the comparator inputs ran from -0.90 to 2.82 mV for the 20 dB load and from 0.64 to 4.29 mV for the 5 dB load, with trim codes from 6 to 25. A run took 10.4 to 11.4 minutes of wall time, five runs at a time. |
 | `make trip-point` (commit b852abd; mixer diodes and det_pair extracted, the rest as schematics; tt, the chip bench's settings, loads of 9 and 11 dB at the reading bench's two phases) | The self-test trips at 8.86 dB with the directivity in line with the reflected wave and at 10.82 dB with it against, from the return-loss preamplifier's output at firing (9.00 and 10.92 dB from the comparator's input pins). The reading bench's error at those phases is +1.23 and -0.67 dB for a 10 dB load at tt (CI run), and the chip's own readings of the 9 and 11 dB loads were 1.06 and 1.28 dB high in line and 0.64 and 0.86 dB low against, so the trip point sits where the reading says 10 dB, within about 0.1 dB, and its distance from 10 dB is the reading's own error. The 9 dB load failed and the 11 dB load passed against the wave; in line both passed. One run of four sequences, 28 minutes of wall time beside the CI run. |
-| `make selftest-ss-cold`, `make powercheck-mismatch`, `make reading-mismatch` | Not run on this tree. The first attempt ran them niced beside the CI run, where the chip and power-check runs would have hit their time-outs, so they were stopped; the CI run and the receive fix took the rest of the time. |
+| `make selftest-ss-cold` (commit bbbca78; mixer diodes and det_pair extracted, the rest as schematics) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ss_cold, both rows met. The margin at the comparator inputs (mean over the nanosecond before firing) ran from 1.03 to 2.38 mV for the 20 dB load (1.05 mV without mismatch) and from 1.58 to 2.80 mV for the 5 dB load; at the return-loss preamplifier's output the 20 dB load read 13.3 mV mean and 4.3 mV sigma (3.1 sigma from zero). Trim codes ran from 53 to 89 of 0 to 127 for the return-loss comparator and from 55 to 87 for the power comparator. B's share error was -2.04 to -1.29% (20 dB) and -0.89 to +0.20% (5 dB). A run took 5.9 to 7.2 minutes of ngspice time, three runs at a time. |
+| `make powercheck-mismatch` (commit bbbca78, as above; 10 samples at tt) | All four power-check rows met in every sample: no LO rejected, LO 10 dB low rejected, LO 3 dB low with the 20 dB load passed, LO on through the check before the trim rejected. At the power preamplifier's output the decisions sat at -23.8 mV mean, 3.9 mV sigma for the LO 10 dB low (6.1 sigma from zero), 53.9 and 3.9 mV for the LO 3 dB low (13.9 sigma) and -43.3 and 4.3 mV with no LO (10 sigma). The forward reading with the LO 10 dB low was 0.33 to 3.27 mV against a threshold of 2.78 to 3.02 mV before the trim's correction; with the LO 3 dB low 5.98 to 8.50 mV. In the 3 dB low sequence the 20 dB load's return-loss decision read 7.1 mV mean and 4.8 mV sigma at its preamplifier's output (1.5 sigma), one sample at -0.02 mV with PASS still 1: a production risk at a weak LO (design notes, Sequencer). A run took 2.0 to 3.0 minutes of ngspice time, three at a time. |
+| `make reading-mismatch` (commit bbbca78, as above; 30 samples at ff, 1.32 V, -40 C) | Missed, as the plan expected; listed in `signoff/pending`. The row's figure, the signed error of the worse load phase, reads mean plus or minus 3 sigma from -2.23 to 3.52 dB against 2 dB (mean 0.64 dB, sigma 0.96 dB), because it is two-humped: 23 samples fall on the phase that reads high (0.97 to 1.47 dB) and 7 on the one that reads low (-1.12 to -0.98 dB). Each phase alone holds 2 dB at 3 sigma: 1.09 dB mean and 0.18 dB sigma for the high phase, -0.85 dB and 0.17 dB for the low one. 1.0 to 1.3 minutes of ngspice time a run, four at a time. |
 | `make accuracy` (the tree of b59591e; mixer diodes and det_pair extracted with their route elements, the rest as schematics) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.013 dB for every bench; the detectors 4.8% (forward) and 3.4% (reverse) low at the chip and power-check settings (xtrtol 2), 1.6% and 2.1% at the mixer's, 1.5% and 1.2% at the reading's and the detector's. The receive bench's 2 ps steps read the detectors 12.4 and 12.8% low, which it does not use. Both of the case's rows are met. Before det_trap was retuned for the ANODE_S route, the chip settings read the detectors 8.6% and 6.9% low and the case's reverse row failed (design notes, det_pair). |
 
 CPU time of the CI run of b852abd on this machine's 8 cores, one ngspice thread a run. Each figure is a

@@ -638,6 +638,45 @@ through. The hold model now has two DC enable sources in series with its switche
 level and the enables, both DC, between the runs. With that the receive bench at ss_cold gives 16.8 dB,
 0.706 V and a residue of 0.71 mV (signoff sim, commit 552822b).
 
+**The altered hold made the receive bench's window run too slow at tt.** The CI run of the landing with the
+DC enable sources failed the receive rows at tt: ngspice had not finished after the bench's 40 minutes
+(`signoff sim signoff/fumix.toml receive --corner tt`, commit 552822b, the same). In hand runs of that
+deck, 20 ns of the window run after the alter had not finished after 16 minutes, while the same 20 ns took
+3.4 minutes after `alterparam` and `reset`, and a second run with nothing altered went at the usual 8 to 12
+s a nanosecond. The op after the alter matched the op after the reset within 1 uV, so the slowing sits in
+the transient, with the enable switches that were open through the first run and closed by their altered
+control; we have not traced it further in ngspice. The enables are now two resistors (1e12 ohm open) whose
+resistance the bench alters to 1 mohm, and 1 ns of the window run took 12 s. signoff sim receive at the
+three corners (commit 27d88ef, one run a corner beside `make reading-mismatch`): 17.70, 16.78 and 17.10 dB
+at tt, ss_cold and ff_hot, BB_OUT 0.602, 0.706 and 0.450 V, residue 1.59, 0.78 and 1.99 mV, 14.2, 17.2 and
+13.7 minutes of ngspice time.
+
+**The production reading misses its 3 sigma at ff and -40 C.** `make reading-mismatch` (commit bbbca78,
+30 samples at ff, 1.32 V, -40 C with bcs passives and HBTs, schematic with the mixer diodes and det_pair
+extracted) reads mean plus or minus 3 sigma from -2.23 to 3.52 dB against 2 dB, as the plan expected a
+miss. The bench's figure is the signed error of whichever load phase reads further from the true 10 dB.
+The phase that reads high gave 1.09 dB mean and 0.18 dB sigma (0.80 to 1.47 dB), the other -0.85 dB and
+0.17 dB (-1.12 to -0.51 dB), so each phase alone stays within 2 dB at 3 sigma (0.55 to 1.63 and -1.35 to
+-0.35 dB). The worst of the two is two-humped: 7 samples land on the low phase (-1.12 to -0.98 dB) and 23
+on the high one (0.97 to 1.47 dB), which makes its mean 0.64 dB and its sigma 0.96 dB. The miss is
+therefore the directivity's plus or minus 1 dB between the phases more than the spread of the samples.
+What would close it: the spread that the LO-off subtraction leaves, 0.17 to 0.18 dB a phase (about 4% in
+the ratio of the two pairs' responsivities), comes from det_ref's replica and its VRET input pair and
+from the HBT units (earlier probes, above), and the directivity's error from the coupler; as long as the
+two phases read on opposite sides of 10 dB by about 1 dB each, the signed worst phase spreads by about 1 dB
+whatever the samples do. The case stays in as a listed miss (signoff/pending).
+
+**With the LO 3 dB low the 20 dB load's decision is thin in production.** `make powercheck-mismatch`
+(commit bbbca78, 10 samples at tt) passes every power-check case in every sample, and the power decisions
+sit far from zero at the power preamplifier's output: -23.8 mV mean and 3.9 mV sigma for the LO 10 dB low
+(6.1 sigma), 53.9 and 3.9 mV for the LO 3 dB low (13.9 sigma), -43.3 and 4.3 mV with no LO (10 sigma). The
+return-loss decision in the same 3 dB low sequence, with the 20 dB load, reads 7.1 mV mean and 4.8 mV sigma
+at the return-loss preamplifier's output (1.5 sigma), and one sample read -0.02 mV as the mean over the
+nanosecond before firing, although its PASS was still 1. The 20 dB load's margin scales with the forward
+reading, which is about 0.6 of its nominal value with the LO 3 dB low, and the sample spread is the pairs'
+responsivity mismatch on the reverse reading. It is not a row of the specification; it is recorded here and
+in the README as a production risk at a weak LO.
+
 **The power check is a four-sequence run.** With the LO 3 dB low as a fourth case the power-check run took
 14.7 to 16.7 minutes in the CI run of b852abd, close to the bench's 20-minute time-out in signoff, so the
 time-out is now the chip bench's 30 minutes. The budget itself stays open (signoff/pending).
