@@ -72,7 +72,7 @@ First review
      - high
      - LO-on start, selft = 0 on the detector units, one sequence for each load. The LO now follows
        LO_EN for 15 ns a load (finding 22), the chip decks set xtrtol to 2, and each sequence stops 1.25 ns
-       after DONE's clock edge. A chip run takes 10.0 to 12.0 CPU minutes in the CI run, over its 10, and
+       after DONE's clock edge. A chip run takes 10.1 to 12.0 minutes in the CI run of 368bb47, over its 10, and
        stands in the pending list with three recorded attempts (``chip_run_time``).
      - CPU table of the README, from the CI run; pending
    * - 9
@@ -216,8 +216,9 @@ plan.
      - Follower units of Nx = 8 rest 70 mV higher, so OUT sits at 0.18 to 0.20 V, about 31 mV above the
        sink's saturation at ff_hot; the sink is built of 10 um fingers so that it carries the 32 uA meant.
        With the pair extracted and the bench's transients run to 4.5 ns, so that the output has settled, the
-       follower gain is 0.904, 0.900 and 0.886 at ss_cold, tt and ff_hot (CI run) and 0.879 or more at the
-       crossed corners.
+       follower gain is 0.904, 0.898 and 0.873 at ss_cold, tt and ff_hot (CI run of 368bb47, followers at
+       16 uA) and was 0.879 or more at the crossed corners (``make crossings`` on b59591e, before det_ref and
+       the follower current changed).
      - detector bench (row ``follower_gain`` at each corner); ``make crossings``
    * - 21
      - Untrimmed, the offset at the return-loss comparator had a sigma near 1 mV against a 20 dB margin of

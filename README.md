@@ -81,7 +81,7 @@ and uses a higher threshold (about 4.8 mV) so that a part with the LO off does n
 reads the return loss itself takes each pair's difference with the LO on less its difference with the LO
 off, which removes the detectors' static offset.
 
-| Threshold (comparator bench, schematic, CI run of b852abd) | tt | ss_cold | ff_hot |
+| Threshold (comparator bench, schematic, CI run of 368bb47) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | final power threshold, trip point | 2.81 mV | 3.03 mV | 2.60 mV |
 | check before the trim, trip point | 4.80 mV | 5.15 mV | 4.43 mV |
@@ -90,16 +90,11 @@ off, which removes the detectors' static offset.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit b852abd (the CI run), on the netlists
+Every figure below is from one `.ci/run` on a clean clone of commit 368bb47 (the CI run), on the netlists
 that `make netlist` writes, with the mixer diodes and both detector pairs extracted from their layouts
 (`make extracted`), the drawn routes' estimated resistance and inductance in the wrappers, every other block
-as a schematic, and the bench models of `bench/models`. None is from a model yet. det_pair ended SIGNOFF
-PASS. fumix ended SIGNOFF FAIL, because the receive bench's second operating point at ss_cold did not
-converge, and `make check` stopped there, so mixer_diodes' own configuration did not run. The receive bench
-now closes its Cext hold through DC sources without a reset (commit 552822b), and the figures marked
-"rerun" come from `signoff sim` of that bench alone. A `.ci/run` of 552822b was started and had not
-finished when these figures were written, and the same bench's rerun at tt hit signoff's 40-minute time-out
-on the machine that this CI run loaded, so at tt the changed hold has not been run through. Every other item that is not met is listed in `signoff/pending`.
+as a schematic, and the bench models of `bench/models`. None is from a model yet. det_pair and mixer_diodes
+ended SIGNOFF PASS; fumix ended SIGNOFF OPEN, with every item that is not met listed in `signoff/pending`.
 The reading error is the larger of the two load phases that put the coupler's directivity at its extremes,
 at -40, 27 and 125 C at each corner.
 
@@ -123,9 +118,9 @@ at -40, 27 and 125 C at each corner.
 | B's share of the forward reading at firing, 20 dB load | within 2% | -1.80% | -1.69% | -2.67% | chip (missed at ff_hot, pending) |
 | B's share of the forward reading at firing, 5 dB load | within 2% | -0.79% | -0.25% | -1.06% | chip |
 | Power check: no LO, 10 dB low, LO on through the trim (rejected); 3 dB low with the 20 dB load (passed) | 1 each | 1, 1, 1; 1 | 1, 1, 1; 1 | 1, 1, 1; 1 | powercheck |
-| Echo to BB_OUT (function) | at least 0 dB | +17.7 dB | +16.8 dB (rerun) | +17.1 dB | receive |
-| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.602 V | 0.706 V (rerun) | 0.450 V | receive |
-| BB_OUT residue in the gain window | at most 3 mV | 1.64 mV | 0.71 mV (rerun) | 1.92 mV | receive |
+| Echo to BB_OUT (function) | at least 0 dB | +17.7 dB | +16.8 dB | +17.1 dB | receive |
+| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.602 V | 0.706 V | 0.450 V | receive |
+| BB_OUT residue in the gain window | at most 3 mV | 1.59 mV | 0.78 mV | 1.99 mV | receive |
 | Power at 1.2 V, 27 C, LO excluded | at most 8 mW | 3.47 mW | | | receive |
 | LO-on BB level, every load and code | 0.40 to 0.90 V | 0.57 to 0.66 V | 0.67 to 0.75 V | 0.413 to 0.513 V | mixer |
 | Comparator time constant | at most 1.5 ns | 1.29 ns | 1.34 ns | 1.40 ns | comparator |
@@ -155,40 +150,38 @@ Longer runs, outside CI:
 | Run | Result |
 |---|---|
 | `make crossings` (the tree of b59591e; mixer diodes and det_pair extracted with their route elements, the rest as schematics; ss at -40 C and 1.32 V, ff at 125 C and 1.08 V, ss at 125 C and 1.08 V, ff MOS with wcs passives and HBTs, ss MOS with bcs, all at the rows' limits) | 14 of 15 rows are met at every crossing: il_db 1.78 to 1.98 dB, the LO-on BB level 0.412 to 0.749 V, follower gain 0.878 to 0.907, det_ref margins 70.9 deg and more. The comparator's time constant is 1.67 ns at ff, 125 C, 1.08 V and 2.05 ns at ss, 125 C, 1.08 V, over 1.5 ns, with every alternating decision still right; listed in `signoff/pending`. A run of the same target on 8b35465, before the trap was retuned, gave the same 14 of 15 (follower gain 0.874 to 0.902). |
-| `make selftest-ff-hot` (commit 72fd32f; mixer diodes and det_pair extracted, the rest as schematics) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ff_hot. The margin at the comparator inputs ran from -0.90 to 2.82 mV for the 20 dB load and from 0.64 to 4.29 mV for the 5 dB load, with trim codes from 6 to 25. A run took 10.4 to 11.4 minutes of wall time, five runs at a time. |
+| `make selftest-ff-hot` (commit bbbca78; mixer diodes and det_pair extracted, the rest as schematics) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ff_hot; the make target ends in error only because the tap ratio row misses at ff_hot (-2.67% without mismatch, -3.20 to -1.89% over the samples; pending). The margin at the comparator inputs ran from 0.99 to 3.30 mV for the 20 dB load (0.87 mV without mismatch) and from -0.09 to 2.27 mV for the 5 dB load, which the trim absorbs; at the return-loss preamplifier's output the 20 dB load read 10.0 mV mean and 5.5 mV sigma (1.8 sigma from zero, the lowest sample 1.3 mV) and the 5 dB load -28.8 and 6.4 mV (4.5 sigma). Trim codes ran from 54 to 83 and from 56 to 85 (power). A run took 4.7 to 5.6 minutes of ngspice time, five at a time, with `.ci/run` starting beside the last one. |
 | `make trip-point` (commit b852abd; mixer diodes and det_pair extracted, the rest as schematics; tt, the chip bench's settings, loads of 9 and 11 dB at the reading bench's two phases) | The self-test trips at 8.86 dB with the directivity in line with the reflected wave and at 10.82 dB with it against, from the return-loss preamplifier's output at firing (9.00 and 10.92 dB from the comparator's input pins). The reading bench's error at those phases is +1.23 and -0.67 dB for a 10 dB load at tt (CI run), and the chip's own readings of the 9 and 11 dB loads were 1.06 and 1.28 dB high in line and 0.64 and 0.86 dB low against, so the trip point sits where the reading says 10 dB, within about 0.1 dB, and its distance from 10 dB is the reading's own error. The 9 dB load failed and the 11 dB load passed against the wave; in line both passed. One run of four sequences, 28 minutes of wall time beside the CI run. |
 | `make selftest-ss-cold` (commit bbbca78; mixer diodes and det_pair extracted, the rest as schematics) | Every one of the 10 samples passes the 20 dB load and flags the 5 dB load at ss_cold, both rows met. The margin at the comparator inputs (mean over the nanosecond before firing) ran from 1.03 to 2.38 mV for the 20 dB load (1.05 mV without mismatch) and from 1.58 to 2.80 mV for the 5 dB load; at the return-loss preamplifier's output the 20 dB load read 13.3 mV mean and 4.3 mV sigma (3.1 sigma from zero). Trim codes ran from 53 to 89 of 0 to 127 for the return-loss comparator and from 55 to 87 for the power comparator. B's share error was -2.04 to -1.29% (20 dB) and -0.89 to +0.20% (5 dB). A run took 5.9 to 7.2 minutes of ngspice time, three runs at a time. |
 | `make powercheck-mismatch` (commit bbbca78, as above; 10 samples at tt) | All four power-check rows met in every sample: no LO rejected, LO 10 dB low rejected, LO 3 dB low with the 20 dB load passed, LO on through the check before the trim rejected. At the power preamplifier's output the decisions sat at -23.8 mV mean, 3.9 mV sigma for the LO 10 dB low (6.1 sigma from zero), 53.9 and 3.9 mV for the LO 3 dB low (13.9 sigma) and -43.3 and 4.3 mV with no LO (10 sigma). The forward reading with the LO 10 dB low was 0.33 to 3.27 mV against a threshold of 2.78 to 3.02 mV before the trim's correction; with the LO 3 dB low 5.98 to 8.50 mV. In the 3 dB low sequence the 20 dB load's return-loss decision read 7.1 mV mean and 4.8 mV sigma at its preamplifier's output (1.5 sigma), one sample at -0.02 mV with PASS still 1: a production risk at a weak LO (design notes, Sequencer). A run took 2.0 to 3.0 minutes of ngspice time, three at a time. |
 | `make reading-mismatch` (commit bbbca78, as above; 30 samples at ff, 1.32 V, -40 C) | Missed, as the plan expected; listed in `signoff/pending`. The row's figure, the signed error of the worse load phase, reads mean plus or minus 3 sigma from -2.23 to 3.52 dB against 2 dB (mean 0.64 dB, sigma 0.96 dB), because it is two-humped: 23 samples fall on the phase that reads high (0.97 to 1.47 dB) and 7 on the one that reads low (-1.12 to -0.98 dB). Each phase alone holds 2 dB at 3 sigma: 1.09 dB mean and 0.18 dB sigma for the high phase, -0.85 dB and 0.17 dB for the low one. 1.0 to 1.3 minutes of ngspice time a run, four at a time. |
 | `make accuracy` (the tree of b59591e; mixer diodes and det_pair extracted with their route elements, the rest as schematics) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.013 dB for every bench; the detectors 4.8% (forward) and 3.4% (reverse) low at the chip and power-check settings (xtrtol 2), 1.6% and 2.1% at the mixer's, 1.5% and 1.2% at the reading's and the detector's. The receive bench's 2 ps steps read the detectors 12.4 and 12.8% low, which it does not use. Both of the case's rows are met. Before det_trap was retuned for the ANODE_S route, the chip settings read the detectors 8.6% and 6.9% low and the case's reverse row failed (design notes, det_pair). |
 
-CPU time of the CI run of b852abd on this machine's 8 cores, one ngspice thread a run. Each figure is a
-run's wall time from its files (the run deck's creation to its log's last write). `time .ci/run` gave 426
-user minutes over 67 minutes of wall time, and the runs' wall times summed to 466 minutes, more than the CPU
-time, because for about half an hour the make targets' first runs (niced) and for the last half hour `make
-trip-point` shared the machine. mixer_diodes' configuration did not run, since `make check` stopped after
-fumix's failure. The receive run at ss_cold aborted, so its figure is short.
+CPU time of the CI run of 368bb47 on this machine's 8 cores, one ngspice thread a run, with nothing else
+running. Each figure is a run's wall time from its files (the run deck's creation to its log's last write).
+`time .ci/run` gave 388 user minutes over 62 minutes of wall time. The previous column is the CI run of
+b852abd, which shared the machine for about an hour with other runs and stopped after fumix.
 
-| Bench | Runs | A run | All runs | Previous landing's CI run |
+| Bench | Runs | A run | All runs | CI run of b852abd |
 |---|---|---|---|---|
-| chip | 13 (3 corners, 10 samples) | 12.7 to 15.6 min | 183 min | 131 min |
-| receive | 3 | 18.7 to 20.8 min (ss_cold aborted) | 60 min | 47 min |
-| powercheck | 3 (four cases each) | 14.7 to 16.7 min | 47 min | 25 min |
-| reading | 19 (9 corner points, 10 samples) | 2.1 to 2.8 min | 45 min | 49 min |
-| detector | 93 | 0.53 to 1.23 min | 67 min | 47 min |
-| mixer | 3 | 10.9 to 11.1 min | 33 min | 25 min |
-| noise | 3 | 6.8 to 6.9 min | 21 min | 19 min |
-| comparator | 3 | 1.0 to 1.3 min | 3 min | 2 min |
+| chip | 13 (3 corners, 10 samples) | 10.1 to 12.0 min | 137 min | 183 min |
+| receive | 3 | 14.8 to 18.2 min | 48 min | 60 min (ss_cold aborted) |
+| powercheck | 3 (four cases each) | 13.4 to 15.0 min | 42 min | 47 min |
+| reading | 19 (9 corner points, 10 samples) | 1.8 to 2.7 min | 41 min | 45 min |
+| detector | 93 | 0.43 to 0.62 min | 51 min | 67 min |
+| mixer | 3 | 8.0 to 8.5 min | 25 min | 33 min |
+| noise | 3 | 5.3 to 5.6 min | 16 min | 21 min |
+| comparator | 3 | 0.8 to 0.9 min | 3 min | 3 min |
 | amp, coupler | 4 | under 2 s | | |
-| det_pair configuration, reading | 3 | 2.4 to 3.0 min | 8 min | 5 min |
+| det_pair configuration, reading | 3 | 1.9 to 2.3 min | 6 min | 8 min |
+| mixer_diodes configuration, mixer | 3 | 7.5 to 7.7 min | 23 min | did not run |
 
-fumix's runs summed 458 minutes against the plan's 350 (345 in the previous landing's CI run). The mixer and
-noise benches did not change, and they took 1.3 and 1.1 times as long, which is about the share of the
-machine's slowdown. Beyond it, the chip run grew by its 20 longer LO-off nanoseconds, 14 more kit buffers, two
-more DAC bits in each comparator and the larger det_ref (15727 time points at tt against 15456), the power
-check by its fourth case, a second whole sequence with the LO on, and the detector runs by det_ref's faster
-loops. The chip, power-check and whole-run budgets stand in `signoff/pending`. On a 2-core machine the whole
-`.ci/run` would take about three and a half hours, past CI's two.
+fumix's runs summed 363 minutes against the plan's 350 (345 in the previous landing's CI run). Beyond the
+previous landing, the chip run grew by its 20 longer LO-off nanoseconds, 14 more kit buffers, two more DAC
+bits in each comparator and the larger det_ref (15793 time points at tt against 15456), the power check by
+its fourth case, a second whole sequence with the LO on, and the detector runs by det_ref's faster loops.
+The chip, power-check and whole-run budgets stand in `signoff/pending`. On a 2-core machine the whole
+`.ci/run` would take about three and a quarter hours, past CI's two.
 
 ## Running it
 

@@ -634,8 +634,8 @@ only after the 8 ns LO-on run. The same circuit loaded fresh with the same hold 
 reset after a 2 ns run, so something from the long run outlives the reset, which we have not traced. A first
 fix altered the hold's level and its two PWL edge sources between the runs, with no reset, and the operating
 point converged at once, but at tt ngspice then crashed (exit -11) after the window run, while ff_hot ran
-through. The hold model now has two DC enable sources in series with its switches, and the bench alters the
-level and the enables, both DC, between the runs. With that the receive bench at ss_cold gives 16.8 dB,
+through. The hold model then got two DC enable sources in series with its switches, and the bench altered the
+level and the enables, both DC, between the runs. With that the receive bench at ss_cold gave 16.8 dB,
 0.706 V and a residue of 0.71 mV (signoff sim, commit 552822b).
 
 **The altered hold made the receive bench's window run too slow at tt.** The CI run of the landing with the
@@ -666,7 +666,7 @@ from the HBT units (earlier probes, above), and the directivity's error from the
 two phases read on opposite sides of 10 dB by about 1 dB each, the signed worst phase spreads by about 1 dB
 whatever the samples do. The case stays in as a listed miss (signoff/pending).
 
-**With the LO 3 dB low the 20 dB load's decision is thin in production.** `make powercheck-mismatch`
+**The 20 dB load's decision is thin in production at a weak LO and at ff_hot.** `make powercheck-mismatch`
 (commit bbbca78, 10 samples at tt) passes every power-check case in every sample, and the power decisions
 sit far from zero at the power preamplifier's output: -23.8 mV mean and 3.9 mV sigma for the LO 10 dB low
 (6.1 sigma), 53.9 and 3.9 mV for the LO 3 dB low (13.9 sigma), -43.3 and 4.3 mV with no LO (10 sigma). The
@@ -676,6 +676,16 @@ nanosecond before firing, although its PASS was still 1. The 20 dB load's margin
 reading, which is about 0.6 of its nominal value with the LO 3 dB low, and the sample spread is the pairs'
 responsivity mismatch on the reverse reading. It is not a row of the specification; it is recorded here and
 in the README as a production risk at a weak LO.
+
+The same holds at ff_hot with the nominal LO. `make selftest-ff-hot` (commit bbbca78, 10 samples) passes
+the 20 dB load in every sample, but its decision reads 10.0 mV mean and 5.5 mV sigma at the return-loss
+preamplifier's output (1.8 sigma from zero, the lowest sample 1.3 mV); at ss_cold it is 13.3 and 4.3 mV
+(3.1 sigma). Both searches land near their middle codes (53 to 89 of 0 to 127), so the trim is not pinned;
+the spread after the trim is the pairs' responsivity mismatch on the reverse reading and the tap, which the
+LO-off trim cannot null. A wider 20 dB margin needs a smaller responsivity spread (det_ref's replica and
+VRET pair, the HBT units) or a larger tap: the readings follow power, so the 20 dB load sits 0.09 of the
+forward reading below a tenth and the 5 dB load 0.22 above it, and a tap near 0.16 (a trip near 8 dB)
+would give the two loads equal margins. Neither is done yet.
 
 **The power check is a four-sequence run.** With the LO 3 dB low as a fourth case the power-check run took
 14.7 to 16.7 minutes in the CI run of b852abd, close to the bench's 20-minute time-out in signoff, so the
