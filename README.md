@@ -95,6 +95,9 @@ that `make netlist` writes, with the mixer diodes and both detector pairs extrac
 (`make extracted`), the drawn routes' estimated resistance and inductance in the wrappers, every other block
 as a schematic, and the bench models of `bench/models`. None is from a model yet. det_pair and mixer_diodes
 ended SIGNOFF PASS; fumix ended SIGNOFF OPEN, with every item that is not met listed in `signoff/pending`.
+A second `.ci/run`, on a clean clone of 46a255c (documents changed only), failed: ngspice crashed
+(exit code -11) after the receive bench's window run at tt, and three reruns of that deck passed with the
+same figures. The crash is intermittent and its cause is not found; it stands in `signoff/pending`.
 The reading error is the larger of the two load phases that put the coupler's directivity at its extremes,
 at -40, 27 and 125 C at each corner.
 

@@ -651,6 +651,19 @@ three corners (commit 27d88ef, one run a corner beside `make reading-mismatch`):
 at tt, ss_cold and ff_hot, BB_OUT 0.602, 0.706 and 0.450 V, residue 1.59, 0.78 and 1.99 mV, 14.2, 17.2 and
 13.7 minutes of ngspice time.
 
+**ngspice sometimes crashes after the receive bench's window run at tt.** A second `.ci/run`, on a clean
+clone of 46a255c (which changes only documents against 368bb47, whose `.ci/run` passed), ended SIGNOFF
+FAIL for fumix: the receive run at tt exited with signal 11 (exit code -11) right after printing the window
+run's time points, so in `let pdd = -v(vdd)*i(Vdd)` or the `meas` after it, and its five rows gave no
+value. The same deck, copied from that run's folder, ran three times under gdb at once and finished every
+time with the same figures (17.70 dB), so no backtrace was caught. Of the six tt runs of this deck today
+(signoff sim, two CI runs, three gdb runs) one crashed, and an earlier version of the hold, altered through
+its PWL sources, crashed at tt once the same way; no run at ss_cold or ff_hot has crashed, and no run of
+the chip or power-check decks, which use `alterparam` and `reset`, ever has. The cause is not found: the
+crash comes after the analysis, with the same input, so it points at memory used after the alter inside
+ngspice rather than at the circuit. It is open (signoff/pending); what to try next is valgrind on that
+deck, and writing the window run's vectors before the post-processing.
+
 **The production reading misses its 3 sigma at ff and -40 C.** `make reading-mismatch` (commit bbbca78,
 30 samples at ff, 1.32 V, -40 C with bcs passives and HBTs, schematic with the mixer diodes and det_pair
 extracted) reads mean plus or minus 3 sigma from -2.23 to 3.52 dB against 2 dB, as the plan expected a
