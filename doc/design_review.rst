@@ -216,8 +216,8 @@ plan.
      - Follower units of Nx = 8 rest 70 mV higher, so OUT sits at 0.18 to 0.20 V, about 31 mV above the
        sink's saturation at ff_hot; the sink is built of 10 um fingers so that it carries the 32 uA meant.
        With the pair extracted and the bench's transients run to 4.5 ns, so that the output has settled, the
-       follower gain is 0.904, 0.898 and 0.873 at ss_cold, tt and ff_hot (CI run of 368bb47, followers at
-       16 uA) and was 0.879 or more at the crossed corners (``make crossings`` on b59591e, before det_ref and
+       follower gain is 0.904, 0.898 and 0.873 at ss_cold, tt and ff_hot (CI run of 368bb47, pair extracted,
+       followers at 16 uA) and was 0.879 or more at the crossed corners (``make crossings`` on b59591e, before det_ref and
        the follower current changed).
      - detector bench (row ``follower_gain`` at each corner); ``make crossings``
    * - 21
@@ -352,7 +352,7 @@ to the self-test's margins, which the fourth landing covers.
      - medium
      - Seven bits with a step 1.6 times finer than before: 0.105 to 0.160 mV a step, a span of 13.5 mV at
        ss_cold and 20.5 mV at ff_hot, so plus or minus 4 sigma of about 1.6 mV at every corner.
-     - comparator bench (rows trim_range at 12.8 mV and trim_lsb); ``make selftest-ss-cold`` (commit bbbca78:
+     - comparator bench (rows trim_range at 12.8 mV and trim_lsb); ``make selftest-ss-cold`` (commit bbbca78, pairs and diodes extracted:
        10 of 10 samples pass the 20 dB load and flag the 5 dB load at ss_cold, trim codes 53 to 89 of 0 to
        127, README)
    * - 35
