@@ -34,13 +34,20 @@ build/subckt/%.spice: build/xschem/%.spice
 
 rtl: build/rtl/sequencer.so
 
-# d_cosim runs the sequencer as a Verilator library. vlnggen names its output after a
-# .v source and we have .sv only, so it writes ".so", which is renamed here.
-build/rtl/sequencer.so: rtl/sequencer_cosim.sv rtl/sequencer.sv
-	@rm -rf build/rtl/vlng && mkdir -p build/rtl/vlng
-	cd build/rtl/vlng && ngspice vlnggen ../../../rtl/sequencer_cosim.sv ../../../rtl/sequencer.sv > vlnggen.log 2>&1
-	@test -f build/rtl/vlng/.so || { cat build/rtl/vlng/vlnggen.log; echo "the sequencer library was not built" >&2; exit 1; }
-	mv build/rtl/vlng/.so $@
+# d_cosim runs the sequencer as a Verilator library. Its interface (rtl/sequencer_cosim.cpp)
+# keeps each model's Verilator context for the model's life; the shim of ngspice's vlnggen
+# frees the context at the end of its setup and leaves the model pointing at it.
+VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
+NGSPICE_COSIM_INCLUDE = $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
+
+build/rtl/sequencer.so: rtl/sequencer_cosim.cpp rtl/sequencer_cosim.sv rtl/sequencer.sv
+	@rm -rf build/rtl/obj && mkdir -p build/rtl
+	@test -f $(NGSPICE_COSIM_INCLUDE)/ngspice/cosim.h || { echo "ngspice's cosim.h is not under $(NGSPICE_COSIM_INCLUDE)" >&2; exit 1; }
+	verilator --cc --build -j 1 --Mdir build/rtl/obj --top-module sequencer_cosim -CFLAGS -fpic \
+	  rtl/sequencer_cosim.sv rtl/sequencer.sv > build/rtl/verilator.log 2>&1 || { cat build/rtl/verilator.log; exit 1; }
+	g++ -shared -fpic -Os -Ibuild/rtl/obj -I$(VERILATOR_ROOT_DIR)/include -I$(VERILATOR_ROOT_DIR)/include/vltstd \
+	  -I$(NGSPICE_COSIM_INCLUDE) rtl/sequencer_cosim.cpp build/rtl/obj/Vsequencer_cosim__ALL.a \
+	  build/rtl/obj/libverilated.a -pthread -latomic -o $@
 
 # the drawn core, from the kit's PCells through the klayout module of $PYTHON_EXE
 layout: $(DRAWN:%=build/layout/%.gds)

@@ -61,6 +61,10 @@ print fwd_off_mv rev_off_mv cmp_offset_mv
 set fwd_off = "$&fwd_off"
 set rev_off = "$&rev_off"
 
+* The circuit is rebuilt after the op: a second analysis of the same circuit sets up the
+* coupler's mutual inductors again and writes into freed memory (valgrind, ngspice 45)
+reset
+
 * load phase with the largest reading; 2 ns is 122 LO periods
 tran 1p 8n 0 1p
 let fwd = v(fwd_ref) - v(fwd_out)

@@ -53,9 +53,11 @@ tran 2p 8n 0 2p
 meas tran bb_lo_on avg v(xchip.bb) from=6n to=8n
 rusage trantime traniter tranpoints
 
-* The hold is closed by altering its level and its enable resistors rather than by alterparam and
-* reset. After a reset that followed this 8 ns run the operating point at ss_cold did not converge
-* (gmin and source stepping failed over and over), while the same circuit loaded fresh converged.
+* The circuit is rebuilt before the receive run. A second analysis of the same circuit set up the
+* coupler's mutual inductors again and wrote into freed memory (valgrind, ngspice 45); ngspice crashed
+* after the window run in 2 of 27 runs of this deck at tt. The hold is then closed by altering its
+* level and its enable resistors in the rebuilt circuit.
+reset
 alter @v.xhold.vlevel[dc] = bb_lo_on
 alter @r.xhold.rhard_en[resistance] = 1m
 alter @r.xhold.rsoft_en[resistance] = 1m

@@ -96,8 +96,9 @@ that `make netlist` writes, with the mixer diodes and both detector pairs extrac
 as a schematic, and the bench models of `bench/models`. None is from a model yet. det_pair and mixer_diodes
 ended SIGNOFF PASS; fumix ended SIGNOFF OPEN, with every item that is not met listed in `signoff/pending`.
 A second `.ci/run`, on a clean clone of 46a255c (documents changed only), failed: ngspice crashed
-(exit code -11) after the receive bench's window run at tt, and three reruns of that deck passed with the
-same figures. The crash is intermittent and its cause is not found; it stands in `signoff/pending`.
+(exit code -11) after the receive bench's window run at tt. Valgrind traced it to the second analysis of
+one circuit, whose set-up of the coupler model's mutual inductors wrote into freed memory, so the receive
+and reading benches now reset the circuit between analyses (design notes, Sequencer).
 The reading error is the larger of the two load phases that put the coupler's directivity at its extremes,
 at -40, 27 and 125 C at each corner.
 
@@ -188,7 +189,7 @@ The chip, power-check and whole-run budgets stand in `signoff/pending`. On a 2-c
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator and GNU
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator, g++ and GNU
 make, `signoff`, the project's sign-off command (which runs KLayout, Magic and netgen), and a Python with
 the klayout module named by `PYTHON_EXE` for `make layout`. `signoff run` judges every row of
 `signoff/fumix.toml`, `signoff/mixer_diodes.toml` and `signoff/det_pair.toml`; its last line is the
@@ -220,7 +221,7 @@ loss at tt) and `make accuracy` (each 61 GHz bench's integration settings agains
 | spice/ | the hand-written top `fumix`, `mixer`, `cm_ref`, `det_core` and `det_trap`, the sequencer's d_cosim wrapper, the project's inductor model |
 | layout/ | draw.py, which draws the mixer diodes and det_pair from the kit's PCells |
 | bench/ | one ngspice deck for each bench; bench/models/ holds the LO, antenna, coupler and board models |
-| rtl/ | the sequencer and its d_cosim wrapper |
+| rtl/ | the sequencer, its d_cosim wrapper and the wrapper's C++ interface to d_cosim |
 | signoff/ | fumix.toml, mixer_diodes.toml, det_pair.toml, the locked limits, and the list of open items |
 | tests/cases/ | the configurations of the crossed-corner, accuracy, trip-point and production-reading runs |
 | tests/faults/ | planted faults that signoff must catch |

@@ -378,7 +378,10 @@ clear at time zero.
 **Icarus through d_cosim.** The Icarus bridge reports its port counts only after elaboration, so ngspice
 warns of mismatched counts at set-up, which the sign-off counts as an error, and a VVP simulation can't be
 restarted after a reset, which the chip bench needs for its second load. The sequencer now runs as a
-Verilator library built by ngspice's vlnggen, which has neither problem.
+Verilator library, which has neither problem. It was first built by ngspice's vlnggen; that script's shim
+frees the Verilator context at the end of its set-up and leaves the model pointing at it, so the library is
+now built from our own interface, `rtl/sequencer_cosim.cpp`, which keeps each context as long as its model
+(see the receive bench's crash below).
 
 **The chip run was far over its CPU budget.** A 10 ns probe of the whole front end took 306 CPU seconds,
 about 2.4 time points a picosecond at 5 ms each, with about 150 HBTs, 170 MOS and 50 kit resistors (an r3_cmc
@@ -663,6 +666,26 @@ the chip or power-check decks, which use `alterparam` and `reset`, ever has. The
 crash comes after the analysis, with the same input, so it points at memory used after the alter inside
 ngspice rather than at the circuit. It is open (signoff/pending); what to try next is valgrind on that
 deck, and writing the window run's vectors before the post-processing.
+
+The cause, found later in this landing: valgrind on a short copy of the deck (a 0.1 ns first run and a 0.2 ns
+window run, which crashed every time without valgrind) reported 1600 reads and 1600 writes of freed memory, all
+in the set-up of the second analysis, in the function of the stripped ngspice binary that holds the mutual
+inductor's messages: the second `tran` of the same circuit sets up the coupler model's K elements (its only
+mutual inductors) again on memory that had been freed. Variants without the
+`save` line, without `rusage` or without the sequencer did not crash, but valgrind found the same writes in
+each, so they only moved the damage. With `reset` before the alters, which rebuilds the circuit, valgrind
+reported no error. The full deck then crashed once more without the reset (signoff sim at ss_cold, old deck),
+so the crash was not a tt matter. The receive bench now resets between its runs and alters the hold in the
+rebuilt circuit; the operating point at ss_cold converged at once after it (the failure after `alterparam`
+and `reset` noted above is not met again), and the figures are the same: 16.78 dB, 0.706 V, 0.78 mV at
+ss_cold (hand run of the signoff deck). A reset keeps a sample's mismatch: three operating points of a
+reading-bench sample, before and after `reset` and after `alterparam` with `reset`, gave the same pair
+offsets to ten digits. The reading bench had the same pattern, an `op` followed by a `tran` of the same
+circuit with the coupler in it, and resets between them now too. While looking, the shim that ngspice's
+vlnggen compiles into the sequencer library was read: its `Cosim_setup` holds the Verilator context in a
+local `unique_ptr`, so the context is freed when set-up returns and the model keeps a dangling pointer.
+Valgrind saw no access through it in the receive deck, where the clock is still, and it never showed in the
+chip runs, but the library is now built from our own interface, which owns the context.
 
 **The production reading misses its 3 sigma at ff and -40 C.** `make reading-mismatch` (commit bbbca78,
 30 samples at ff, 1.32 V, -40 C with bcs passives and HBTs, schematic with the mixer diodes and det_pair
