@@ -72,8 +72,9 @@ First review
      - high
      - LO-on start, selft = 0 on the detector units, one sequence for each load. The LO now follows
        LO_EN for 15 ns a load (finding 22), the chip decks set xtrtol to 2, and each sequence stops 1.25 ns
-       after DONE's clock edge. A chip run takes 10.1 to 12.0 minutes in the CI run of 368bb47, over its 10, and
-       stands in the pending list with three recorded attempts (``chip_run_time``).
+       after DONE's clock edge. A chip run takes 10.1 to 12.0 minutes in the CI run of 368bb47, over its 10,
+       and 5.2 to 6.6 minutes in that of 83ec0bc on a machine about 1.9 times as fast, and stands in the
+       pending list with three recorded attempts (``chip_run_time``).
      - CPU table of the README, from the CI run; pending
    * - 9
      - BIAS = 0 gives the mixer no current, and BB falls below the amplifier's input range.

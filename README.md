@@ -81,7 +81,7 @@ and uses a higher threshold (about 4.8 mV) so that a part with the LO off does n
 reads the return loss itself takes each pair's difference with the LO on less its difference with the LO
 off, which removes the detectors' static offset.
 
-| Threshold (comparator bench, schematic, CI run of 368bb47) | tt | ss_cold | ff_hot |
+| Threshold (comparator bench, schematic, CI run of 83ec0bc) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | final power threshold, trip point | 2.81 mV | 3.03 mV | 2.60 mV |
 | check before the trim, trip point | 4.80 mV | 5.15 mV | 4.43 mV |
@@ -90,15 +90,17 @@ off, which removes the detectors' static offset.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 368bb47 (the CI run), on the netlists
+Every figure below is from one `.ci/run` on a clean clone of commit 83ec0bc (the CI run), on the netlists
 that `make netlist` writes, with the mixer diodes and both detector pairs extracted from their layouts
 (`make extracted`), the drawn routes' estimated resistance and inductance in the wrappers, every other block
 as a schematic, and the bench models of `bench/models`. None is from a model yet. det_pair and mixer_diodes
 ended SIGNOFF PASS; fumix ended SIGNOFF OPEN, with every item that is not met listed in `signoff/pending`.
-A second `.ci/run`, on a clean clone of 46a255c (documents changed only), failed: ngspice crashed
-(exit code -11) after the receive bench's window run at tt. Valgrind traced it to the second analysis of
-one circuit, whose set-up of the coupler model's mutual inductors wrote into freed memory, so the receive
-and reading benches now reset the circuit between analyses (design notes, Sequencer).
+Every figure is the same as in the CI run of 368bb47. Between the two, a `.ci/run` on a clean clone of
+46a255c (documents changed only) failed when ngspice crashed (exit code -11) after the receive bench's
+window run at tt. Valgrind traced it to the second analysis of one circuit, whose set-up of the coupler
+model's mutual inductors wrote into freed memory, so the receive and reading benches now reset the circuit
+between analyses, and the sequencer's d_cosim library is built from our own interface (design notes,
+Sequencer).
 The reading error is the larger of the two load phases that put the coupler's directivity at its extremes,
 at -40, 27 and 125 C at each corner.
 
@@ -161,31 +163,33 @@ Longer runs, outside CI:
 | `make reading-mismatch` (commit bbbca78, as above; 30 samples at ff, 1.32 V, -40 C) | Missed, as the plan expected; listed in `signoff/pending`. The row's figure, the signed error of the worse load phase, reads mean plus or minus 3 sigma from -2.23 to 3.52 dB against 2 dB (mean 0.64 dB, sigma 0.96 dB), because it is two-humped: 23 samples fall on the phase that reads high (0.97 to 1.47 dB) and 7 on the one that reads low (-1.12 to -0.98 dB). Each phase alone holds 2 dB at 3 sigma: 1.09 dB mean and 0.18 dB sigma for the high phase, -0.85 dB and 0.17 dB for the low one. 1.0 to 1.3 minutes of ngspice time a run, four at a time. |
 | `make accuracy` (the tree of b59591e; mixer diodes and det_pair extracted with their route elements, the rest as schematics) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.013 dB for every bench; the detectors 4.8% (forward) and 3.4% (reverse) low at the chip and power-check settings (xtrtol 2), 1.6% and 2.1% at the mixer's, 1.5% and 1.2% at the reading's and the detector's. The receive bench's 2 ps steps read the detectors 12.4 and 12.8% low, which it does not use. Both of the case's rows are met. Before det_trap was retuned for the ANODE_S route, the chip settings read the detectors 8.6% and 6.9% low and the case's reverse row failed (design notes, det_pair). |
 
-CPU time of the CI run of 368bb47 on this machine's 8 cores, one ngspice thread a run, with nothing else
-running. Each figure is a run's wall time from its files (the run deck's creation to its log's last write).
-`time .ci/run` gave 388 user minutes over 62 minutes of wall time. The previous column is the CI run of
-b852abd, which shared the machine for about an hour with other runs and stopped after fumix.
+CPU time of the CI run of 83ec0bc on this session's machine (8 cores of an AMD EPYC), one ngspice thread a
+run, with nothing else running. Each figure is a run's wall time from its files (the run deck's creation to
+its log's last write). `time .ci/run` gave 184 user minutes over 32 minutes of wall time. The previous
+column is the CI run of 368bb47 on an earlier machine, which took 388 user minutes over 62 minutes. The
+decks are the same but for the resets in the receive and reading benches, and a chip run at tt took the same
+15793 and 15768 time points in both, so the difference is the machine: this one ran every deck about 1.9
+times as fast.
 
-| Bench | Runs | A run | All runs | CI run of b852abd |
+| Bench | Runs | A run | All runs | CI run of 368bb47 |
 |---|---|---|---|---|
-| chip | 13 (3 corners, 10 samples) | 10.1 to 12.0 min | 137 min | 183 min |
-| receive | 3 | 14.8 to 18.2 min | 48 min | 60 min (ss_cold aborted) |
-| powercheck | 3 (four cases each) | 13.4 to 15.0 min | 42 min | 47 min |
-| reading | 19 (9 corner points, 10 samples) | 1.8 to 2.7 min | 41 min | 45 min |
-| detector | 93 | 0.43 to 0.62 min | 51 min | 67 min |
-| mixer | 3 | 8.0 to 8.5 min | 25 min | 33 min |
-| noise | 3 | 5.3 to 5.6 min | 16 min | 21 min |
-| comparator | 3 | 0.8 to 0.9 min | 3 min | 3 min |
-| amp, coupler | 4 | under 2 s | | |
-| det_pair configuration, reading | 3 | 1.9 to 2.3 min | 6 min | 8 min |
-| mixer_diodes configuration, mixer | 3 | 7.5 to 7.7 min | 23 min | did not run |
+| chip | 13 (3 corners, 10 samples) | 5.2 to 6.6 min | 75 min | 137 min |
+| receive | 3 | 7.9 to 10.1 min | 26 min | 48 min |
+| powercheck | 3 (four cases each) | 6.6 to 7.7 min | 21 min | 42 min |
+| reading | 19 (9 corner points, 10 samples) | 0.9 to 1.4 min | 21 min | 41 min |
+| detector | 93 | 0.22 to 0.37 min | 25 min | 51 min |
+| mixer | 3 | 4.3 to 4.4 min | 13 min | 25 min |
+| noise | 3 | 3.1 to 3.4 min | 10 min | 16 min |
+| comparator | 3 | 0.3 to 0.4 min | 1 min | 3 min |
+| amp, coupler | 4 | under 1 s | | |
+| det_pair configuration, reading | 3 | 0.9 to 1.1 min | 3 min | 6 min |
+| mixer_diodes configuration, mixer | 3 | 4.0 to 4.1 min | 12 min | 23 min |
 
-fumix's runs summed 363 minutes against the plan's 350 (345 in the previous landing's CI run). Beyond the
-previous landing, the chip run grew by its 20 longer LO-off nanoseconds, 14 more kit buffers, two more DAC
-bits in each comparator and the larger det_ref (15793 time points at tt against 15456), the power check by
-its fourth case, a second whole sequence with the LO on, and the detector runs by det_ref's faster loops.
-The chip, power-check and whole-run budgets stand in `signoff/pending`. On a 2-core machine the whole
-`.ci/run` would take about three and a quarter hours, past CI's two.
+fumix's runs summed 192 minutes against the plan's 350 (363 in the CI run of 368bb47). On this machine a
+chip run fits its 10 minutes and the whole run its 350, while a power-check run still takes longer than
+its 5 minutes. On the earlier machine neither the chip run nor the whole run fitted, and the designs cost
+the same, so all three budgets stay in `signoff/pending`. On a 2-core machine like the earlier one the
+whole `.ci/run` would take about three and a quarter hours, past CI's two.
 
 ## Running it
 
