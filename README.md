@@ -14,10 +14,11 @@ and the detector pair are drawn and simulated extracted, and the front end has b
 corners and in the mismatch runs. The extraction carries wiring capacitance only, so the series resistance
 and inductance of each drawn RF route are estimates from the drawn geometry, placed as lumped elements in
 the hand-written wrappers (`mixer`, `det_core`) where every bench sees them. The design notes give the
-basis of each. Both comparators are trimmed with the LO off at every self-test, and the final decision is taken
-10 ns after the LO starts, when the comparator's B input is within 0.3 to 2.7% of a settled tenth of
-the forward reading over the corners and loads (2% is the aim, missed with the 20 dB load at ff_hot). The real-number model, the
-logic's own bench and flow, and the datasheet are still to come (see `signoff/pending`).
+basis of each. Both comparators are trimmed with the LO off at every self-test, and the final decision is
+taken one clock period after the sequencer raises LO_EN, when the comparator's B input is within 0.3 to 2.7%
+of a settled tenth of the forward reading over the corners and loads (2% is the aim, missed with the 20 dB
+load at ff_hot). The real-number model, the logic's own bench and flow, and the datasheet are still to come
+(see `signoff/pending`).
 
 ## Block diagram
 
@@ -51,14 +52,14 @@ sequencer, and the sequencer clears both latches to a fail before each decision.
 | LO | in | 61 GHz LO, +3 dBm available from 50 ohm (on-chip RF port) |
 | ANT | inout | antenna port: LO out, echo in (on-chip RF port) |
 | FWD_RF, REV_RF | in | coupled ports of the self-test coupler, 50 ohm |
-| FWD_OUT, FWD_REF, REV_OUT, REV_REF | out | detector outputs; a reading is REF - OUT |
+| FWD_OUT, FWD_REF, REV_OUT, REV_REF | out | detector outputs; a reading is REF - OUT. While the self-test runs they carry only their pads, as in the chip bench. A tester's channel on them slows the readings, and the power check then fails a good part, so it is connected only for the tester's own reading, with the LO on long enough to settle. |
 | BB_OUT | out | baseband output, for 10 kohm in parallel with 5 pF |
 | BB_AC | pad | feedback leg of the amplifier, external 10 uF to ground |
 | IREF | in | 10 uA reference current |
 | BIAS[2:0] | in | mixer bias, (code + 1) units of 25 uA; 3 is the default |
 | CLK, RST_N, START | in | 100 MHz clock, reset, self-test start (rising edge) |
 | DONE, PASS | out | self-test result, cleared within three cycles of START and held until the next START or reset |
-| LO_EN | out | the self-test's request for the LO, high for the final decision only |
+| LO_EN | out | the self-test's request for the LO, high for the final decision only. Drives only a high-impedance input next to the pin, as in the chip bench (1 Mohm). A capacitive load delays its edge past the decision, and the self-test then fails a good part. |
 
 ## Self-test
 
@@ -71,7 +72,7 @@ The LO must be off when the self-test starts.
 | 1 | power comparator fired with the LO off; a high PWR_OK ends the sequence with PASS = 0 |
 | 2 to 8 | trim search of both comparators with the power threshold switched out, one bit a cycle from the MSB, LO off |
 | 9 | both latches cleared again, power threshold at its final level; LO_EN rises on the falling edge |
-| 10 | both comparators fired, 10 ns after LO_EN rose |
+| 10 | both comparators fired, one clock period after the sequencer raises LO_EN, which reaches the pin through its buffer |
 | 11 | DONE rises with PASS = PWR_OK and RL_OK; LO_EN falls |
 
 DONE rises 13 cycles after the START pin, and both trim codes hold until the next START. The power
@@ -102,7 +103,9 @@ model's mutual inductors wrote into freed memory, so the receive and reading ben
 between analyses, and the sequencer's d_cosim library is built from our own interface (design notes,
 Sequencer).
 The reading error is the larger of the two load phases that put the coupler's directivity at its extremes,
-at -40, 27 and 125 C at each corner.
+at -40, 27 and 125 C at each corner, averaged 6 to 8 ns after the LO starts. At slow, hot corners the
+reverse reading still falls after that window, so a settled reading, as a tester takes it, errs further
+than these figures.
 
 | Row (the specification's or the project's) | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
