@@ -10,7 +10,7 @@ CONFIG := signoff/fumix.toml
 DRAWN := mixer_diodes det_pair
 BENCHES := mixer amp detector reading comparator coupler chip receive noise powercheck
 
-.PHONY: all netlist rtl layout extracted check demo crossings selftest-ff-hot selftest-ss-cold \
+.PHONY: all netlist rtl layout wide-space extracted check demo crossings selftest-ff-hot selftest-ss-cold \
   powercheck-mismatch reading-mismatch trip-point accuracy $(BENCHES)
 
 all: netlist rtl
@@ -55,6 +55,21 @@ layout: $(DRAWN:%=build/layout/%.gds)
 $(DRAWN:%=build/layout/%.gds) &: layout/draw.py
 	@$${PYTHON_EXE:-false} -c 'import klayout.db' || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $$PYTHON_EXE layout/draw.py build/layout
+
+# The kit's KLayout deck, which signoff's drc runs, reports no space between two wide lines
+# under its wide-line rules (M1.e, M1.f, Mn.e, Mn.f). layout/wide_space.py checks those rules
+# on the drawn cells, then must catch the planted strap fault in a patched copy of draw.py
+WIDE_SPACE_FAULT := build/wide-space-fault
+
+wide-space: layout
+	$${PYTHON_EXE:?must name a Python with the klayout module} layout/wide_space.py $(DRAWN:%=build/layout/%.gds)
+	@rm -rf $(WIDE_SPACE_FAULT) && mkdir -p $(WIDE_SPACE_FAULT)/layout && cp layout/draw.py $(WIDE_SPACE_FAULT)/layout/
+	patch -s -d $(WIDE_SPACE_FAULT) -p1 < tests/faults/strap_on_emitter_pad.patch
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $$PYTHON_EXE $(WIDE_SPACE_FAULT)/layout/draw.py $(WIDE_SPACE_FAULT)/gds
+	@$$PYTHON_EXE layout/wide_space.py $(DRAWN:%=$(WIDE_SPACE_FAULT)/gds/%.gds) > $(WIDE_SPACE_FAULT)/report.txt; \
+	  status=$$?; grep FAIL $(WIDE_SPACE_FAULT)/report.txt; \
+	  test $$status = 1 || { echo "the planted strap fault was not caught (wide_space.py exit $$status)" >&2; exit 1; }; \
+	  echo "planted fault strap_on_emitter_pad: caught"
 
 # Magic's netlist drops selft=0, so it is put back on every HBT to simulate the same
 # devices as the schematic. Dummies, with every terminal on VSS, carry nothing and are
@@ -101,7 +116,7 @@ trip-point: netlist rtl extracted
 	signoff sim tests/cases/trip_point.toml trip_point --corner tt -j $(JOBS) --out build/trip-point
 
 # every configuration in signoff/, then what is still open
-check: netlist rtl layout extracted
+check: netlist rtl layout wide-space extracted
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending

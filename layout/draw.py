@@ -30,6 +30,9 @@ MIXER_ROW = "D 4 3 3 4 4 3 3 4 D"
 MIXER_RF_WIDTH = 1.5
 BUS_WIDTH = 1.0
 TAP_WIDTH = 1.0
+# collector-to-base strap at each end of a unit: its inner edge is 0.225 um from the emitter's
+# 0.7 um Metal1 pad, where M1.e asks 0.22 um beside a line wider than 0.3 um
+STRAP = 0.35
 
 # det_pair: sense (S) and reference (R) paths, both arrays in common centroid
 PAIR_DIODE_NX = 1
@@ -136,8 +139,8 @@ def mixer_diodes(path):
         half = TAP_WIDTH / 2
 
         # collector to base at both ends of the unit, clear of the emitter pads
-        sheet.box(METAL1, left, -1.26, left + 0.375, 1.46)
-        sheet.box(METAL1, right - 0.375, -1.26, right, 1.46)
+        sheet.box(METAL1, left, -1.26, left + STRAP, 1.46)
+        sheet.box(METAL1, right - STRAP, -1.26, right, 1.46)
 
         # anode: Q3 up to A, Q4 down to VCM, a dummy over the unit to VSS
         if kind == "3":
@@ -184,8 +187,8 @@ def tie_to_vss(sheet, left, right, y0, vss_y):
     below or above the unit."""
     middle = (left + right) / 2
     half = TAP_WIDTH / 2
-    sheet.box(METAL1, left, y0 - 1.26, left + 0.375, y0 + 1.46)
-    sheet.box(METAL1, right - 0.375, y0 - 1.26, right, y0 + 1.46)
+    sheet.box(METAL1, left, y0 - 1.26, left + STRAP, y0 + 1.46)
+    sheet.box(METAL1, right - STRAP, y0 - 1.26, right, y0 + 1.46)
     sheet.box(METAL1, left, y0 + 1.02, right, y0 + 2.9)
     sheet.via1(middle - half, y0 + 1.9, middle + half, y0 + 2.9)
     if vss_y < y0:

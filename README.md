@@ -208,6 +208,14 @@ make demo     # the whole front end at tt: self-test verdicts, then the receive 
 make check    # netlists, sequencer, layout and extraction from source, signoff run on each configuration, the open items
 ```
 
+signoff's drc runs the kit's KLayout deck, which checks the wide-line spacing rules (M1.e, M1.f, Mn.e and
+Mn.f) as a separation between a metal and its own wide part, and so reports no space between two lines
+that are both wide. `make wide-space`, part of `make check`, stands in for those rules: `layout/wide_space.py`
+checks them with the kit's values on both drawn cells and fails on any space under the rule beside a wide
+line, then must catch the planted fault `tests/faults/strap_on_emitter_pad.patch` in a patched copy of
+`draw.py`. It does not cover TopMetal2's TM2.bR, the one other metal rule of that form, since neither cell draws
+TopMetal2.
+
 `make check` is what `.ci/run` calls. `make BENCH` (mixer, amp, detector, reading, comparator, coupler,
 chip, receive, noise, powercheck) runs one bench at tt while designing. `make netlist` writes each
 cell's xschem netlist into build/xschem and, for the analog configurations, the same netlist as a plain
@@ -226,10 +234,10 @@ loss at tt) and `make accuracy` (each 61 GHz bench's integration settings agains
 |---|---|
 | xschem/ | leaf cells as xschem schematics, and the xschemrc |
 | spice/ | the hand-written top `fumix`, `mixer`, `cm_ref`, `det_core` and `det_trap`, the sequencer's d_cosim wrapper, the project's inductor model |
-| layout/ | draw.py, which draws the mixer diodes and det_pair from the kit's PCells |
+| layout/ | draw.py, which draws the mixer diodes and det_pair from the kit's PCells, and wide_space.py, the check of the wide-line spacing rules |
 | bench/ | one ngspice deck for each bench; bench/models/ holds the LO, antenna, coupler and board models |
 | rtl/ | the sequencer, its d_cosim wrapper and the wrapper's C++ interface to d_cosim |
 | signoff/ | fumix.toml, mixer_diodes.toml, det_pair.toml, the locked limits, and the list of open items |
 | tests/cases/ | the configurations of the crossed-corner, accuracy, trip-point and production-reading runs |
-| tests/faults/ | planted faults that signoff must catch |
+| tests/faults/ | planted faults that signoff must catch, and the one that `make wide-space` must catch |
 | doc/ | design_review.rst, design_notes.md and the layout plots mixer_diodes.png and det_pair.png |

@@ -743,7 +743,8 @@ dummies have every terminal on VSS. The mixer and cm_ref are now hand-written SP
 | VCM (Q4 anode) | Metal1 bus below the row, fed by a Metal1 tap from each Q4 base strip |
 | VSS | Metal1 bus below VCM, over a ptap1 at every unit; Q4 emitters and the dummies reach it on Metal2 |
 
-Collector and base of every unit are strapped at both ends of the unit, clear of the emitter pads. The A
+Collector and base of every unit are strapped at both ends of the unit by Metal1 straps 0.35 um wide, each
+0.225 um from the emitter's Metal1 pad (M1.e asks 0.22 um beside a line wider than 0.3 um). The A
 and B buses are 1.5 um wide, the other buses and every tap 1 um, and the ports are labelled at the middle
 of the row, where the mixer's wiring meets it. The cell is drawn by `layout/draw.py` from the kit's PCells, and `make layout` writes
 `build/layout/mixer_diodes.gds`.
@@ -859,8 +860,8 @@ With the A and B buses at 1.5 um, their route elements in the mixer and the wind
 bench reads il_db 1.84, 1.78 and 1.98 dB and cl_db 9.51, 10.55 and 8.57 dB at tt, ss_cold and ff_hot
 (`signoff sim signoff/mixer_diodes.toml mixer --corner tt`, and `signoff sim signoff/fumix.toml mixer` at
 the other two, which run the same netlists). The LO-on BB level at ff_hot is 0.452 V matched and 0.413 V
-with BIAS = 0. `signoff run signoff/mixer_diodes.toml` ended SIGNOFF PASS, with DRC clean, LVS matched, the
-planted fault caught, 3860 um2 and 108 fF of wiring.
+with BIAS = 0. `signoff run signoff/mixer_diodes.toml` ended SIGNOFF PASS, with the kit's DRC deck clean,
+LVS matched, the planted fault caught, 3860 um2 and 108 fF of wiring.
 
 The drawn diodes also lift the LO-on BB level, probably because less LO swing reaches Q3. At ff_hot the
 matched level is 0.443 V extracted against 0.384 V on the schematic, and 0.404 V against 0.341 V with BIAS =
@@ -1056,6 +1057,20 @@ between its tap and its straps on a unit of Nx = 1, so a dummy's tap now spans t
 via landed on the OUT trunk over the via of the first follower row and the cuts merged (V1.a), so the sinks
 moved down by 1.5 um.
 
+**The unit straps stood 0.2 um from the emitter pads, under M1.e.** The collector-to-base straps at the
+ends of each npn13G2 unit were 0.375 um wide, so each stood 0.2 um from the emitter's Metal1 pad (0.7 um by
+1.56 um), where M1.e asks 0.22 um beside a line wider than 0.3 um over a run of more than 1 um: 20 spaces in
+mixer_diodes and 72 in det_pair's dummy rows and end follower units. The kit's KLayout deck, which
+signoff's drc runs, checks that rule as a separation between Metal1 and its own wide part, and where both
+lines are wide each shields the other, so signoff passed both cells. The straps are now 0.35 um (0.225 um
+from the pad). `make wide-space` runs `layout/wide_space.py`, which checks M1.e, M1.f, Mn.e and Mn.f on
+Metal1 to Metal5 with the kit's values and keeps every space beside a wide line; it finds none in either
+cell and catches the old straps as the planted fault `strap_on_emitter_pad`. In `signoff run
+signoff/det_pair.toml --only drawn` mixer_diodes' wiring went from 108.0 to 107.4 fF (A to B from 19.7 to
+19.4 fF), and det_pair's extracted netlist changed only in its dummies, which `make extracted` drops. The
+mixer bench at tt (`signoff sim signoff/mixer_diodes.toml mixer --corner tt`) reads il_db 1.848 dB and
+cl_db 9.486 dB.
+
 **Magic splits every dummy of Nx = 8 into eight devices.** The extracted netlist held 66 dummy HBTs with
 every terminal on VSS. They carry no current and join no node, so `make extracted` drops them as it puts
 `selft=0` back on the others, which also takes the two dummies out of mixer_diodes' netlist. The schematic
@@ -1138,7 +1153,7 @@ reading bench by `signoff sim signoff/det_pair.toml reading --corner tt -j 1`:
 These figures are from before det_trap was retuned for the ANODE_S route (above); the CI run's are in
 the README. The reading bench at tt also gave 0.793 mV of reverse reading and 1.079 dB corrected. `signoff run
 signoff/det_pair.toml` on the merged tree (with the mixer diodes' 1.5 um buses) ended SIGNOFF PASS, with
-DRC clean, LVS matched on both cells and the planted fault caught.
+the kit's DRC deck clean, LVS matched on both cells and the planted fault caught.
 
 | Check | Result |
 |---|---|
