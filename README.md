@@ -15,7 +15,7 @@ corners and in the mismatch runs. The extraction carries wiring capacitance only
 and inductance of each drawn RF route are estimates from the drawn geometry, placed as lumped elements in
 the hand-written wrappers (`mixer`, `det_core`) where every bench sees them. The design notes give the
 basis of each. Both comparators are trimmed with the LO off at every self-test, and the final decision is
-taken one clock period after the sequencer raises LO_EN, when the comparator's B input is within 0.3 to 2.7%
+taken one clock period after the sequencer raises LO_EN, when the comparator's B input is within 0.5 to 2.8%
 of a settled tenth of the forward reading over the corners and loads (2% is the aim, missed with the 20 dB
 load at ff_hot). The real-number model, the logic's own bench and flow, and the datasheet are still to come
 (see `signoff/pending`).
@@ -91,17 +91,21 @@ off, which removes the detectors' static offset.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of commit 83ec0bc (the CI run), on the netlists
+Every figure below is from one `.ci/run` on a clean clone of commit 7be3535 (the CI run), on the netlists
 that `make netlist` writes, with the mixer diodes and both detector pairs extracted from their layouts
 (`make extracted`), the drawn routes' estimated resistance and inductance in the wrappers, every other block
 as a schematic, and the bench models of `bench/models`. None is from a model yet. det_pair and mixer_diodes
 ended SIGNOFF PASS; fumix ended SIGNOFF OPEN, with every item that is not met listed in `signoff/pending`.
-Every figure is the same as in the CI run of 368bb47. Between the two, a `.ci/run` on a clean clone of
-46a255c (documents changed only) failed when ngspice crashed (exit code -11) after the receive bench's
-window run at tt. Valgrind traced it to the second analysis of one circuit, whose set-up of the coupler
-model's mutual inductors wrote into freed memory, so the receive and reading benches now reset the circuit
-between analyses, and the sequencer's d_cosim library is built from our own interface (design notes,
-Sequencer).
+Against the CI run of 83ec0bc, the figures that moved are those of the benches that run the mixer diodes,
+whose unit straps were narrowed by 0.025 um for M1.e (design notes, Drawn core): the insertion loss by 0.01
+dB at tt and ff_hot, the conversion loss at ff_hot from 8.6 to 8.5 dB, B's share of the forward reading at
+firing (20 dB load at ff_hot from -2.67 to -2.77%, 5 dB load at tt and ss_cold from -0.79 and -0.25% to
+-0.50 and -0.49%), BB_OUT's residue at ff_hot from 1.99 to 1.88 mV, and other figures of the receive,
+noise, power-check and reading benches in their last digit. A `.ci/run` on a clean clone of 46a255c failed
+when ngspice crashed (exit code -11) after the receive bench's window run at tt. Valgrind traced it to the
+second analysis of one circuit, whose set-up of the coupler model's mutual inductors wrote into freed
+memory, so the receive and reading benches now reset the circuit between analyses, and the sequencer's
+d_cosim library is built from our own interface (design notes, Sequencer).
 The reading error is the larger of the two load phases that put the coupler's directivity at its extremes,
 at -40, 27 and 125 C at each corner, averaged 6 to 8 ns after the LO starts. At slow, hot corners the
 reverse reading still falls after that window, so a settled reading, as a tester takes it, errs further
@@ -109,27 +113,27 @@ than these figures.
 
 | Row (the specification's or the project's) | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| LO-to-antenna insertion loss (diodes extracted) | at most 4 dB | 1.84 dB | 1.78 dB | 1.98 dB | mixer |
-| Conversion loss, echo to BB node (diodes extracted) | at most 15 dB | 9.5 dB | 10.5 dB | 8.6 dB | mixer |
+| LO-to-antenna insertion loss (diodes extracted) | at most 4 dB | 1.85 dB | 1.78 dB | 1.99 dB | mixer |
+| Conversion loss, echo to BB node (diodes extracted) | at most 15 dB | 9.5 dB | 10.5 dB | 8.5 dB | mixer |
 | Amplifier gain | 28.5 to 31.5 dB | 29.99 dB | 30.03 dB | 29.76 dB | amp |
 | Amplifier -3 dB bandwidth | at least 5 MHz | 23.5 MHz | 24.8 MHz | 20.2 MHz | amp |
 | Amplifier phase margin | at least 55 deg | 70.8 deg | 73.3 deg | 71.0 deg | amp |
 | det_ref loop phase margins | at least 55 deg | 71.4, 70.8 deg | 77.1, 76.8 deg | 63.4, 63.8 deg | detector |
 | Follower gain (pair extracted) | at least 0.85 | 0.898 | 0.904 | 0.873 | detector |
 | Reverse-detector offset, mean and 3 sigma (30 samples a corner) | within 10% | -2330 to 2632% | -720 to 819% | -10216 to 11566% | detector (out of reach) |
-| Return-loss reading error, 10 dB load (pairs extracted) | within 2 dB | 1.11 to 1.23 dB | 1.13 to 1.19 dB | 1.11 to 1.27 dB | reading |
+| Return-loss reading error, 10 dB load (pairs extracted) | within 2 dB | 1.12 to 1.23 dB | 1.13 to 1.20 dB | 1.11 to 1.27 dB | reading |
 | Reading with the LO-off readings subtracted, 10 samples | within 2 dB | 0.98 to 1.56 dB, every sample | | | reading |
-| Reading error, stretch goal (pairs extracted) | within 1 dB | 1.11 to 1.23 dB | 1.13 to 1.19 dB | 1.11 to 1.27 dB | reading (missed, stretch) |
+| Reading error, stretch goal (pairs extracted) | within 1 dB | 1.12 to 1.23 dB | 1.13 to 1.20 dB | 1.11 to 1.27 dB | reading (missed, stretch) |
 | Reading, det_pair's own configuration (pairs extracted) | within 2 dB | met | met | met | reading |
 | Self-test passes a 20 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test flags a 5 dB load | 1 | 1 | 1 | 1 | chip |
 | Self-test, 10 mismatch samples at tt | every sample | 20 dB: 10 of 10; 5 dB: 10 of 10 | | | chip |
-| B's share of the forward reading at firing, 20 dB load | within 2% | -1.80% | -1.69% | -2.67% | chip (missed at ff_hot, pending) |
-| B's share of the forward reading at firing, 5 dB load | within 2% | -0.79% | -0.25% | -1.06% | chip |
+| B's share of the forward reading at firing, 20 dB load | within 2% | -1.80% | -1.68% | -2.77% | chip (missed at ff_hot, pending) |
+| B's share of the forward reading at firing, 5 dB load | within 2% | -0.50% | -0.49% | -1.21% | chip |
 | Power check: no LO, 10 dB low, LO on through the trim (rejected); 3 dB low with the 20 dB load (passed) | 1 each | 1, 1, 1; 1 | 1, 1, 1; 1 | 1, 1, 1; 1 | powercheck |
 | Echo to BB_OUT (function) | at least 0 dB | +17.7 dB | +16.8 dB | +17.1 dB | receive |
-| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.602 V | 0.706 V | 0.450 V | receive |
-| BB_OUT residue in the gain window | at most 3 mV | 1.59 mV | 0.78 mV | 1.99 mV | receive |
+| BB_OUT mean in the gain window | 0.25 to 1.0 V | 0.602 V | 0.703 V | 0.449 V | receive |
+| BB_OUT residue in the gain window | at most 3 mV | 1.66 mV | 0.75 mV | 1.88 mV | receive |
 | Power at 1.2 V, 27 C, LO excluded | at most 8 mW | 3.47 mW | | | receive |
 | LO-on BB level, every load and code | 0.40 to 0.90 V | 0.57 to 0.66 V | 0.67 to 0.75 V | 0.413 to 0.513 V | mixer |
 | Comparator time constant | at most 1.5 ns | 1.29 ns | 1.34 ns | 1.40 ns | comparator |
@@ -139,18 +143,18 @@ than these figures.
 | Power threshold, final | 2.5 to 6.0 mV | 2.81 mV | 3.03 mV | 2.60 mV | comparator |
 | Power threshold, check before the trim | 3.9 to 6.0 mV | 4.80 mV | 5.15 mV | 4.43 mV | comparator |
 | Threshold settling, 5 ns after a change | at most 0.05 mV | 0.002 mV | 0.003 mV | 0.004 mV | comparator |
-| DSB noise figure at 1 MHz (stretch, estimate) | at most 18 dB | 36.4 dB | 35.6 dB | 37.8 dB | noise |
+| DSB noise figure at 1 MHz (stretch, estimate) | at most 18 dB | 36.3 dB | 35.6 dB | 37.7 dB | noise |
 
 The comparator's alternating, clear and search rows, the decisions 0.5 mV either side of the trip point
 (trip point -0.04 to -0.09 mV) and the coupler's rows are met as well. The reverse detector's port return
 loss is 23.9, 16.2 and 18.7 dB at the three corners, and its -16 dBm reading 8.52, 8.65 and 6.48 mV. In
 the chip bench each margin is the mean of the comparator's inputs over the nanosecond before firing. The 20
-dB load is decided with 0.87 to 1.07 mV of margin over the three corners and the 5 dB load with 2.35 to 2.83
+dB load is decided with 0.87 to 1.07 mV of margin over the three corners and the 5 dB load with 2.34 to 2.83
 mV. Without mismatch both searches end at code 63 at every corner (the DAC's half step sits at 64), the
 return-loss preamplifier's LO-off residue at the final code is 0.83 to 1.05 mV at its output (0.06 to 0.10
 mV at its inputs), and REV_RF moves about 1 uV peak to peak through the search. In the power check the
-final threshold sits 1.57 to 1.73 mV above an LO 10 dB low (reading 1.06 to 1.32 mV) and 2.56 to 3.74 mV
-below an LO 3 dB low (reading 5.35 to 6.64 mV), and with the LO 3 dB low the 20 dB load still has 0.44 to
+final threshold sits 1.57 to 1.73 mV above an LO 10 dB low (reading 1.06 to 1.31 mV) and 2.58 to 3.70 mV
+below an LO 3 dB low (reading 5.36 to 6.59 mV), and with the LO 3 dB low the 20 dB load still has 0.44 to
 0.55 mV of return-loss margin at the comparator's pins. An LO left on through the check before the trim
 reads 4.7 to 6.8 mV above the check's threshold.
 

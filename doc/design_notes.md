@@ -1069,7 +1069,8 @@ cell and catches the old straps as the planted fault `strap_on_emitter_pad`. In 
 signoff/det_pair.toml --only drawn` mixer_diodes' wiring went from 108.0 to 107.4 fF (A to B from 19.7 to
 19.4 fF), and det_pair's extracted netlist changed only in its dummies, which `make extracted` drops. The
 mixer bench at tt (`signoff sim signoff/mixer_diodes.toml mixer --corner tt`) reads il_db 1.848 dB and
-cl_db 9.486 dB.
+cl_db 9.486 dB. In the CI run of 7be3535, B's share of the forward reading at firing with the 20 dB load
+reads -2.77% at ff_hot, against -2.67% before (chip bench, pending).
 
 **Magic splits every dummy of Nx = 8 into eight devices.** The extracted netlist held 66 dummy HBTs with
 every terminal on VSS. They carry no current and join no node, so `make extracted` drops them as it puts
