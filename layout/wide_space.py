@@ -24,8 +24,7 @@ SHOWN = 3
 
 def rule_table():
     with open(os.path.join(os.environ["PDK_ROOT"], TABLE)) as f:
-        table = json.load(f)
-    return table.get("drc_rules", table)
+        return json.load(f)["drc_rules"]
 
 
 def violations(metal, space, width, run):

@@ -170,29 +170,29 @@ Longer runs, outside CI:
 | `make reading-mismatch` (commit bbbca78, as above; 30 samples at ff, 1.32 V, -40 C) | Missed, as the plan expected; listed in `signoff/pending`. The row's figure, the signed error of the worse load phase, reads mean plus or minus 3 sigma from -2.23 to 3.52 dB against 2 dB (mean 0.64 dB, sigma 0.96 dB), because it is two-humped: 23 samples fall on the phase that reads high (0.97 to 1.47 dB) and 7 on the one that reads low (-1.12 to -0.98 dB). Each phase alone holds 2 dB at 3 sigma: 1.09 dB mean and 0.18 dB sigma for the high phase, -0.85 dB and 0.17 dB for the low one. 1.0 to 1.3 minutes of ngspice time a run, four at a time. |
 | `make accuracy` (the tree of b59591e; mixer diodes and det_pair extracted with their route elements, the rest as schematics) | Each 61 GHz bench's settings against trap at reltol 1e-4 and 0.25 ps: the conversion within 0.013 dB for every bench; the detectors 4.8% (forward) and 3.4% (reverse) low at the chip and power-check settings (xtrtol 2), 1.6% and 2.1% at the mixer's, 1.5% and 1.2% at the reading's and the detector's. The receive bench's 2 ps steps read the detectors 12.4 and 12.8% low, which it does not use. Both of the case's rows are met. Before det_trap was retuned for the ANODE_S route, the chip settings read the detectors 8.6% and 6.9% low and the case's reverse row failed (design notes, det_pair). |
 
-CPU time of the CI run of 83ec0bc on this session's machine (8 cores of an AMD EPYC), one ngspice thread a
+CPU time of the CI run of 49bcd33 on this session's machine (8 cores of an AMD EPYC), one ngspice thread a
 run, with nothing else running. Each figure is a run's wall time from its files (the run deck's creation to
-its log's last write). `time .ci/run` gave 184 user minutes over 32 minutes of wall time. The previous
+its log's last write). `time .ci/run` gave 192 user minutes over 31 minutes of wall time. The previous
 column is the CI run of 368bb47 on an earlier machine, which took 388 user minutes over 62 minutes. The
-decks are the same but for the resets in the receive and reading benches, and a chip run at tt took the same
-15793 and 15768 time points in both, so the difference is the machine: this one ran every deck about 1.9
-times as fast.
+decks are the same but for the resets in the receive and reading benches and the narrower straps of the
+drawn cells, and a chip run at tt took 15841 and 15727 time points against 15793 and 15768 there, so the
+difference is the machine: this one ran every deck about 1.9 times as fast.
 
 | Bench | Runs | A run | All runs | CI run of 368bb47 |
 |---|---|---|---|---|
-| chip | 13 (3 corners, 10 samples) | 5.2 to 6.6 min | 75 min | 137 min |
-| receive | 3 | 7.9 to 10.1 min | 26 min | 48 min |
-| powercheck | 3 (four cases each) | 6.6 to 7.7 min | 21 min | 42 min |
-| reading | 19 (9 corner points, 10 samples) | 0.9 to 1.4 min | 21 min | 41 min |
-| detector | 93 | 0.22 to 0.37 min | 25 min | 51 min |
-| mixer | 3 | 4.3 to 4.4 min | 13 min | 25 min |
-| noise | 3 | 3.1 to 3.4 min | 10 min | 16 min |
-| comparator | 3 | 0.3 to 0.4 min | 1 min | 3 min |
+| chip | 13 (3 corners, 10 samples) | 4.8 to 5.8 min | 67 min | 137 min |
+| receive | 3 | 7.5 to 9.3 min | 25 min | 48 min |
+| powercheck | 3 (four cases each) | 6.2 to 7.4 min | 20 min | 42 min |
+| reading | 19 (9 corner points, 10 samples) | 0.9 to 1.3 min | 19 min | 41 min |
+| detector | 93 | 0.21 to 0.33 min | 23 min | 51 min |
+| mixer | 3 | 4.1 to 4.2 min | 12 min | 25 min |
+| noise | 3 | 3.1 min | 9 min | 16 min |
+| comparator | 3 | 0.4 to 0.5 min | 1 min | 3 min |
 | amp, coupler | 4 | under 1 s | | |
-| det_pair configuration, reading | 3 | 0.9 to 1.1 min | 3 min | 6 min |
-| mixer_diodes configuration, mixer | 3 | 4.0 to 4.1 min | 12 min | 23 min |
+| det_pair configuration, reading | 3 | 1.0 to 1.3 min | 3 min | 6 min |
+| mixer_diodes configuration, mixer | 3 | 4.0 to 4.2 min | 12 min | 23 min |
 
-fumix's runs summed 192 minutes against the plan's 350 (363 in the CI run of 368bb47). On this machine a
+fumix's runs summed 177 minutes against the plan's 350 (363 in the CI run of 368bb47). On this machine a
 chip run fits its 10 minutes and the whole run its 350, while a power-check run still takes longer than
 its 5 minutes. On the earlier machine neither the chip run nor the whole run fitted, and the designs cost
 the same, so all three budgets stay in `signoff/pending`. On a 2-core machine like the earlier one the
